@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and one finding (11) was added from a place-and-route run afterwards. The table gives each finding, the change made to the plan, and the test or run that covers it at present. A row marked open names the part of the plan that will cover it once that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - number
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A 15% hysteresis floor does not catch a cut M3. With M3 cut, M6 alone still lowers VIL, so the trigger keeps about 16% of VDD in width, while the intact trigger has 29 to 31%.
+     - high
+     - The width floor is 22% of VDD, VIH has a lower bound of 58% and VIL an upper bound of 42%, so each feedback device has its own bound. A second fault cuts M6.
+     - Open. The faults cut_m3_feedback and cut_m6_feedback and the Monte Carlo study come with the hysteresis_stbuf_1 bench.
+   * - 2
+     - Cell Metal2 near the middle VDD rail shorts to the block's power grid, whose via stacks put Metal2 pads on the rails wherever a stripe crosses them. One crossing collides in about 3.7% of placements, so a block with 20 to 40 crossings shorts with a probability of 50 to 80%.
+     - high
+     - No metal above Metal1 lies within 0.43 um of a rail centre. Nets between the halves cross in GatPoly, as a gate column through both halves or a poly jumper through a gap in the well tie.
+     - tests/test_generator.py::test_rail_clearance checks the clearance in every generated cell. The block variant with each TMR flip-flop under a stripe is open until the block is built.
+   * - 3
+     - The block flow deletes or exchanges hitmr cells. remove_buffers removes buffers, and repair_timing's unbuffer, sizeup and swap can exchange cells with equal footprints, so the routed check finds cells missing.
+     - high
+     - Every hitmr instance is set dont_touch before the floorplan, every hitmr cell is in DONT_USE_CELLS, and each cell has its own cell_footprint.
+     - Open. Covered by ``make block`` and the routed check once the block is built.
+   * - 4
+     - A single feedback voter shared by the three copies of hitmr_tmredfpq_1 is a single point of failure. A strike on it just before a clock edge with DE low writes the wrong value into all three copies, and a bench that strikes only storage nodes passes.
+     - high
+     - Each copy has its own feedback voter beside the output voter. The upset bench strikes each feedback voter around the clock edge (row tmredfpq_1_holds_voter_strike).
+     - Open. Covered by the held figure at both corners and the fault shared_feedback_voter once hitmr_tmredfpq_1 is built.
+   * - 5
+     - Characterisation does not fit CI. Three corners of 7 x 7 flip-flop tables and 4 x 4 constraint tables with 10 bisection steps need about 410 CPU minutes.
+     - high
+     - Liberty is made at tt and ss first and at ff once the measured cost fits. Flip-flop delay tables may drop to 5 x 5. Constraints use a 2 x 2 grid and 6 bisection steps from a bracket. One ngspice process runs every point of an arc.
+     - Open. Covered by .ci/run on two cores with the stage times in budget.rst once characterisation is built.
+   * - 6
+     - Mismatch rows for upset masking do not fit CI. Five flip-flops with 200 samples of 2 to 5 s each need 1,000 transient runs, about 46 minutes on two cores.
+     - high
+     - Upset rows run at every corner without mismatch. Mismatch rows are kept for hysteresis (three cells) and voting (two voters). The locked specification has this form.
+     - Open. Covered by ``signoff run --only spec`` on two cores, with each row's sample count in report.json, once the benches exist.
+   * - 7
+     - Every planted fault rebuilds and characterises the whole library, so three faults cost three full builds.
+     - high
+     - ``make cell CELL=NAME`` regenerates one cell without characterisation, and every fault uses it as its build. voter_bypassed names a corner row, not a mismatch row.
+     - Open. ``make cell`` exists. The timing of ``signoff run --only faults`` comes with the first fault.
+   * - 8
+     - With one voter input stuck, most delay measures of the vote bench find no crossing, and the run is voided instead of failed.
+     - medium
+     - correct is computed from level samples after each settle time, which always exist. The delay measures are listed in may_fail, and the worst delay is taken over the changes that switched.
+     - Open. Covered by the fault voter_input_stuck on spec:maj3_1_votes once hitmr_maj3_1 and its vote bench are built.
+   * - 9
+     - A half's channel holds only a few Metal1 tracks, and widening the cell adds none, so a retry loop that only widens returns the same failing order.
+     - medium
+     - The track count is computed from the rules and the tallest device in each row. Placement has a density constraint at each column boundary, and the tallest devices are folded before the cell is widened.
+     - tests/test_tech.py checks the track formula. Worked from the template's own rules, the formula gives 2 tracks for a 0.74 um NMOS with a 1.12 um PMOS and 5 tracks for 0.37 um and 0.56 um fingers. The review's figure of 3 tracks did not include pSD.i and pSD.j of the SG13G2 Layout Rules, which keep each row 0.30 um from the tie implant and from the other row's implant. The density test and drawn checks on hitmr_tmrdfpq_1 are open until that cell is built.
+   * - 10
+     - The sizing loop cannot finish one pattern-search step of a TMR flip-flop with 80 free widths.
+     - medium
+     - Widths are tied by role, so a flip-flop has about eight variables, and ``make optimise CELL=NAME`` sizes one cell.
+     - Open. Covered by a timed ``make optimise CELL=hitmr_tmrdfpq_1`` on two cores once the sizing loop is built.
+   * - 11
+     - Double-height cells on CoreSite rows are placed on rows whose lower rail is VDD. In the stock ihp-sg13g2 flow, 5 of 8 stand-in instances landed on such rows, which shorts VSS to VDD.
+     - high
+     - The library's LEF defines its own double site, and every cell uses it. The block names the site in ADDITIONAL_SITES, and library.abuts names the kit cells for the abutment check.
+     - lef/hitmr.lef defines the site hitmr_dbl and every cell uses it, which the lef check of ``signoff run`` compares with the layout. The routed check is open until the block is built.
+
+Cases from the second review
+----------------------------
+
+A second review of the plan found four more cases by reading the plan and the specification, without simulation. Each concerns a part that is not built yet, so none has been simulated, and each is listed in signoff/pending. The rule below will be written into that part's description when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 18 54
+
+   * - number
+     - case
+     - status
+     - rule
+   * - 1
+     - One ion upsets two copies of a TMR flip-flop whose storage drains are placed close together.
+     - not built yet, listed as case:copy_separation
+     - Placement keeps sensitive diffusions (storage and clock nodes) of different copies apart by a minimum distance, a hard constraint with its published source. The distance is measured on the drawn layout and reported for each flip-flop.
+   * - 2
+     - Constraint searches that watch only the voted Q pass while one copy captures the wrong value.
+     - not built yet, listed as case:copy_constraints
+     - A setup, hold, recovery, removal or pulse-width trial passes only if the storage nodes of all three copies and Q hold the right value after the edge.
+   * - 3
+     - CLK to Q is slower when one copy holds the old value, because only one branch of the voter conducts.
+     - not built yet, listed as case:copy_late_clk_to_q
+     - CLK to Q is also characterised with each copy in turn held at its old value. The slowest result is published for setup analysis, and the normal delay is kept for hold analysis.
+   * - 4
+     - The hysteresis bench of hitmr_tmrstdfpq_1 reads one of the three triggers, so a mismatch sample with another trigger out of its limits passes.
+     - not built yet, listed as case:schmitt_three_nodes
+     - The bench reads all three filtered nodes in every run and prints the least width, the VIH furthest from 66.5% and the VIL furthest from 33.5% of VDD, so any copy outside a limit fails the row.

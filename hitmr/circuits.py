@@ -1,0 +1,226 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from hitmr import tech
+
+CELL_FOLDER = Path(__file__).parent / "cells"
+SUPPLIES = ("VDD", "VSS")
+DEVICE_TYPES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+BODY = {"nmos": "VSS", "pmos": "VDD"}
+
+
+class CircuitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    gate: str
+    drain: str
+    source: str
+    width: int
+    fingers: int = 1
+    copy: str = ""
+
+    @property
+    def kind(self):
+        return DEVICE_TYPES[self.model]
+
+    @property
+    def body(self):
+        return BODY[self.kind]
+
+    @property
+    def finger_width(self):
+        return self.width // self.fingers
+
+
+@dataclass
+class Circuit:
+    name: str
+    kit_cell: str
+    inputs: list
+    outputs: list
+    function: dict
+    nets: list
+    sizes: dict
+    devices: list = field(default_factory=list)
+
+    @property
+    def ports(self):
+        return self.outputs + self.inputs + list(SUPPLIES)
+
+    @property
+    def all_nets(self):
+        return self.ports + self.nets
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(name)
+
+
+def cell_names():
+    return sorted(path.stem for path in CELL_FOLDER.glob("*.toml"))
+
+
+def load(name, folder=None):
+    path = Path(folder or CELL_FOLDER) / f"{name}.toml"
+    if not path.is_file():
+        raise CircuitError(f"{name}: no circuit description at {path}")
+    return parse(path.read_text(), str(path))
+
+
+def parse(text, where="<text>"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CircuitError(f"{where}: not readable: {error}") from error
+    for key in ("cell", "inputs", "outputs", "nets", "sizes", "device", "function"):
+        if key not in data:
+            raise CircuitError(f"{where}: missing key '{key}'")
+    name = data["cell"]
+    sizes = {}
+    for role, value in data["sizes"].items():
+        sizes[role] = to_nm(value, f"{name}: size {role}")
+    circuit = Circuit(
+        name=name,
+        kit_cell=data.get("kit_cell", ""),
+        inputs=list(data["inputs"]),
+        outputs=list(data["outputs"]),
+        function=dict(data["function"]),
+        nets=list(data["nets"]),
+        sizes=sizes,
+    )
+    for entry in data["device"]:
+        circuit.devices.append(make_device(circuit, entry))
+    validate(circuit)
+    return circuit
+
+
+def to_nm(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CircuitError(f"{what}: width {value!r} is not a number")
+    nm = round(value * 1000)
+    if nm <= 0:
+        raise CircuitError(f"{what}: width {value} um is not positive")
+    if abs(nm - value * 1000) > 1e-6 or nm % tech.WIDTH_GRID:
+        raise CircuitError(f"{what}: width {value} um is off the {tech.WIDTH_GRID} nm grid")
+    return nm
+
+
+def make_device(circuit, entry):
+    label = f"{circuit.name}: device {entry.get('name', '?')}"
+    for key in ("name", "type", "gate", "drain", "source", "width"):
+        if key not in entry or entry[key] in ("", None):
+            raise CircuitError(f"{label}: missing terminal or field '{key}'")
+    if entry["type"] not in DEVICE_TYPES:
+        raise CircuitError(f"{label}: unknown device type {entry['type']!r}")
+    width = entry["width"]
+    if isinstance(width, str):
+        if width not in circuit.sizes:
+            raise CircuitError(f"{label}: unknown size role {width!r}")
+        width = circuit.sizes[width]
+    else:
+        width = to_nm(width, label)
+    fingers = entry.get("fingers", 1)
+    if not isinstance(fingers, int) or fingers < 1:
+        raise CircuitError(f"{label}: fingers must be a whole number of at least 1")
+    return Device(
+        name=entry["name"],
+        model=entry["type"],
+        gate=entry["gate"],
+        drain=entry["drain"],
+        source=entry["source"],
+        width=width,
+        fingers=fingers,
+        copy=entry.get("copy", ""),
+    )
+
+
+def validate(circuit):
+    known = set(circuit.all_nets)
+    if len(known) != len(circuit.all_nets):
+        raise CircuitError(f"{circuit.name}: a net is declared twice")
+    names = set()
+    used = set()
+    for device in circuit.devices:
+        label = f"{circuit.name}: device {device.name}"
+        if device.name in names:
+            raise CircuitError(f"{label}: name used twice")
+        names.add(device.name)
+        for terminal in ("gate", "drain", "source"):
+            net = getattr(device, terminal)
+            if net not in known:
+                raise CircuitError(f"{label}: {terminal} on unknown net {net!r}")
+            used.add(net)
+        if device.width <= 0:
+            raise CircuitError(f"{label}: width is not positive")
+        if device.width % device.fingers or device.finger_width % tech.WIDTH_GRID:
+            raise CircuitError(f"{label}: fingers of {device.width / device.fingers:g} nm are off the grid")
+        if device.finger_width < tech.MIN_FINGER:
+            raise CircuitError(f"{label}: finger of {device.finger_width} nm is below {tech.MIN_FINGER} nm")
+    for net in circuit.inputs + circuit.outputs + circuit.nets:
+        if net not in used:
+            raise CircuitError(f"{circuit.name}: net {net} connects to no device")
+    for output in circuit.outputs:
+        if output not in circuit.function:
+            raise CircuitError(f"{circuit.name}: output {output} has no function")
+    if not circuit.devices:
+        raise CircuitError(f"{circuit.name}: no devices")
+
+
+def spice_value(nm):
+    return f"{nm / 1000:g}u"
+
+
+def subcircuit(circuit):
+    lines = [f".subckt {circuit.name} {' '.join(circuit.ports)}"]
+    for device in circuit.devices:
+        lines.append(
+            f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} {device.model} "
+            f"w={spice_value(device.width)} l={spice_value(tech.GATE_LENGTH)} ng={device.fingers}"
+        )
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def write_spice(circuits):
+    parts = ["* hitmr schematic netlists, written by hitmr.circuits from hitmr/cells/*.toml"]
+    for circuit in circuits:
+        parts.append("")
+        parts.append(subcircuit(circuit))
+    return "\n".join(parts) + "\n"
+
+
+def verilog_module(circuit):
+    ports = circuit.outputs + circuit.inputs
+    lines = ["`celldefine", f"module {circuit.name} ({', '.join(ports)});"]
+    for output in circuit.outputs:
+        lines.append(f"  output {output};")
+    for name in circuit.inputs:
+        lines.append(f"  input {name};")
+    lines.append("")
+    for output, expression in circuit.function.items():
+        lines.append(f"  assign {output} = {expression};")
+    lines.append("")
+    lines.append("  specify")
+    for output in circuit.outputs:
+        for name in circuit.inputs:
+            lines.append(f"    ({name} => {output}) = (0.0, 0.0);")
+    lines.append("  endspecify")
+    lines.append("endmodule")
+    lines.append("`endcelldefine")
+    return "\n".join(lines)
+
+
+def write_verilog(circuits):
+    parts = ["// hitmr behavioural models, written by hitmr.circuits from hitmr/cells/*.toml", "`timescale 1ns/1ps"]
+    for circuit in circuits:
+        parts.append("")
+        parts.append(verilog_module(circuit))
+    return "\n".join(parts) + "\n"

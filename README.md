@@ -1,0 +1,28 @@
+# hitmr
+
+hitmr is a library of radiation-tolerant standard cells for the IHP SG13G2 process, together with the Python program that generates it. The cells guard control logic against single-event effects by triple modular redundancy and by Schmitt-trigger filtering. Every cell is double height (7.56 um, two of the kit's 3.78 um rows), uses sg13_lv devices at 1.2 V and is placed beside sg13g2_stdcell cells. The program orders the devices and assigns the channel tracks with OR-Tools CP-SAT, routes Metal1 and Metal2 with z3 and draws the layout with KLayout's Python module. At present the library contains hitmr_stbuf_1, the Schmitt-filtered buffer. The cells, the template and the views are described in doc/index.rst.
+
+## Use
+
+| command | effect |
+| --- | --- |
+| `make` | creates the Python environment in .venv if it is missing and builds the library (layout, LEF, SPICE, Verilog and extraction of every built cell) |
+| `make check` | runs the unit tests, builds the library, runs `signoff run signoff/hitmr.toml` and prints signoff/pending |
+
+The sizing loop and characterisation are not built yet, so `make` uses the committed sizes and writes no Liberty.
+
+## Sign-off
+
+The library is judged by the machine's `signoff` command (/usr/local/bin/signoff), which must be on PATH. Its configuration is signoff/hitmr.toml, which includes the locked specification signoff/hitmr.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the library is not signed off then. `make check` fails when `signoff` fails.
+
+## Tools
+
+| tool | use | source |
+| --- | --- | --- |
+| signoff | DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, abutment, LEF and model checks | the machine |
+| KLayout Python module (klayout.db) | drawing the layout | PyPI |
+| OR-Tools CP-SAT | device placement and track assignment | PyPI |
+| z3 | Metal1 and Metal2 routing | PyPI |
+| ngspice | characterisation and benches, once they are built | the machine |
+
+The kit is read from $PDK_ROOT/ihp-sg13g2. The Python packages are pinned in pyproject.toml and installed by `make`. CI runs .ci/run, which installs the Debian and Python packages that these commands use and runs `make check`.
