@@ -7,7 +7,7 @@ from hitmr.circuits import SUPPLIES
 
 SEED = 1
 PLACE_LIMIT = 60.0
-CROSSING_COST = 400
+CROSSING_COST = 2500
 TRACK_LIMIT = 20.0
 RAIL_ROW = {"VSS": "nmos", "VDD": "pmos"}
 

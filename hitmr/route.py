@@ -52,17 +52,12 @@ def pin_windows(half, lo, hi):
 
 
 def metal2_columns(half):
-    """Metal2 tracks over the channel, each with the grid position nearest it."""
-    columns = {}
-    right = channel.x_of(half.positions)
-    j = 1
-    while tech.M2_OFFSET + j * tech.M2_PITCH < right:
-        x = tech.M2_OFFSET + j * tech.M2_PITCH
-        p = round((x - tech.EDGE) / tech.STEP)
-        if 1 <= p <= half.positions - 1:
-            columns[j] = (x, p)
-        j += 1
-    return columns
+    """Metal2 columns over the diffusion contact positions, which lie one Metal1 pitch off the gates.
+
+    A column can land on a row's contact stripe, inside the row, so that a net crosses the
+    channel in Metal2 without taking any track, or on a track wire.
+    """
+    return {p: (channel.x_of(p), p) for p in range(0, half.positions + 1, 2)}
 
 
 LANDING_HALF = tech.rule("V1.a") // 2 + tech.rule("V1.c1")
@@ -71,9 +66,11 @@ WIRE_HALF = tech.rule("M1.a") // 2
 
 def landing_cover(x, positions):
     """The grid positions whose joined Metal1 covers a Via1 landing centred at x."""
-    lo = max(q for q in range(positions + 1) if channel.x_of(q) - WIRE_HALF <= x - LANDING_HALF)
-    hi = min(q for q in range(positions + 1) if channel.x_of(q) + WIRE_HALF >= x + LANDING_HALF)
-    return list(range(lo, hi + 1))
+    left = [q for q in range(positions + 1) if channel.x_of(q) - WIRE_HALF <= x - LANDING_HALF]
+    right = [q for q in range(positions + 1) if channel.x_of(q) + WIRE_HALF >= x + LANDING_HALF]
+    if not left or not right:
+        return []
+    return list(range(max(left), min(right) + 1))
 
 
 def landing_neighbours(x, track, positions):
@@ -95,12 +92,33 @@ def landing_neighbours(x, track, positions):
     return result
 
 
-def route(cell, half, rlimit=RLIMIT, slack=0):
+# metal allowed beyond the straight routes of the track assignment, tried in turn: the first
+# budget that routes gives the shortest wiring found, and the last step has no budget at all
+SLACK_STEPS = (0, 12, 24, 48, 96, None)
+
+
+def route(cell, half, rlimit=RLIMIT, steps=SLACK_STEPS):
+    """Route one half; unsat is final only when the step without a budget is unsat."""
     if not half.segments:
         return {}
+    failure = None
+    for slack in steps:
+        try:
+            result = route_once(cell, half, rlimit, slack)
+        except RoutingError as error:
+            if "unsat" not in str(error):
+                raise
+            failure = error
+            continue
+        result["_stats"]["slack"] = slack
+        return result
+    raise failure
+
+
+def route_once(cell, half, rlimit, slack):
     tracks = half.tracks
     hint = natural(half) if all(s.track is not None for s in half.segments) else {}
-    budget = sum(len(r.nodes) for r in hint.values()) + slack if hint else None
+    budget = sum(len(r.nodes) for r in hint.values()) + slack if hint and slack is not None else None
     solver = z3.Solver()
     solver.set("random_seed", SEED)
     solver.set("rlimit", rlimit)
@@ -139,35 +157,50 @@ def route(cell, half, rlimit=RLIMIT, slack=0):
             if len(here) > 1:
                 solver.add(z3.AtMost(*here, 1))
 
-    # metal2 columns on the block's track grid, reached by Via1 landings on the tracks
+    # metal2 columns, reached by Via1 landings on the tracks (levels 0 to tracks - 1) or on the
+    # contact stripes of the NMOS row (level -1) and the PMOS row (level tracks)
     columns = metal2_columns(half)
+    row_level = {"nmos": -1, "pmos": tracks}
     second = {}
     second_up = {}
     vias = {}
     for net in nets:
         lo, hi = spans[net]
         for j, (x, p) in columns.items():
-            if not lo + 1 <= p <= hi - 1:
+            if not lo <= p <= hi:
                 continue
-            for k in range(tracks):
+            for k in range(-1, tracks + 1):
                 second[(net, j, k)] = z3.Bool(f"m_{net}_{j}_{k}")
-                vias[(net, j, k)] = z3.Bool(f"via_{net}_{j}_{k}")
-                if k < tracks - 1:
+                if k < tracks:
                     second_up[(net, j, k)] = z3.Bool(f"mv_{net}_{j}_{k}")
+                if 0 <= k < tracks:
+                    vias[(net, j, k)] = z3.Bool(f"via_{net}_{j}_{k}")
+            for kind, level in row_level.items():
+                if half.contacts.get((kind, p), (None,))[0] == net and net not in channel.RAIL_ROW:
+                    vias[(net, j, level)] = z3.Bool(f"via_{net}_{j}_{kind}")
 
     def occ2(net, j, k):
         return second.get((net, j, k), z3.BoolVal(False))
 
+    def via_at(net, j, k):
+        return vias.get((net, j, k), z3.BoolVal(False))
+
     for j, (x, p) in columns.items():
-        for k in range(tracks):
+        for k in range(-1, tracks + 1):
             here = [second[(n, j, k)] for n in nets if (n, j, k) in second]
             if len(here) > 1:
                 solver.add(z3.AtMost(*here, 1))
     for (net, j, k), via in vias.items():
         x, p = columns[j]
+        if k in row_level.values():
+            solver.add(z3.Implies(via, occ2(net, j, k)))
+            continue
         cover = [occ(net, q, k) for q in landing_cover(x, half.positions)]
+        if not cover:
+            solver.add(z3.Not(via))
+            continue
         solver.add(z3.Implies(via, z3.And(occ2(net, j, k), *cover)))
-        if (net, j, k + 1) in vias:
+        if k + 1 < tracks:
             solver.add(z3.Not(z3.And(via, z3.Or(*[vias[(n, j, k + 1)] for n in nets if (n, j, k + 1) in vias]))))
         # the landing is taller than a track wire, so it crowds the tracks above and below
         for other in nets:
@@ -186,7 +219,7 @@ def route(cell, half, rlimit=RLIMIT, slack=0):
         above = [occ2(net, j, k + 1), occ2(net, j, k + 2)]
         solver.add(z3.Implies(node, z3.Or(z3.And(*below), z3.And(*around), z3.And(*above))))
         end = z3.Or(z3.Not(occ2(net, j, k - 1)), z3.Not(occ2(net, j, k + 1)))
-        solver.add(z3.Implies(z3.And(node, end), vias[(net, j, k)]))
+        solver.add(z3.Implies(z3.And(node, end), via_at(net, j, k)))
 
     # edges join occupied nodes, and neighbours on a track always join so no notch is left
     for (net, p, k), edge in across.items():
@@ -203,7 +236,12 @@ def route(cell, half, rlimit=RLIMIT, slack=0):
         incoming.setdefault((net, a), []).append((b, edge))
 
     for (net, j, k), via in vias.items():
-        link(net, ("second", j, k), ("grid", columns[j][1], k), via)
+        if k == row_level["nmos"]:
+            link(net, ("second", j, k), ("nmos", columns[j][1]), via)
+        elif k == row_level["pmos"]:
+            link(net, ("second", j, k), ("pmos", columns[j][1]), via)
+        else:
+            link(net, ("second", j, k), ("grid", columns[j][1], k), via)
     for (net, j, k), edge in second_up.items():
         link(net, ("second", j, k), ("second", j, k + 1), edge)
 
@@ -236,7 +274,6 @@ def route(cell, half, rlimit=RLIMIT, slack=0):
                 if near:
                     roots.setdefault(net, []).append(node)
                 else:
-                    solver.add(stub)
                     ends.append(node)
         for g in segment.gates:
             node = ("gate", g)

@@ -111,6 +111,8 @@ TIE_PITCH = 480
 # reaches 0.24 um into a neighbour as the kit's does, so both must keep NW.d to the other's NMOS
 KIT_NWELL_BOTTOM = 1750
 NWELL_OVERHANG = 240
+# the kit's cells draw pSD 0.07 um past their sides, so that neighbours' implants merge
+IMPLANT_OVERHANG = 70
 
 # x grid: a contact column and a gate column are one Metal1 pitch apart, so that
 # neighbouring columns can carry wires of different nets

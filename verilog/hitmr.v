@@ -1,0 +1,15 @@
+// hitmr behavioural models, written by hitmr.circuits from hitmr/cells/*.toml
+`timescale 1ns/1ps
+
+`celldefine
+module hitmr_stbuf_1 (X, A);
+  output X;
+  input A;
+
+  assign X = A;
+
+  specify
+    (A => X) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
