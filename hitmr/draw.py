@@ -80,13 +80,21 @@ def cell_width(positions):
     return -(-right // tech.SITE_WIDTH) * tech.SITE_WIDTH
 
 
-def contact_rows(width):
-    """Contact centres (offsets from the diffusion's edge) across a finger of this width."""
-    count = (width - 2 * ACTIV_OVER_CONTACT - CONTACT) // CONTACT_PITCH + 1
+# on the channel side the contacts stay far enough inside the diffusion that their stripe's
+# end keeps M1.b from a wire on the first track
+CHANNEL_ENCLOSURE = max(ACTIV_OVER_CONTACT, HALF_WIRE + tech.rule("M1.b") + METAL_END - tech.channel_margin())
+
+
+def contact_rows(width, kind):
+    """Contact centres across a finger of this width, as offsets from the diffusion's lower edge."""
+    rail_side, channel_side = ACTIV_OVER_CONTACT, CHANNEL_ENCLOSURE
+    count = (width - rail_side - channel_side - CONTACT) // CONTACT_PITCH + 1
     if count < 1:
         raise DrawError(f"finger of {width} nm holds no contact")
-    span = (count - 1) * CONTACT_PITCH
-    first = (width - span) // 2
+    span = (count - 1) * CONTACT_PITCH + CONTACT
+    room = width - rail_side - channel_side - span
+    low_side = channel_side if kind == "pmos" else rail_side
+    first = low_side + room // 2 + CONTACT // 2
     return [first + i * CONTACT_PITCH for i in range(count)]
 
 
@@ -110,12 +118,17 @@ class HalfGeometry:
         """Centre of a Via1 on a contact stripe: inside the row and clear of the rail's keep-out."""
         low, high = self.row_span(kind, width)
         reach = VIA // 2 + VIA_END
-        room = tech.rule("M1.b") + AREA_PAD // 2
+        # the pad keeps M1.b from a gate contact's pad on the first track, in the next column
+        room = GATE_PAD_HALF + tech.rule("M1.b") + AREA_PAD // 2
         centre = (low + high) // 2
         if kind == "nmos":
-            y = max(tech.RAIL_KEEPOUT + reach, min(centre, high + tech.channel_margin() - HALF_WIRE - room))
+            y = min(centre, self.track(0) - room)
+            if y < tech.RAIL_KEEPOUT + reach:
+                raise DrawError(f"no room for a Via1 on a {width} nm NMOS contact")
         else:
-            y = min(tech.ROW - tech.RAIL_KEEPOUT - reach, max(centre, low - tech.channel_margin() + HALF_WIRE + room))
+            y = max(centre, self.track(self.half.tracks - 1) + room)
+            if y > tech.ROW - tech.RAIL_KEEPOUT - reach:
+                raise DrawError(f"no room for a Via1 on a {width} nm PMOS contact")
         return y
 
     def level_y(self, kind_or_track, width=None):
@@ -133,7 +146,35 @@ def draw(circuit, placement, halves, routes):
     draw_rails_and_ties(drawing, placement, halves)
     for half in halves:
         draw_half(drawing, circuit, placement, half, routes[half.index])
+    fill_notches(drawing)
     return drawing
+
+
+def fill_notches(drawing, passes=3):
+    """Close the gaps below the metal space rule between shapes of one net.
+
+    A Via1 landing is wider than a track wire, and leaves a notch beside a wire of its own net
+    in the next column; such a gap is filled, since it joins one net. Gaps between different
+    nets are left alone, for the solvers to have kept them clear.
+    """
+    for layer, space in (("Metal1", tech.rule("M1.b")), ("Metal2", tech.rule("M2.b"))):
+        for net in drawing.nets(layer):
+            for _ in range(passes):
+                pairs = drawing.region(layer, net).space_check(space, False, db.Metrics.Projection)
+                boxes = sorted({snap_out(p.bbox()) for p in pairs.each()})
+                boxes = [b for b in boxes if b[2] > b[0] and b[3] > b[1]]
+                if not boxes:
+                    break
+                for box in boxes:
+                    drawing.add(layer, *box, net)
+            else:
+                if not drawing.region(layer, net).space_check(space).is_empty():
+                    raise DrawError(f"{layer} of {net} keeps a gap below {space} nm")
+
+
+def snap_out(box, grid=tech.rule("grid")):
+    return (box.left // grid * grid, box.bottom // grid * grid,
+            -(-box.right // grid) * grid, -(-box.top // grid) * grid)
 
 
 def draw_rails_and_ties(drawing, placement, halves):
@@ -245,7 +286,7 @@ def draw_half(drawing, circuit, placement, half, routes):
     for (kind, position), (net, width) in sorted(contacts_at.items()):
         x = channel.x_of(position)
         low, high = g.row_span(kind, width)
-        rows = [low + c for c in contact_rows(width)]
+        rows = [low + c for c in contact_rows(width, kind)]
         for cy in rows:
             m.add("Cont", x - CONTACT // 2, cy - CONTACT // 2, x + CONTACT // 2, cy + CONTACT // 2)
         top = rows[-1] + CONTACT // 2 + METAL_END

@@ -339,9 +339,9 @@ def place(circuit, tracks=None, limit=PLACE_LIMIT, exclude=(), min_width=0):
             model.Add(other["hi"] <= pos - 1).OnlyEnforceIf(right)
             model.AddBoolOr([inside.Not(), straight.Not(), other["active"].Not(), left, right])
 
-    for a in segments:
-        for b in segments:
-            if a is b or a["net"] == b["net"] or a["half"] != b["half"] or id(a) > id(b):
+    for i, a in enumerate(segments):
+        for b in segments[i + 1:]:
+            if a["net"] == b["net"] or a["half"] != b["half"]:
                 continue
             apart_right = model.NewBoolVar("")
             apart_left = model.NewBoolVar("")

@@ -119,7 +119,19 @@ def route_once(cell, half, rlimit, slack):
     tracks = half.tracks
     hint = natural(half) if all(s.track is not None for s in half.segments) else {}
     budget = sum(len(r.nodes) for r in hint.values()) + slack if hint and slack is not None else None
-    solver = z3.Solver()
+    # a context of its own for every call, so that no earlier call's terms change this one's search
+    ctx = z3.Context()
+
+    def Bool(name):
+        return z3.Bool(name, ctx)
+
+    def Int(name):
+        return z3.Int(name, ctx)
+
+    def BoolVal(value):
+        return z3.BoolVal(value, ctx)
+
+    solver = z3.Solver(ctx=ctx)
     solver.set("random_seed", SEED)
     solver.set("rlimit", rlimit)
 
@@ -137,14 +149,14 @@ def route_once(cell, half, rlimit, slack):
         lo, hi = spans[net]
         for p in range(lo, hi + 1):
             for k in range(tracks):
-                occupied[(net, p, k)] = z3.Bool(f"o_{net}_{p}_{k}")
+                occupied[(net, p, k)] = Bool(f"o_{net}_{p}_{k}")
                 if p < hi:
-                    across[(net, p, k)] = z3.Bool(f"h_{net}_{p}_{k}")
+                    across[(net, p, k)] = Bool(f"h_{net}_{p}_{k}")
                 if k < tracks - 1:
-                    up[(net, p, k)] = z3.Bool(f"v_{net}_{p}_{k}")
+                    up[(net, p, k)] = Bool(f"v_{net}_{p}_{k}")
 
     def occ(net, p, k):
-        return occupied.get((net, p, k), z3.BoolVal(False))
+        return occupied.get((net, p, k), BoolVal(False))
 
     # one net a node; neighbouring nodes are one Metal1 pitch apart
     blocked = {(p, k) for _, p in half.through for k in range(tracks)}
@@ -170,20 +182,20 @@ def route_once(cell, half, rlimit, slack):
             if not lo <= p <= hi:
                 continue
             for k in range(-1, tracks + 1):
-                second[(net, j, k)] = z3.Bool(f"m_{net}_{j}_{k}")
+                second[(net, j, k)] = Bool(f"m_{net}_{j}_{k}")
                 if k < tracks:
-                    second_up[(net, j, k)] = z3.Bool(f"mv_{net}_{j}_{k}")
+                    second_up[(net, j, k)] = Bool(f"mv_{net}_{j}_{k}")
                 if 0 <= k < tracks:
-                    vias[(net, j, k)] = z3.Bool(f"via_{net}_{j}_{k}")
+                    vias[(net, j, k)] = Bool(f"via_{net}_{j}_{k}")
             for kind, level in row_level.items():
                 if half.contacts.get((kind, p), (None,))[0] == net and net not in channel.RAIL_ROW:
-                    vias[(net, j, level)] = z3.Bool(f"via_{net}_{j}_{kind}")
+                    vias[(net, j, level)] = Bool(f"via_{net}_{j}_{kind}")
 
     def occ2(net, j, k):
-        return second.get((net, j, k), z3.BoolVal(False))
+        return second.get((net, j, k), BoolVal(False))
 
     def via_at(net, j, k):
-        return vias.get((net, j, k), z3.BoolVal(False))
+        return vias.get((net, j, k), BoolVal(False))
 
     for j, (x, p) in columns.items():
         for k in range(-1, tracks + 1):
@@ -266,7 +278,7 @@ def route_once(cell, half, rlimit, slack):
                 candidates = sorted(p for (row, p), (n, _) in half.contacts.items()
                                     if n == net and row == kind and lo <= p <= hi)
             for p in candidates:
-                stub = z3.Bool(f"s_{net}_{kind}_{p}")
+                stub = Bool(f"s_{net}_{kind}_{p}")
                 stubs[(net, kind, p)] = stub
                 node = (kind, p)
                 solver.add(z3.Implies(stub, occ(net, p, level)))
@@ -279,7 +291,7 @@ def route_once(cell, half, rlimit, slack):
             node = ("gate", g)
             choices = []
             for k in range(tracks):
-                contact = z3.Bool(f"g_{net}_{g}_{k}")
+                contact = Bool(f"g_{net}_{g}_{k}")
                 gate_contacts[(net, g, k)] = contact
                 # the contact's Metal1 reaches into the tracks beside it, and needs a neighbour for its area
                 solver.add(z3.Implies(contact, z3.And(occ(net, g, k), z3.Or(occ(net, g - 1, k), occ(net, g + 1, k)))))
@@ -294,7 +306,7 @@ def route_once(cell, half, rlimit, slack):
             options = []
             for a, b in pin_windows(half, lo, hi):
                 for k in range(tracks - 1):
-                    choice = z3.Bool(f"pin_{net}_{a}_{b}_{k}")
+                    choice = Bool(f"pin_{net}_{a}_{b}_{k}")
                     pins[(net, a, b, k)] = choice
                     need = [occ(net, p, k) for p in range(a, b + 1)]
                     for other in nets:
@@ -303,7 +315,7 @@ def route_once(cell, half, rlimit, slack):
                     solver.add(z3.Implies(choice, z3.And(*need)))
                     options.append(choice)
             if not options:
-                raise RoutingError(f"{cell}: no pin window for {net} in half {half.index}")
+                raise RoutingError(f"{cell}: routing of half {half.index} unsat: no pin window for {net}")
             solver.add(z3.Or(*options))
         if net not in roots:
             if not ends:
@@ -312,6 +324,18 @@ def route_once(cell, half, rlimit, slack):
             ends = ends[1:]
         terminals[net] = ends
 
+    # a landing on the first or last track is taller than the wire, so it would come too close
+    # to a contact stripe in the same column, unless that stripe is its own net's and joined by a stub
+    for (net, j, k), via in vias.items():
+        for kind, level in (("nmos", 0), ("pmos", tracks - 1)):
+            if k != level or (kind, j) not in half.contacts:
+                continue
+            owner = half.contacts[(kind, j)][0]
+            if owner == net and (net, kind, j) in stubs:
+                solver.add(z3.Implies(via, stubs[(net, kind, j)]))
+            else:
+                solver.add(z3.Not(via))
+
     # every terminal and every occupied node reaches a root through nodes of falling label
     size = len(occupied) + 8
     for net in nets:
@@ -319,7 +343,7 @@ def route_once(cell, half, rlimit, slack):
         nodes = [("grid", p, k) for (n, p, k) in occupied if n == net] + terminals[net]
         nodes += [("second", j, k) for (n, j, k) in second if n == net]
         for node in list(root_nodes) + nodes:
-            label[(net, node)] = z3.Int(f"d_{net}_{node}")
+            label[(net, node)] = Int(f"d_{net}_{node}")
             solver.add(label[(net, node)] >= 0, label[(net, node)] <= size)
         for node in root_nodes:
             solver.add(label[(net, node)] == 0)
@@ -329,10 +353,10 @@ def route_once(cell, half, rlimit, slack):
             elif node[0] == "second":
                 present = occ2(net, node[1], node[2])
             else:
-                present = z3.BoolVal(True)
+                present = BoolVal(True)
             before = [z3.And(edge, label[(net, other)] < label[(net, node)])
                       for other, edge in incoming.get((net, node), []) if (net, other) in label or other in root_nodes]
-            solver.add(z3.Implies(present, z3.Or(*before) if before else z3.BoolVal(False)))
+            solver.add(z3.Implies(present, z3.Or(*before) if before else BoolVal(False)))
 
     cost = [(v, 1) for v in occupied.values()] + [(v, 2) for v in second.values()]
     if budget is not None:

@@ -21,15 +21,18 @@ MACRO hitmr_stbuf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.465 4.385 1.775 4.695 ;
-        RECT 0.18 4.41 0.34 6.07 ;
-        RECT 1.475 6.045 1.765 6.255 ;
-        RECT 0.18 6.07 1.475 6.23 ;
-        RECT 1.765 6.07 2.04 6.23 ;
-        RECT 0.18 6.23 0.34 7.025 ;
-        RECT 1.54 6.255 1.7 7.025 ;
+        RECT 0.785 0.45 1.095 0.76 ;
+        RECT 0.86 0.76 1.02 0.785 ;
+        RECT 0.86 1.33 1.02 1.645 ;
+        RECT 0.795 1.645 1.085 1.67 ;
+        RECT 0.52 1.67 1.7 1.83 ;
+        RECT 0.52 1.83 1.085 1.855 ;
+        RECT 1.54 1.83 1.7 3.16 ;
+        RECT 0.52 1.855 0.68 2.17 ;
+        RECT 0.18 2.01 0.52 2.17 ;
+        RECT 0.18 2.17 0.34 3.16 ;
       LAYER Metal2 ;
-        RECT 1.52 4.395 1.72 6.295 ;
+        RECT 0.84 0.46 1.04 1.895 ;
     END
   END X
   PIN A
@@ -37,14 +40,15 @@ MACRO hitmr_stbuf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.56 1.85 2.72 2.74 ;
-        RECT 1.88 2.48 2.04 2.53 ;
-        RECT 1.88 2.53 2.56 2.69 ;
-        RECT 1.88 2.69 2.04 2.74 ;
-        RECT 2.56 6.36 2.72 6.41 ;
-        RECT 3.24 6.36 3.4 6.62 ;
-        RECT 2.22 6.41 3.24 6.57 ;
-        RECT 2.56 6.57 2.72 6.62 ;
+        RECT 2.56 0.94 2.72 0.99 ;
+        RECT 3.24 0.94 3.4 1.2 ;
+        RECT 2.56 0.99 3.24 1.15 ;
+        RECT 2.56 1.15 2.72 1.2 ;
+        RECT 2.56 5.16 2.72 5.21 ;
+        RECT 3.24 5.16 3.4 5.42 ;
+        RECT 2.56 5.21 3.24 5.37 ;
+        RECT 3.4 5.21 3.74 5.37 ;
+        RECT 2.56 5.37 2.72 5.42 ;
     END
   END A
   PIN VDD
@@ -53,10 +57,10 @@ MACRO hitmr_stbuf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 0.625 0.34 3.56 ;
+        RECT 3.58 2.66 3.74 3.56 ;
+        RECT 0.86 2.9 1.02 3.56 ;
         RECT 0 3.56 5.28 4 ;
-        RECT 0.86 4 1.02 4.67 ;
-        RECT 3.58 4 3.74 4.91 ;
+        RECT 0.86 4 1.02 6.945 ;
     END
   END VDD
   PIN VSS
@@ -66,41 +70,41 @@ MACRO hitmr_stbuf_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.28 0.22 ;
-        RECT 1.54 0.22 1.7 0.86 ;
-        RECT 4.94 4.41 5.1 7.34 ;
-        RECT 0.86 6.765 1.02 7.34 ;
+        RECT 0.18 0.22 0.34 0.785 ;
+        RECT 1.54 0.22 1.7 0.785 ;
+        RECT 4.94 0.22 5.1 3.16 ;
+        RECT 2.22 6.71 2.38 7.34 ;
         RECT 0 7.34 5.28 7.78 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.22 0.6 2.38 1.33 ;
-      RECT 2.9 0.6 3.06 1.17 ;
-      RECT 0.86 0.625 1.02 1.17 ;
-      RECT 0.86 1.17 2.22 1.33 ;
-      RECT 2.56 1.17 3.06 1.33 ;
-      RECT 2.56 1.33 2.72 1.67 ;
-      RECT 2.22 1.51 2.56 1.67 ;
-      RECT 2.22 1.67 2.38 2.01 ;
-      RECT 0.52 1.8 0.68 1.85 ;
-      RECT 0.52 1.85 0.68 2.06 ;
-      RECT 0.68 1.85 2.22 2.01 ;
-      RECT 2.22 4.31 2.38 5.39 ;
-      RECT 2.9 4.31 3.06 5.39 ;
-      RECT 4.26 4.41 4.42 5.55 ;
-      RECT 0.52 5.34 0.68 5.39 ;
-      RECT 1.2 5.34 1.36 5.39 ;
-      RECT 0.52 5.39 2.56 5.55 ;
-      RECT 2.56 5.39 2.72 5.89 ;
-      RECT 2.9 5.39 4.26 5.55 ;
-      RECT 0.52 5.55 0.68 5.6 ;
-      RECT 1.2 5.55 1.36 5.6 ;
-      RECT 2.72 5.73 4.42 5.89 ;
-      RECT 3.92 5.89 4.08 6.07 ;
-      RECT 4.6 6.02 4.76 6.28 ;
-      RECT 3.58 6.07 4.6 6.23 ;
-      RECT 3.92 6.23 4.08 6.57 ;
-      RECT 4.08 6.41 4.42 6.57 ;
+      RECT 0.52 0.94 0.68 0.99 ;
+      RECT 1.2 0.94 1.36 0.99 ;
+      RECT 0.52 0.99 1.54 1.15 ;
+      RECT 1.54 0.99 1.7 1.33 ;
+      RECT 0.52 1.15 0.68 1.2 ;
+      RECT 1.2 1.15 1.36 1.2 ;
+      RECT 1.54 1.33 2.22 1.49 ;
+      RECT 2.22 1.33 2.38 1.67 ;
+      RECT 3.92 1.33 4.08 1.67 ;
+      RECT 4.6 1.33 4.76 1.88 ;
+      RECT 1.88 1.49 2.04 1.67 ;
+      RECT 1.88 1.67 4.6 1.83 ;
+      RECT 2.56 1.83 2.72 2.17 ;
+      RECT 2.22 2.01 2.56 2.17 ;
+      RECT 2.9 2.01 4.26 2.17 ;
+      RECT 4.26 2.01 4.42 3.16 ;
+      RECT 2.22 2.17 2.38 3.26 ;
+      RECT 2.9 2.17 3.06 3.26 ;
+      RECT 2.9 5.55 3.06 5.89 ;
+      RECT 1.2 5.84 1.36 5.89 ;
+      RECT 1.2 5.89 3.58 6.05 ;
+      RECT 3.58 5.89 3.74 6.97 ;
+      RECT 1.2 6.05 1.36 6.1 ;
+      RECT 1.54 6.23 2.9 6.39 ;
+      RECT 2.9 6.23 3.06 6.97 ;
+      RECT 1.54 6.39 1.7 6.945 ;
   END
 END hitmr_stbuf_1
 

@@ -1,0 +1,32 @@
+import pytest
+
+from hitmr import circuits, generate, place
+
+# hitmr_stbuf_1 as the generator folds it (output inverter in two fingers) needs 3 tracks a half
+NEEDED = 3
+
+
+@pytest.fixture(scope="module")
+def folded():
+    return generate.foldings(circuits.load("hitmr_stbuf_1"))[1]
+
+
+def test_density_one_below_fails(folded):
+    with pytest.raises(place.PlacementError, match="infeasible with at most 2 tracks"):
+        place.place(folded, tracks=NEEDED - 1)
+
+
+def test_density_at_limit_succeeds(folded):
+    placement = place.place(folded, tracks=NEEDED)
+    assert max(placement.tracks) <= NEEDED
+    assert placement.stats["status"] == "OPTIMAL"
+
+
+def test_unfolded_cell_does_not_fit(folded):
+    # the 1.12 um PMOS and the 0.74 um NMOS leave 2 tracks in their half, which is not enough
+    with pytest.raises(place.PlacementError, match="infeasible"):
+        place.place(circuits.load("hitmr_stbuf_1"))
+
+
+def test_folding_order(folded):
+    assert {d.name: d.fingers for d in folded.devices if d.fingers > 1} == {"M7": 2, "M8": 2}

@@ -1,0 +1,58 @@
+from pathlib import Path
+
+import pytest
+
+from hitmr import channel, generate, route
+
+
+def half(tracks, segments, contacts):
+    h = channel.Half(0, 8, tracks, contacts, {}, set())
+    h.nmos_width = 500
+    h.pmos_width = 700
+    h.segments = segments
+    return h
+
+
+def crossing_case(tracks):
+    # nets a and b each join two NMOS contacts, and their spans overlap
+    contacts = {("nmos", 0): ("a", 500), ("nmos", 4): ("a", 500),
+                ("nmos", 2): ("b", 500), ("nmos", 6): ("b", 500)}
+    segments = [channel.Segment("a", 0, 4, [0, 4], [], [], track=0),
+                channel.Segment("b", 2, 6, [2, 6], [], [], track=1 if tracks > 1 else 0)]
+    return half(tracks, segments, contacts)
+
+
+def test_three_tracks_route():
+    # one net's stub must cross the other's wire, so that net climbs in Metal2
+    result = route.route("case", crossing_case(3))
+    assert {0, 4} <= {p for p, _ in result["a"].nodes}
+    assert result["a"].nodes.isdisjoint(result["b"].nodes)
+    assert result["a"].metal2 or result["b"].metal2
+
+
+def test_one_track_is_unsat():
+    with pytest.raises(route.RoutingError, match="unsat"):
+        route.route("case", crossing_case(1))
+
+
+def test_unsat_writes_no_layout(tmp_path, monkeypatch):
+    real_build = channel.build
+
+    def one_track(circuit, placement):
+        halves = real_build(circuit, placement)
+        for h in halves:
+            h.tracks = 1
+            for segment in h.segments:
+                segment.track = 0
+        return halves
+
+    monkeypatch.setattr(generate.channel, "build", one_track)
+    with pytest.raises(generate.GenerationError, match="no placement could be routed"):
+        generate.generate("hitmr_stbuf_1", tmp_path)
+    assert not (tmp_path / "gds" / "hitmr_stbuf_1.gds").exists()
+    assert not any(Path(tmp_path).rglob("*.gds"))
+
+
+def test_unknown_at_limit_names_cell_and_step():
+    with pytest.raises(route.RoutingError, match="case: routing of half 0 unknown at rlimit"):
+        route.route("case", crossing_case(3), rlimit=1000)
