@@ -3,14 +3,12 @@ PYTHON ?= $(VENV)/bin/python
 PYTHON3 ?= python3
 CONFIG := signoff/hitmr.toml
 
-# cells that the generator builds so far
-CELLS := hitmr_stbuf_1
-
 .PHONY: all venv cell library test block check
 
+# the sizing loop (make optimise) is not built yet: make builds the library from the committed sizes
 all: $(VENV)/bin/python
 	$(MAKE) library
-	@echo "the sizing loop (make optimise) is not built yet, so the committed sizes were used"
+	@echo "make: the sizing loop is not built yet, so the library was built from the sizes in hitmr/cells"
 
 $(VENV)/bin/python:
 	$(MAKE) venv
@@ -19,21 +17,23 @@ venv:
 	$(PYTHON3) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test]'
 
+# one cell's layout and abstract, without characterisation (the build of every planted fault)
 cell:
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 2; }
 	$(PYTHON) -m hitmr.cli cell $(CELL)
 
+# every cell's layout, lef/hitmr.lef, spice/hitmr.spice, verilog/hitmr.v and the extracted netlists
 library:
-	for cell in $(CELLS); do $(PYTHON) -m hitmr.cli cell $$cell || exit 1; done
+	$(PYTHON) -m hitmr.cli library
 	signoff extract $(CONFIG)
-	@echo "characterisation is not built yet, so lib/ holds no Liberty"
+	@echo "make library: characterisation is not built yet, so lib/ holds no Liberty"
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # listed as hitmr:routed in signoff/pending
 block:
-	@echo "block not built yet, see signoff/pending"
+	@echo "make block: the block is not built yet, see signoff/pending"
 
 check: test library block
-	signoff run $(CONFIG); status=$$?; cat signoff/pending; exit $$status
+	signoff run $(CONFIG)

@@ -38,7 +38,7 @@ def foldings(circuit):
 
 def layout(circuit, log=None):
     """Place and route a circuit; returns (circuit as folded, placement, halves, routes, stats)."""
-    stats = {"placements": 0, "routings": 0, "place_branches": 0, "route_rlimit": 0, "attempts": []}
+    stats = {"placements": 0, "track_assignments": 0, "routings": 0, "place_branches": 0, "route_rlimit": 0, "attempts": []}
     tried = []
     for plan, folded in enumerate(foldings(circuit)):
         excluded = []
@@ -57,6 +57,14 @@ def layout(circuit, log=None):
             routes = {}
             failed = None
             for half in halves:
+                stats["track_assignments"] += 1
+                try:
+                    place.assign_tracks(circuit.name, half)
+                except place.PlacementError as error:
+                    if "undecided" in str(error):
+                        raise GenerationError(f"{circuit.name}: track step: {error}") from error
+                    failed = error
+                    break
                 stats["routings"] += 1
                 try:
                     routes[half.index] = route.route(circuit.name, half)

@@ -504,58 +504,65 @@ def forbid_sharing(model, first, second, adjacent, flip):
                     model.AddBoolOr([adjacent.Not(), va if not fa else va.Not(), vb if not fb else vb.Not()])
 
 
-def assign_tracks(cell, half, limit=TRACK_LIMIT, strict=True):
-    """Give each segment of a half a Metal1 track so that no stub has to cross another net.
+def assign_tracks(cell, half, limit=TRACK_LIMIT):
+    """Give each segment of a half its Metal1 track, for the placement that is now fixed.
 
-    Without strict, stubs may cross, and the router must close those nets through Metal2.
+    Segments of different nets that overlap take different tracks, and a pin bar keeps the
+    track above it clear. A diffusion stub that would have to pass another net's segment is a
+    crossing, which the router must close in Metal2; crossings cost most, then stub lengths.
+    A gate contact's pad keeps other nets two tracks away where they pass its column.
     """
     segments = half.segments
     if not segments:
         return []
+    if half.tracks < (2 if any(s.pin for s in segments) else 1):
+        raise PlacementError(f"{cell}: track assignment of half {half.index} infeasible in {half.tracks} tracks")
     model = cp_model.CpModel()
     top = half.tracks - 1
-    track = []
-    for i, segment in enumerate(segments):
-        track.append(model.NewIntVar(0, top - (1 if segment.pin and strict else 0), f"track{i}"))
+    track = [model.NewIntVar(0, top - (1 if s.pin else 0), f"track{i}") for i, s in enumerate(segments)]
 
     def near(a, b):
         return a.lo <= b.hi and b.lo <= a.hi
 
+    crossings = []
     for i, a in enumerate(segments):
         for j, b in enumerate(segments):
-            if j <= i or a.net == b.net or not near(a, b):
+            if i == j or a.net == b.net:
                 continue
-            model.Add(track[i] != track[j])
-            if not strict:
-                continue
-            if a.pin:
-                model.Add(track[j] != track[i] + 1)
-            if b.pin:
-                model.Add(track[i] != track[j] + 1)
-
-    for i, a in enumerate(segments):
-        for j, b in enumerate(segments):
-            if i == j or a.net == b.net or not strict:
-                continue
+            if j > i and near(a, b):
+                model.Add(track[i] != track[j])
+                if a.pin:
+                    model.Add(track[j] != track[i] + 1)
+                if b.pin:
+                    model.Add(track[i] != track[j] + 1)
             for p in a.nmos:
                 if b.lo <= p <= b.hi:
-                    model.Add(track[j] > track[i])
+                    crossing = model.NewBoolVar("")
+                    model.Add(track[j] > track[i]).OnlyEnforceIf(crossing.Not())
+                    crossings.append(crossing)
             for p in a.pmos:
                 if b.lo <= p <= b.hi:
-                    model.Add(track[j] + (1 if b.pin else 0) < track[i])
+                    crossing = model.NewBoolVar("")
+                    model.Add(track[j] + (1 if b.pin else 0) < track[i]).OnlyEnforceIf(crossing.Not())
+                    crossings.append(crossing)
             for g in a.gates:
                 if b.lo <= g <= b.hi:
-                    apart = model.NewBoolVar("")
-                    model.Add(track[j] >= track[i] + 2).OnlyEnforceIf(apart)
-                    model.Add(track[j] <= track[i] - 2).OnlyEnforceIf(apart.Not())
+                    above = model.NewBoolVar("")
+                    model.Add(track[j] >= track[i] + 2).OnlyEnforceIf(above)
+                    model.Add(track[j] <= track[i] - 2).OnlyEnforceIf(above.Not())
 
-    model.Minimize(sum(len(s.nmos) * track[i] + len(s.pmos) * (top - track[i]) for i, s in enumerate(segments)))
+    stubs = sum(len(s.nmos) * track[i] + len(s.pmos) * (top - track[i]) for i, s in enumerate(segments))
+    model.Minimize(CROSSING_COST * sum(crossings) + stubs)
+    for i, segment in enumerate(segments):
+        if segment.track is not None:
+            model.AddHint(track[i], min(segment.track, top))
     engine = solver(limit)
     status = engine.Solve(model)
     if status == cp_model.INFEASIBLE:
-        raise PlacementError(f"{cell}: segments of half {half.index} do not fit {half.tracks} tracks")
+        raise PlacementError(f"{cell}: track assignment of half {half.index} infeasible in {half.tracks} tracks")
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise PlacementError(f"{cell}: track assignment of half {half.index} undecided ({engine.StatusName(status)})")
     for i, segment in enumerate(segments):
         segment.track = engine.Value(track[i])
+    half.crossings = sum(engine.Value(c) for c in crossings)
     return segments

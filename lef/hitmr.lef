@@ -97,9 +97,8 @@ MACRO hitmr_stbuf_1
       RECT 4.26 2.01 4.42 3.16 ;
       RECT 2.22 2.17 2.38 3.26 ;
       RECT 2.9 2.17 3.06 3.26 ;
-      RECT 2.9 5.55 3.06 5.89 ;
-      RECT 1.2 5.84 1.36 5.89 ;
-      RECT 1.2 5.89 3.58 6.05 ;
+      RECT 1.2 5.84 1.36 6.05 ;
+      RECT 1.36 5.89 3.58 6.05 ;
       RECT 3.58 5.89 3.74 6.97 ;
       RECT 1.2 6.05 1.36 6.1 ;
       RECT 1.54 6.23 2.9 6.39 ;

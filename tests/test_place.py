@@ -30,3 +30,33 @@ def test_unfolded_cell_does_not_fit(folded):
 
 def test_folding_order(folded):
     assert {d.name: d.fingers for d in folded.devices if d.fingers > 1} == {"M7": 2, "M8": 2}
+
+
+def two_segment_half(pin):
+    from hitmr import channel
+    h = channel.Half(0, 8, 3, {}, {}, set())
+    h.segments = [channel.Segment("a", 0, 4, [0, 4], [], [], pin=pin),
+                  channel.Segment("b", 2, 6, [], [2, 6], [])]
+    return h
+
+
+def test_track_assignment_separates_and_orders():
+    h = two_segment_half(pin=False)
+    place.assign_tracks("case", h)
+    a, b = h.segments
+    # a's NMOS stubs reach down, b's PMOS stubs reach up: a below b, no crossing
+    assert a.track < b.track and h.crossings == 0
+
+
+def test_track_assignment_keeps_a_pin_clear():
+    h = two_segment_half(pin=True)
+    place.assign_tracks("case", h)
+    a, b = h.segments
+    assert b.track != a.track + 1 and b.track != a.track
+
+
+def test_track_assignment_of_too_few_tracks_fails():
+    h = two_segment_half(pin=True)
+    h.tracks = 1
+    with pytest.raises(place.PlacementError, match="infeasible"):
+        place.assign_tracks("case", h)

@@ -36,18 +36,17 @@ def test_one_track_is_unsat():
 
 
 def test_unsat_writes_no_layout(tmp_path, monkeypatch):
-    real_build = channel.build
+    # every half the generator tries is squeezed to one track before the router sees it
+    real_route = route.route
 
-    def one_track(circuit, placement):
-        halves = real_build(circuit, placement)
-        for h in halves:
-            h.tracks = 1
-            for segment in h.segments:
-                segment.track = 0
-        return halves
+    def one_track(cell, half, **options):
+        half.tracks = 1
+        for segment in half.segments:
+            segment.track = 0
+        return real_route(cell, half, **options)
 
-    monkeypatch.setattr(generate.channel, "build", one_track)
-    with pytest.raises(generate.GenerationError, match="no placement could be routed"):
+    monkeypatch.setattr(generate.route, "route", one_track)
+    with pytest.raises(generate.GenerationError, match="no placement could be routed.*unsat"):
         generate.generate("hitmr_stbuf_1", tmp_path)
     assert not (tmp_path / "gds" / "hitmr_stbuf_1.gds").exists()
     assert not any(Path(tmp_path).rglob("*.gds"))
