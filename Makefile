@@ -35,5 +35,13 @@ test:
 block:
 	@echo "make block: the block is not built yet, see signoff/pending"
 
-check: test library block
-	signoff run $(CONFIG)
+# each stage's wall time is printed for doc/budget.rst
+check:
+	@set -e; \
+	t0=$$(date +%s); $(MAKE) --no-print-directory test; \
+	t1=$$(date +%s); $(MAKE) --no-print-directory library; \
+	t2=$$(date +%s); $(MAKE) --no-print-directory block; \
+	t3=$$(date +%s); signoff run $(CONFIG) || status=$$?; \
+	t4=$$(date +%s); \
+	echo "stage times (s): test $$((t1 - t0)), library $$((t2 - t1)), block $$((t3 - t2)), signoff $$((t4 - t3)) on $$(nproc) cores"; \
+	exit $${status:-0}

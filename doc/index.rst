@@ -8,7 +8,21 @@ hitmr cells are double height (7.56 um) and fit the 3.78 um rows of sg13g2_stdce
 
 Cell widths are multiples of 0.48 um. Every cell uses the library's own site hitmr_dbl (0.48 by 7.56 um, symmetry X and Y), which is defined in lef/hitmr.lef. A block must lay rows of this site only where the lower rail is VSS.
 
-Devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um at 1.2 V. Nets that join the two halves cross the VDD rail in GatPoly. No metal above Metal1 lies within 0.43 um of a rail centre, because the block's power grid drops via stacks onto the rails. Pins are on Metal1, and Metal2 inside a cell is vertical on the 0.48 um grid and appears as OBS in the LEF.
+Devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um at 1.2 V. Nets that join the two halves cross the VDD rail in GatPoly, as one gate line through both halves with the well tie cut around it. No metal above Metal1 lies within 0.43 um of a rail centre, because the block's power grid drops via stacks onto the rails. Pins are Metal1 bars in a channel, each long enough for two Via1 sites on the 0.48 um grid with the track above it kept clear. Metal2 inside a cell runs vertically over diffusion contact columns (x = 0.26 + 0.68 k um), not on the block's Metal2 track grid; it lies inside the pin of its net or in OBS in the LEF.
+
+Generator
+---------
+
+``make cell CELL=NAME`` runs the generator on one cell description in hitmr/cells, one step a module:
+
+1. hitmr.circuits reads the description and checks it: every device has its terminals, every net is declared, every width is positive and on the 10 nm grid, and the kit is ihp-sg13g2 (hitmr.tech).
+2. hitmr.tech holds the template's numbers, each rule with its section of the SG13G2 Layout Rules, and the number of Metal1 tracks that a half's channel holds between its tallest NMOS and PMOS.
+3. hitmr.place orders the fingers with CP-SAT: the half, column and orientation of every finger, diffusion shared only on one net, a gate line through both halves for every net that reaches both, and in each half no more segments over a column than its tracks (the density constraint). It minimises the sum of the width (1000 for each position of 0.34 um), 2500 for every diffusion stub that would have to cross another net's segment, and the segments' spans in positions.
+4. hitmr.place.assign_tracks, a second CP-SAT model on the fixed placement, gives each net's segment its track.
+5. hitmr.route routes each half with z3 over the Metal1 tracks and Metal2 columns, with the spacing of Via1 landings and gate pads written into the constraints. It first allows no more metal than the straight routes of the track assignment, then a fixed series of larger budgets, and last none.
+6. hitmr.draw draws the layout with klayout.db into build/gds/CELL.gds, and hitmr.abstract writes the LEF from the drawn shapes.
+
+Every solver call has one worker, a fixed seed and a limit by count (CP-SAT deterministic time, z3 rlimit); an undecided call stops the cell with its name and step. The generator tries a fixed list of foldings (as described, then the widest device of each kind in two fingers, then the two widest), and for each up to four placements, each excluding those before; there is no other router. hitmr_stbuf_1 is routed with its output inverter in two fingers.
 
 Cells
 -----
@@ -81,5 +95,15 @@ Views
    * - timing and power
      - lib/hitmr_CORNER.lib
      - the characteriser, not built yet
+
+Rules for parts not built yet
+-----------------------------
+
+These rules come from a second review of the plan (design_review.rst, cases from the second review). Each part is listed in signoff/pending until it is built, and each rule is part of its description.
+
+- TMR flip-flop placement: sensitive diffusions of different copies (storage and clock nodes) keep a minimum distance, with its published source, as a hard constraint of the placement; the distance is measured on the drawn layout and reported for each flip-flop.
+- Constraint searches of the TMR flip-flops (setup, hold, recovery, removal and pulse width): a trial passes only if Q and the storage nodes of all three copies hold the right value after the edge.
+- CLK to Q of the TMR flip-flops: also characterised with each copy in turn held at its old value; the slowest result is published for setup analysis, and the delay with all copies switching is kept for hold analysis.
+- hysteresis_tmrstdfpq_1: the bench reads all three filtered nodes in every run and prints the least width, the VIH furthest from 66.5% and the VIL furthest from 33.5% of VDD.
 
 The sign-off corners are typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C). Items that are not met or not built yet are listed in signoff/pending. The findings of the design review and the tests that cover them are in design_review.rst, and the CI budget is in budget.rst.

@@ -1,9 +1,3 @@
-"""The LEF abstract of the drawn cells, and the library's double-height site.
-
-Every Metal1 and Metal2 shape of a port's net goes into that pin's port; the metal of the
-internal nets goes into OBS. Rectangles come from the drawn shapes, merged and cut into
-horizontal stripes, so the abstract always matches the layout.
-"""
 import klayout.db as db
 
 from hitmr import tech
@@ -46,6 +40,7 @@ def site():
 
 
 def macro(circuit, drawing):
+    """A port's pin holds every Metal1 and Metal2 shape of its net; other nets' metal is OBS."""
     name = circuit.name
     lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {um(drawing.width)} BY {um(drawing.height)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
@@ -76,6 +71,18 @@ def macro(circuit, drawing):
         lines += ["  OBS"] + obstruction + ["  END"]
     lines.append(f"END {name}")
     return lines
+
+
+def replace_macro(text, circuit, drawing):
+    """The library's LEF with one cell's macro written afresh, or added before END LIBRARY."""
+    name = circuit.name
+    fresh = "\n".join(macro(circuit, drawing)) + "\n"
+    start = text.find(f"MACRO {name}\n")
+    if start < 0:
+        end_library = text.rindex("END LIBRARY")
+        return text[:end_library] + fresh + "\n" + text[end_library:]
+    end = text.index(f"END {name}\n", start) + len(f"END {name}\n")
+    return text[:start] + fresh + text[end:]
 
 
 def write_lef(cells):

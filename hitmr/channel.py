@@ -49,22 +49,6 @@ def sites(lo, hi):
     return [tech.M2_OFFSET + k * tech.M2_PITCH for k in range(first, last + 1)]
 
 
-def pin_window(lo, hi, limit):
-    """Grow a bar from lo..hi, to the right first, until it offers two Via1 sites."""
-    grow_right = True
-    while len(sites(lo, hi)) < 2:
-        if grow_right and hi < limit:
-            hi += 1
-        elif lo > 0:
-            lo -= 1
-        elif hi < limit:
-            hi += 1
-        else:
-            return None
-        grow_right = not grow_right
-    return lo, hi
-
-
 def build(circuit, placement):
     """The channel problem of each half, from the segments that the placement chose."""
     halves = []

@@ -1,10 +1,3 @@
-"""The generator's own checks on a drawn cell, beside signoff's.
-
-rail_clearance: no shape above Metal1 (Via1, Metal2) comes within RAIL_KEEPOUT of a rail
-centre, so that the block's power grid can drop its Metal2 pads on any rail (design review 2).
-halves_in_poly: every net that crosses the middle VDD rail does so in GatPoly; the only metal
-over the rail band is the VDD net's own.
-"""
 from pathlib import Path
 
 import klayout.db as db

@@ -1,4 +1,3 @@
-"""hitmr commands: python -m hitmr.cli cell NAME | views"""
 import argparse
 import json
 import sys
@@ -21,15 +20,12 @@ def write_views(cells):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hitmr")
     sub = parser.add_subparsers(dest="command", required=True)
-    one = sub.add_parser("cell", help="generate one cell's layout and abstract into build/")
+    one = sub.add_parser("cell", help="one cell's layout, its macro in lef/hitmr.lef, and the netlists")
     one.add_argument("name")
-    sub.add_parser("library", help="generate every cell and write lef/, spice/ and verilog/")
+    sub.add_parser("library", help="every cell's layout, lef/hitmr.lef and the netlists")
     args = parser.parse_args(argv)
     try:
-        if args.command == "cell":
-            names = [args.name]
-        else:
-            names = circuits.cell_names()
+        names = [args.name] if args.command == "cell" else circuits.cell_names()
         made = []
         for name in names:
             circuit, drawing, stats = generate.generate(name, BUILD)
@@ -37,13 +33,16 @@ def main(argv=None):
             (BUILD / "gds" / f"{name}.stats.json").write_text(json.dumps(stats, indent=1, sort_keys=True) + "\n")
             print(f"{name}: {stats['width_um']} um wide, folding {stats['folding']}, "
                   f"{stats['placements']} placements, {stats['routings']} routings, {stats['cpu_seconds']} s")
-        if args.command == "library":
-            Path("lef").mkdir(exist_ok=True)
-            Path("lef/hitmr.lef").write_text(abstract.write_lef(made))
-            write_views(names)
+        lef = Path("lef/hitmr.lef")
+        lef.parent.mkdir(exist_ok=True)
+        if args.command == "library" or not lef.is_file():
+            text = abstract.write_lef(made) if args.command == "library" else abstract.write_lef([])
         else:
-            (BUILD / "lef").mkdir(parents=True, exist_ok=True)
-            (BUILD / "lef" / f"{args.name}.lef").write_text(abstract.write_lef(made))
+            text = lef.read_text()
+        if args.command == "cell":
+            text = abstract.replace_macro(text, *made[0])
+        lef.write_text(text)
+        write_views(circuits.cell_names())
     except (generate.GenerationError, circuits.CircuitError, ValueError) as error:
         print(f"hitmr: {error}", file=sys.stderr)
         return 1

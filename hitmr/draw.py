@@ -1,9 +1,3 @@
-"""Draw a placed and routed cell with klayout.db, in the kit's layers.
-
-Coordinates are in nm (the database unit is 1 nm). The lower half is drawn as it lies; the
-upper half is the same construction mirrored about the cell's middle, so that both halves
-put their NMOS next to a VSS rail and their PMOS next to the shared VDD rail.
-"""
 from dataclasses import dataclass, field
 
 import klayout.db as db

@@ -1,14 +1,8 @@
-"""The generator's steps for one cell: folding, placement, tracks, routing, drawing, abstract.
-
-Every solver call is limited by a count and seeded. The loop tries a fixed list of foldings,
-and for each a fixed number of placements, each one excluding the placements before it; a
-placement whose channel cannot be routed is followed by the next one. There is no other router.
-"""
 import dataclasses
 import time
 from pathlib import Path
 
-from hitmr import abstract, channel, circuits, draw, place, route, tech
+from hitmr import channel, circuits, draw, place, route, tech
 
 PLACEMENTS_PER_FOLDING = 4
 FOLDINGS = 3
@@ -37,8 +31,13 @@ def foldings(circuit):
 
 
 def layout(circuit, log=None):
-    """Place and route a circuit; returns (circuit as folded, placement, halves, routes, stats)."""
-    stats = {"placements": 0, "track_assignments": 0, "routings": 0, "place_branches": 0, "route_rlimit": 0, "attempts": []}
+    """Place and route a circuit; returns (circuit as folded, placement, halves, routes, stats).
+
+    A fixed list of foldings is tried, and for each a fixed number of placements, each one
+    excluding those before it. A placement whose channel cannot be routed is followed by the
+    next one; an undecided solver call stops the cell.
+    """
+    stats = {"placements": 0, "track_assignments": 0, "routings": 0, "z3_checks": 0, "place_branches": 0, "route_rlimit": 0, "attempts": []}
     tried = []
     for plan, folded in enumerate(foldings(circuit)):
         excluded = []
@@ -74,6 +73,7 @@ def layout(circuit, log=None):
                     failed = error
                     break
                 stats["route_rlimit"] += routes[half.index].get("_stats", {}).get("rlimit count", 0)
+                stats["z3_checks"] += routes[half.index].get("_stats", {}).get("checks", 0)
             stats["attempts"].append((plan, attempt, "routed" if failed is None else "unsat"))
             if failed is None:
                 stats["folding"] = plan

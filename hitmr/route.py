@@ -102,7 +102,7 @@ def route(cell, half, rlimit=RLIMIT, steps=SLACK_STEPS):
     if not half.segments:
         return {}
     failure = None
-    for slack in steps:
+    for checks, slack in enumerate(steps, 1):
         try:
             result = route_once(cell, half, rlimit, slack)
         except RoutingError as error:
@@ -111,6 +111,7 @@ def route(cell, half, rlimit=RLIMIT, steps=SLACK_STEPS):
             failure = error
             continue
         result["_stats"]["slack"] = slack
+        result["_stats"]["checks"] = checks
         return result
     raise failure
 

@@ -71,3 +71,13 @@ def test_clearance_of_a_missing_or_garbled_layout(tmp_path):
     garbled.write_bytes(b"\x00\x06\x00\x02\x00\x05not a stream")
     with pytest.raises(checks.CheckError):
         checks.rail_clearance(garbled)
+
+
+def test_one_macro_rewritten_in_place(generated):
+    circuit = circuits.load("hitmr_stbuf_1")
+    drawing = generated["hitmr_stbuf_1"][1]
+    text = Path("lef/hitmr.lef").read_text()
+    assert abstract.replace_macro(text, circuit, drawing) == text
+    empty = abstract.write_lef([])
+    added = abstract.replace_macro(empty, circuit, drawing)
+    assert added == abstract.write_lef([(circuit, drawing)])

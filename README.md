@@ -7,7 +7,7 @@ hitmr is a library of radiation-tolerant standard cells for the IHP SG13G2 proce
 | command | effect |
 | --- | --- |
 | `make` | creates the Python environment in .venv if it is missing and builds the library (layout, LEF, SPICE, Verilog and extraction of every built cell) |
-| `make check` | runs the unit tests, builds the library, runs `signoff run signoff/hitmr.toml` and prints signoff/pending |
+| `make check` | runs the unit tests, builds the library, runs `signoff run signoff/hitmr.toml` and prints the time of each stage |
 
 The sizing loop and characterisation are not built yet, so `make` uses the committed sizes and writes no Liberty.
 
@@ -25,4 +25,4 @@ The library is judged by the machine's `signoff` command (/usr/local/bin/signoff
 | z3 | Metal1 and Metal2 routing | PyPI |
 | ngspice | characterisation and benches, once they are built | the machine |
 
-The kit is read from $PDK_ROOT/ihp-sg13g2. The Python packages are pinned in pyproject.toml and installed by `make`. CI runs .ci/run, which installs the Debian and Python packages that these commands use and runs `make check`.
+The kit is read from $PDK_ROOT/ihp-sg13g2. The Python packages are pinned in pyproject.toml and installed by `make`. CI runs .ci/run, which installs the Debian and Python packages that these commands use, runs `make check` and prints signoff/pending.
