@@ -21,7 +21,7 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - Cell Metal2 near the middle VDD rail shorts to the block's power grid, whose via stacks put Metal2 pads on the rails wherever a stripe crosses them. One crossing collides in about 3.7% of placements, so a block with 20 to 40 crossings shorts with a probability of 50 to 80%.
      - high
      - No metal above Metal1 lies within 0.43 um of a rail centre. Nets between the halves cross in GatPoly, as a gate column through both halves or a poly jumper through a gap in the well tie.
-     - tests/test_generator.py::test_rail_clearance checks the clearance in every generated cell. The block variant with each TMR flip-flop under a stripe is open until the block is built.
+     - tests/test_layout.py::test_no_metal_above_metal1_near_a_rail runs hitmr.checks.rail_clearance (Via1 and Metal2 against 0.43 um) on every generated cell, and tests/test_layout.py::test_halves_meet_in_poly_only checks that no metal but VDD's lies on the middle rail. The check itself is tested with a bar just inside and just outside the limit. The block placement with a cell under a TopMetal1 stripe is open until the block is built.
    * - 3
      - The block flow deletes or exchanges hitmr cells. remove_buffers removes buffers, and repair_timing's unbuffer, sizeup and swap can exchange cells with equal footprints, so the routed check finds cells missing.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - Every planted fault rebuilds and characterises the whole library, so three faults cost three full builds.
      - high
      - ``make cell CELL=NAME`` regenerates one cell without characterisation, and every fault uses it as its build. voter_bypassed names a corner row, not a mismatch row.
-     - Open. ``make cell`` exists. The timing of ``signoff run --only faults`` comes with the first fault.
+     - ``make cell CELL=NAME`` regenerates one cell's layout, its macro in lef/hitmr.lef and the netlists, in about 7 s for hitmr_stbuf_1 (budget.rst). The timing of ``signoff run --only faults`` is open until the first fault comes with the hysteresis bench.
    * - 8
      - With one voter input stuck, most delay measures of the vote bench find no crossing, and the run is voided instead of failed.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - A half's channel holds only a few Metal1 tracks, and widening the cell adds none, so a retry loop that only widens returns the same failing order.
      - medium
      - The track count is computed from the rules and the tallest device in each row. Placement has a density constraint at each column boundary, and the tallest devices are folded before the cell is widened.
-     - tests/test_tech.py checks the track formula. Worked from the template's own rules, the formula gives 2 tracks for a 0.74 um NMOS with a 1.12 um PMOS and 5 tracks for 0.37 um and 0.56 um fingers. The review's figure of 3 tracks did not include pSD.i and pSD.j of the SG13G2 Layout Rules, which keep each row 0.30 um from the tie implant and from the other row's implant. The density test and drawn checks on hitmr_tmrdfpq_1 are open until that cell is built.
+     - tests/test_tech.py::test_tracks_by_hand works the formula by hand for four device pairs. It gives 2 tracks for a 0.74 um NMOS with a 1.12 um PMOS and 5 tracks for 0.37 um and 0.56 um fingers. The review's figure of 3 tracks did not include pSD.i and pSD.j of the SG13G2 Layout Rules, which keep each row 0.30 um from the tie implant and from the other row's implant. tests/test_place.py::test_density_one_below_fails and test_density_at_limit_succeeds place hitmr_stbuf_1 with 2 tracks a half (infeasible) and 3 (solved). The generator folds the widest devices before it tries other placements, and it never widens a cell without a new order (hitmr.generate). hitmr_stbuf_1 is routed with its output inverter in two fingers. The drawn checks on hitmr_tmrdfpq_1 are open until that cell is built.
    * - 10
      - The sizing loop cannot finish one pattern-search step of a TMR flip-flop with 80 free widths.
      - medium
@@ -66,12 +66,12 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - Double-height cells on CoreSite rows are placed on rows whose lower rail is VDD. In the stock ihp-sg13g2 flow, 5 of 8 stand-in instances landed on such rows, which shorts VSS to VDD.
      - high
      - The library's LEF defines its own double site, and every cell uses it. The block names the site in ADDITIONAL_SITES, and library.abuts names the kit cells for the abutment check.
-     - lef/hitmr.lef defines the site hitmr_dbl and every cell uses it, which the lef check of ``signoff run`` compares with the layout. The routed check is open until the block is built.
+     - lef/hitmr.lef defines the site hitmr_dbl and every cell uses it (tests/test_layout.py::test_abstract_uses_the_double_site). In the CI run of commit c9c9e9a, the lef check passed and the abutment check laid hitmr_stbuf_1 beside sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1 without a violation. The routed check is open until the block is built.
 
 Cases from the second review
 ----------------------------
 
-A second review of the plan found four more cases by reading the plan and the specification, without simulation. Each concerns a part that is not built yet, so none has been simulated, and each is listed in signoff/pending. The rule below will be written into that part's description when it is built.
+A second review of the plan found four more cases by reading the plan and the specification, without simulation. Each concerns a part that is not built yet, so none has been simulated here, and each is listed in signoff/pending. Each rule below is part of the description of its part in index.rst (rules for parts not built yet), and the part is built to it.
 
 .. list-table::
    :header-rows: 1
