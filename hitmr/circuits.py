@@ -80,9 +80,13 @@ def parse(text, where="<text>"):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise CircuitError(f"{where}: not readable: {error}") from error
-    for key in ("cell", "inputs", "outputs", "nets", "sizes", "device", "function"):
+    for key in ("cell", "kit", "inputs", "outputs", "nets", "sizes", "device", "function"):
         if key not in data:
             raise CircuitError(f"{where}: missing key '{key}'")
+    try:
+        tech.check_kit(data["kit"])
+    except tech.TechError as error:
+        raise CircuitError(f"{where}: {error}") from error
     name = data["cell"]
     sizes = {}
     for role, value in data["sizes"].items():

@@ -16,6 +16,7 @@ PLAN_TABLE = {
 
 GOOD = """
 cell = "case_inv"
+kit = "ihp-sg13g2"
 inputs = ["A"]
 outputs = ["Y"]
 nets = []
@@ -76,6 +77,8 @@ def test_good_case_parses():
     ('type = "sg13_lv_nmos"', 'type = "nokit_nmos"', "unknown device type"),
     ('cell = "case_inv"', '', "missing key 'cell'"),
     ('[sizes]', '[sizes', "not readable"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit 'nokit' is not supported"),
+    ('kit = "ihp-sg13g2"', '', "missing key 'kit'"),
 ])
 def test_garbled_descriptions_fail(old, new, message):
     assert old in GOOD
