@@ -201,7 +201,7 @@ def write_spice(circuits):
     return "\n".join(parts) + "\n"
 
 
-def verilog_module(circuit):
+def verilog_module(circuit, delays=None):
     ports = circuit.outputs + circuit.inputs
     lines = ["`celldefine", f"module {circuit.name} ({', '.join(ports)});"]
     for output in circuit.outputs:
@@ -210,21 +210,29 @@ def verilog_module(circuit):
         lines.append(f"  input {name};")
     lines.append("")
     for output, expression in circuit.function.items():
-        lines.append(f"  assign {output} = {expression};")
+        lines.append(f"  assign {output} = {verilog_expression(expression)};")
     lines.append("")
     lines.append("  specify")
     for output in circuit.outputs:
         for name in circuit.inputs:
-            lines.append(f"    ({name} => {output}) = (0.0, 0.0);")
+            rise, fall = (delays or {}).get((circuit.name, name, output), (0.0, 0.0))
+            lines.append(f"    ({name} => {output}) = ({rise:.3f}, {fall:.3f});")
     lines.append("  endspecify")
     lines.append("endmodule")
     lines.append("`endcelldefine")
     return "\n".join(lines)
 
 
-def write_verilog(circuits):
-    parts = ["// hitmr behavioural models, written by hitmr.circuits from hitmr/cells/*.toml", "`timescale 1ns/1ps"]
+def verilog_expression(expression):
+    return expression.replace("!", "~")
+
+
+def write_verilog(circuits, delays=None):
+    """delays: (cell, input, output) -> (rise, fall) in ns, from the typical Liberty."""
+    source = "the typical Liberty" if delays else "none yet (zero)"
+    parts = ["// hitmr behavioural models, written by hitmr.circuits from hitmr/cells/*.toml",
+             f"// specify delays: {source}", "`timescale 1ns/1ps"]
     for circuit in circuits:
         parts.append("")
-        parts.append(verilog_module(circuit))
+        parts.append(verilog_module(circuit, delays))
     return "\n".join(parts) + "\n"

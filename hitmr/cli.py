@@ -1,49 +1,110 @@
 import argparse
 import json
+import shutil
 import sys
 from pathlib import Path
 
-from hitmr import abstract, circuits, generate
+from hitmr import abstract, characterise, circuits, generate, liberty, spice
 
 BUILD = Path("build")
+# views that make library writes into build/, and make views copies into the repository
+VIEWS = {"lef/hitmr.lef": "build/lef/hitmr.lef", "spice/hitmr.spice": "build/spice/hitmr.spice",
+         "verilog/hitmr.v": "build/verilog/hitmr.v"}
+TYPICAL = "typ_1p20V_25C"
 
 
-def write_views(cells):
-    Path("spice").mkdir(exist_ok=True)
-    Path("verilog").mkdir(exist_ok=True)
-    Path("lef").mkdir(exist_ok=True)
-    loaded = [circuits.load(name) for name in cells]
-    Path("spice/hitmr.spice").write_text(circuits.write_spice(loaded))
-    Path("verilog/hitmr.v").write_text(circuits.write_verilog(loaded))
+def lib_name(corner):
+    return f"hitmr_{corner}"
+
+
+def write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def write_netlists(names, delays=None):
+    loaded = [circuits.load(name) for name in names]
+    write(VIEWS["spice/hitmr.spice"], circuits.write_spice(loaded))
+    write(VIEWS["verilog/hitmr.v"], circuits.write_verilog(loaded, delays))
+
+
+def typical_delays():
+    path = BUILD / "lib" / f"{lib_name(TYPICAL)}.lib"
+    return liberty.specify_delays(path.read_text()) if path.is_file() else None
+
+
+def layout(names, one_cell):
+    made = []
+    for name in names:
+        circuit, drawing, stats = generate.generate(name, BUILD)
+        made.append((circuit, drawing))
+        write(BUILD / "gds" / f"{name}.stats.json", json.dumps(stats, indent=1, sort_keys=True) + "\n")
+        print(f"{name}: {stats['width_um']} um wide, folding {stats['folding']}, "
+              f"{stats['placements']} placements, {stats['routings']} routings, {stats['cpu_seconds']} s")
+    lef = Path(VIEWS["lef/hitmr.lef"])
+    if one_cell:
+        text = lef.read_text() if lef.is_file() else Path("lef/hitmr.lef").read_text()
+        text = abstract.replace_macro(text, *made[0])
+    else:
+        text = abstract.write_lef(made)
+    write(lef, text)
+    write_netlists(circuits.cell_names(), typical_delays())
+
+
+def characterise_library(names):
+    results = characterise.characterise(names)
+    areas = liberty.areas(VIEWS["lef/hitmr.lef"])
+    for corner_name, corner in spice.corners().items():
+        cells = [(circuits.load(name), results[(name, corner_name)]) for name in names]
+        write(BUILD / "lib" / f"{lib_name(corner_name)}.lib",
+              liberty.library(lib_name(corner_name), corner, cells, areas))
+        print(f"{lib_name(corner_name)}.lib: {len(cells)} cells")
+    write_netlists(circuits.cell_names(), typical_delays())
+
+
+def copy_views():
+    pairs = dict(VIEWS)
+    for corner_name in spice.corners():
+        pairs[f"lib/{lib_name(corner_name)}.lib"] = f"build/lib/{lib_name(corner_name)}.lib"
+    for committed, built in pairs.items():
+        if not Path(built).is_file():
+            raise FileNotFoundError(f"{built} is not built; run make library first")
+        Path(committed).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(built, committed)
+        print(f"{built} -> {committed}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hitmr")
     sub = parser.add_subparsers(dest="command", required=True)
-    one = sub.add_parser("cell", help="one cell's layout, its macro in lef/hitmr.lef, and the netlists")
+    one = sub.add_parser("cell", help="one cell's layout, its macro in the LEF, and the netlists, into build/")
     one.add_argument("name")
-    sub.add_parser("library", help="every cell's layout, lef/hitmr.lef and the netlists")
+    sub.add_parser("layout", help="every cell's layout, the LEF and the netlists, into build/")
+    sub.add_parser("characterise", help="Liberty of every cell at every corner, and the Verilog delays, into build/")
+    sub.add_parser("views", help="copy the built views into lef/, lib/, spice/ and verilog/")
+    study = sub.add_parser("schmitt", help="the Schmitt study into doc/schmitt.rst")
+    study.add_argument("rest", nargs=argparse.REMAINDER)
+    report = sub.add_parser("montecarlo", help="the Monte Carlo report into doc/montecarlo.rst")
+    report.add_argument("rest", nargs=argparse.REMAINDER)
     args = parser.parse_args(argv)
+    if args.command == "schmitt":
+        from hitmr import schmitt
+        return schmitt.main(args.rest)
+    if args.command == "montecarlo":
+        from hitmr import montecarlo
+        return montecarlo.main(args.rest)
     try:
-        names = [args.name] if args.command == "cell" else circuits.cell_names()
-        made = []
-        for name in names:
-            circuit, drawing, stats = generate.generate(name, BUILD)
-            made.append((circuit, drawing))
-            (BUILD / "gds" / f"{name}.stats.json").write_text(json.dumps(stats, indent=1, sort_keys=True) + "\n")
-            print(f"{name}: {stats['width_um']} um wide, folding {stats['folding']}, "
-                  f"{stats['placements']} placements, {stats['routings']} routings, {stats['cpu_seconds']} s")
-        lef = Path("lef/hitmr.lef")
-        lef.parent.mkdir(exist_ok=True)
-        if args.command == "library" or not lef.is_file():
-            text = abstract.write_lef(made) if args.command == "library" else abstract.write_lef([])
-        else:
-            text = lef.read_text()
         if args.command == "cell":
-            text = abstract.replace_macro(text, *made[0])
-        lef.write_text(text)
-        write_views(circuits.cell_names())
-    except (generate.GenerationError, circuits.CircuitError, ValueError) as error:
+            layout([args.name], one_cell=True)
+        elif args.command == "layout":
+            layout(circuits.cell_names(), one_cell=False)
+        elif args.command == "characterise":
+            characterise_library(circuits.cell_names())
+        else:
+            copy_views()
+    except (generate.GenerationError, circuits.CircuitError, characterise.MeasureError, spice.SpiceError,
+            liberty.LibertyError, FileNotFoundError, ValueError) as error:
         print(f"hitmr: {error}", file=sys.stderr)
         return 1
     return 0

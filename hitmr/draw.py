@@ -196,6 +196,16 @@ def linked(placement):
     return result
 
 
+def lonely(placement, net):
+    """A net with one diffusion terminal and nothing else, such as a cut source."""
+    count = 0
+    for half in (0, 1):
+        for kind in ("nmos", "pmos"):
+            count += sum(1 for n, _ in placement.contacts(half, kind).values() if n == net)
+    gates = sum(1 for p in placement.placed if p.column.gate == net)
+    return count == 1 and gates == 0
+
+
 def draw_tie(drawing, y, cuts):
     w = drawing.width
     tie = tech.TIE_HEIGHT // 2
@@ -311,7 +321,11 @@ def draw_half(drawing, circuit, placement, half, routes):
             side = VIA // 2 + VIA_SIDE
             m.add("Metal1", x - side, vy - reach, x + side, vy + reach, net)
         if not (stub or rail or straight or row_via):
-            raise DrawError(f"{circuit.name}: {kind} contact {net} at {position} in half {half.index} meets nothing")
+            if lonely(placement, net):
+                vy = g.via_y(kind, width)
+                m.add("Metal1", x - AREA_PAD // 2, vy - AREA_PAD // 2, x + AREA_PAD // 2, vy + AREA_PAD // 2, net)
+            else:
+                raise DrawError(f"{circuit.name}: {kind} contact {net} at {position} in half {half.index} meets nothing")
 
     # the channel's Metal1 and Metal2
     for net, r in sorted(routes.items()):

@@ -262,9 +262,12 @@ def place(circuit, tracks=None, limit=PLACE_LIMIT, exclude=(), min_width=0):
             count = model.NewBoolVar("")
             model.Add(sum(side(c, h) for _, c, _ in ends) >= 2).OnlyEnforceIf(count)
             model.Add(sum(side(c, h) for _, c, _ in ends) <= 1).OnlyEnforceIf(count.Not())
+            model.Add(segment["hi"] <= width + 1).OnlyEnforceIf(segment["active"])
             if port:
                 segment["pin"] = model.NewBoolVar(f"pin_{net}{h}")
                 model.AddMaxEquality(segment["active"], [count, segment["pin"]])
+                # a pin bar must meet its own net's terminals in its half
+                model.Add(sum(side(c, h) for _, c, _ in ends) >= 1).OnlyEnforceIf(segment["pin"])
                 model.Add(segment["track"] <= half_tracks[h] - 2).OnlyEnforceIf(segment["pin"])
                 need = model.NewIntVar(0, span + 2, "")
                 model.AddElement(segment["lo"], reach, need)
@@ -440,7 +443,7 @@ def place(circuit, tracks=None, limit=PLACE_LIMIT, exclude=(), min_width=0):
             "lo": engine.Value(segment["lo"]), "hi": engine.Value(segment["hi"]),
             "track": engine.Value(segment["track"]),
             "pin": segment["pin"] is not None and bool(engine.Value(segment["pin"])),
-            "partners": [pos for partner, pos in segment.get("partners", []) if engine.Value(partner)],
+            "partners": [engine.Value(pos) for partner, pos in segment.get("partners", []) if engine.Value(partner)],
         })
     result.crossings = sum(engine.Value(c) for c in crossings)
     result.stats = {"status": engine.StatusName(status), "objective": engine.ObjectiveValue(),

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hitmr import abstract, checks, circuits, generate, tech
+from hitmr import abstract, checks, circuits, generate, liberty, tech
 
 
 def test_generation_is_repeatable(generated, tmp_path):
@@ -31,7 +31,8 @@ def test_committed_abstract_is_current(generated):
 def test_committed_netlists_are_current():
     loaded = [circuits.load(name) for name in circuits.cell_names()]
     assert Path("spice/hitmr.spice").read_text() == circuits.write_spice(loaded)
-    assert Path("verilog/hitmr.v").read_text() == circuits.write_verilog(loaded)
+    delays = liberty.specify_delays(Path("lib/hitmr_typ_1p20V_25C.lib").read_text())
+    assert Path("verilog/hitmr.v").read_text() == circuits.write_verilog(loaded, delays)
 
 
 def test_abstract_uses_the_double_site(generated):

@@ -1,4 +1,5 @@
 // hitmr behavioural models, written by hitmr.circuits from hitmr/cells/*.toml
+// specify delays: the typical Liberty
 `timescale 1ns/1ps
 
 `celldefine
@@ -9,7 +10,7 @@ module hitmr_stbuf_1 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.0, 0.0);
+    (A => X) = (0.233, 0.270);
   endspecify
 endmodule
 `endcelldefine

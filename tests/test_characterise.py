@@ -1,0 +1,118 @@
+import pytest
+
+from hitmr import characterise as ch, circuits, liberty
+
+# a straight ramp from 0 to 1.2 V between 1 ns and 2 ns, sampled every 0.1 ns, held after
+TIMES = [0.1e-9 * k for k in range(31)]
+RAMP = [min(max((t - 1e-9) / 1e-9, 0.0), 1.0) * 1.2 for t in TIMES]
+FALL = [1.2 - v for v in RAMP]
+
+
+def test_crossing_on_each_edge():
+    # half of VDD is passed 1.5 ns into the rise, and 1.5 ns into the fall
+    assert ch.crossing(TIMES, RAMP, 0.6, "rise") == pytest.approx(1.5e-9)
+    assert ch.crossing(TIMES, FALL, 0.6, "fall") == pytest.approx(1.5e-9)
+
+
+def test_crossing_edge_is_not_swapped():
+    with pytest.raises(ch.MeasureError, match="no fall crossing"):
+        ch.crossing(TIMES, RAMP, 0.6, "fall")
+    with pytest.raises(ch.MeasureError, match="no rise crossing"):
+        ch.crossing(TIMES, FALL, 0.6, "rise")
+
+
+def test_crossing_picks_the_edge_asked_for():
+    # a pulse rises at 1.5 ns and falls at 2.5 ns through 0.6 V
+    pulse = [1.2 if 1.5e-9 <= t <= 2.5e-9 else 0.0 for t in TIMES]
+    rise = ch.crossing(TIMES, pulse, 0.6, "rise")
+    fall = ch.crossing(TIMES, pulse, 0.6, "fall")
+    assert 1.4e-9 < rise <= 1.5e-9 < 2.5e-9 < fall <= 2.6e-9
+
+
+def test_crossing_just_past_the_end():
+    # clipped at 1.19 V: 1.18 V lies between the samples 1.08 V (1.9 ns) and 1.19 V (2.0 ns)
+    short = [min(v, 1.19) for v in RAMP]
+    assert ch.crossing(TIMES, short, 1.18, "rise") == pytest.approx(1.9e-9 + 0.1e-9 * 0.10 / 0.11)
+    with pytest.raises(ch.MeasureError):
+        ch.crossing(TIMES, short, 1.2, "rise")
+
+
+def test_transition_of_a_known_ramp():
+    # 20% to 80% of a 1 ns full ramp is 0.6 ns, on either edge
+    assert ch.transition(TIMES, RAMP, 1.2, "rise") == pytest.approx(0.6e-9)
+    assert ch.transition(TIMES, FALL, 1.2, "fall") == pytest.approx(0.6e-9)
+
+
+def test_integral_of_a_known_current():
+    assert ch.integrate(TIMES, [2.0] * len(TIMES)) == pytest.approx(6e-9)
+
+
+def test_leakage_picks_the_state_asked_for():
+    states = [("low", 158.3), ("high", 76.7)]
+    assert ch.pick_leakage(states, "low") == 158.3
+    assert ch.pick_leakage(list(reversed(states)), "low") == 158.3
+    assert ch.pick_leakage(states, "high") == 76.7
+    with pytest.raises(ch.MeasureError):
+        ch.pick_leakage(states, "other")
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_waveform_files(tmp_path):
+    good = write(tmp_path / "good.txt", "0 0 0 1\n1e-9 1 1e-9 0\n")
+    times, (first, second) = ch.read_wrdata(good, 2)
+    assert times == [0.0, 1e-9] and first == [0.0, 1.0] and second == [1.0, 0.0]
+    with pytest.raises(ch.MeasureError, match="no waveform"):
+        ch.read_wrdata(tmp_path / "missing.txt", 2)
+    with pytest.raises(ch.MeasureError, match="truncated"):
+        ch.read_wrdata(write(tmp_path / "short.txt", "0 0 0 1\n"), 2)
+    with pytest.raises(ch.MeasureError, match="fields"):
+        ch.read_wrdata(write(tmp_path / "cut.txt", "0 0 0 1\n1e-9 1 1e-9\n"), 2)
+    with pytest.raises(ch.MeasureError, match="not a number"):
+        ch.read_wrdata(write(tmp_path / "garbled.txt", "0 0 0 1\n1e-9 x 1e-9 0\n"), 2)
+    with pytest.raises(ch.MeasureError, match="NaN"):
+        ch.read_wrdata(write(tmp_path / "nan.txt", "0 0 0 1\n1e-9 nan 1e-9 0\n"), 2)
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(ch.MeasureError, match="no extracted netlist"):
+        ch.ports(tmp_path / "hitmr_stbuf_1.spice", "hitmr_stbuf_1")
+    other = write(tmp_path / "other.spice", ".subckt other X A VDD VSS\n.ends\n")
+    with pytest.raises(ch.MeasureError, match="no subcircuit"):
+        ch.ports(other, "hitmr_stbuf_1")
+
+
+def test_unfinished_run_fails(tmp_path):
+    arc = ch.Arc("A", "X", "rise", "rise")
+    with pytest.raises(ch.MeasureError, match="no waveform"):
+        ch.measure_arc(tmp_path, arc, 1.2)
+
+
+def test_arcs_follow_the_function():
+    arcs = ch.arcs(circuits.load("hitmr_stbuf_1"))
+    assert {(a.input_edge, a.output_edge) for a in arcs} == {("rise", "rise"), ("fall", "fall")}
+    inverter = circuits.load("hitmr_stbuf_1")
+    inverter.function = {"X": "!A"}
+    assert {(a.input_edge, a.output_edge) for a in ch.arcs(inverter)} == {("rise", "fall"), ("fall", "rise")}
+
+
+def test_specify_delays_read_back():
+    text = "\n".join([
+        "cell (c) {", "pin (X) {", 'related_pin : "A";', "cell_rise (t) {", 'index_1 ("1, 2");',
+        "values ( \\", '"0.1, 0.2", \\', '"0.3, 0.4" \\', ");", "}", "cell_fall (t) {",
+        "values ( \\", '"0.5, 0.6", \\', '"0.7, 0.8" \\', ");", "}"])
+    assert liberty.specify_delays(text) == {("c", "A", "X"): (0.4, 0.8)}
+    with pytest.raises(liberty.LibertyError, match="garbled"):
+        liberty.specify_delays(text.replace('"0.3, 0.4"', '"0.3"'))
+    with pytest.raises(liberty.LibertyError, match="missing"):
+        liberty.specify_delays(text.split("cell_fall")[0])
+
+
+def test_areas_from_the_lef(tmp_path):
+    lef = write(tmp_path / "a.lef", "MACRO c\n  SIZE 5.28 BY 7.56 ;\nEND c\n")
+    assert liberty.areas(lef) == {"c": pytest.approx(39.9168)}
+    with pytest.raises(liberty.LibertyError, match="no LEF"):
+        liberty.areas(tmp_path / "none.lef")
