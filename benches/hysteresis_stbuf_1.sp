@@ -8,7 +8,10 @@ va a 0 pwl(0 0 {tramp} {vdd} {2 * tramp} 0)
 xdut x a vdd vss hitmr_stbuf_1
 cload x 0 2f
 
-.tran 20n {2 * tramp}
+* a tight reltol carries the regenerative snap of y1; at the default some mismatch samples
+* stop with a time step too small
+.option reltol=1e-4
+.tran 20n {2 * tramp} 0 20n
 
 .control
 run
