@@ -339,7 +339,9 @@ def commit():
     except (OSError, subprocess.CalledProcessError) as error:
         raise SchmittError(f"cannot read the git commit: {error}") from error
     name = head.stdout.strip()
-    return f"{name} with uncommitted changes" if status.stdout.strip() else name
+    # pages under doc/ do not change a run, so a rerun after committing them reads as clean
+    changed = [line for line in status.stdout.splitlines() if not line[3:].startswith("doc/")]
+    return f"{name} with uncommitted changes" if changed else name
 
 
 def command_line(argv):
