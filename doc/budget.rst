@@ -1,63 +1,61 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on the machine that runs it, which may have only 2 cores. The budget is kept as counts of simulations and solver calls, each with its cost. The estimates come from single-thread ngspice runs of kit-cell stand-ins with the kit's models, and the extracted cells are expected to be slower.
+CI must finish within 60 minutes on the machine that runs it, which may have only 2 cores. The budget is kept as counts of simulations and solver calls, each with its cost. The plan's estimates came from single-thread ngspice runs of kit-cell stand-ins with the kit's models. The measured figures below come from hitmr_stbuf_1, the only cell built so far.
 
 Stages
 ------
-
-The measured column holds the stage times that ``make check`` printed in the CI run of commit c9c9e9a (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone, on a machine where ``nproc`` reports 8 cores). Only hitmr_stbuf_1 is built, and nothing is characterised yet.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - count in the plan
-     - estimated cost
      - estimated CPU minutes
-     - measured
-   * - unit tests
-     - 45 tests, two generations of every cell among them
-     -
-     -
-     - 46 s
-   * - generation and extraction
+     - measured count
+     - measured cost
+   * - generation
      - 9 cells
-     - about 1 core-minute a cell
      - 9
-     - 11 s for one cell (make library)
+     - 1 cell
+     - 7.2 s on one core (below)
    * - delay tables, 2 corners
      - 8 combinational arcs and 7 flip-flop tables a corner
-     - 5 s a combinational table, 50 s a flip-flop table
      - 13
-     - not built
+     - 2 arcs a corner, each one ngspice process of 49 transient runs, with one process for leakage and two for input capacitance
+     - 50 s of CPU for both corners (0.25 s a point), 24 s wall under ``taskset -c 0,1``
    * - constraints, 2 corners
      - 34 searches of 4 points and 6 steps, 11 pulse widths of 6 steps
-     - 1.2 s a step
      - 36
-     - not built
+     - none yet (no flip-flop)
+     -
    * - block
      - 1
-     -
      - 8
-     - not built (0 s)
+     - not built
+     -
    * - spec rows
      - 3 x 200 hysteresis and 2 x 200 vote samples, about 60 corner runs
-     - 0.4 s a sample, 2 to 5 s a corner run
      - 10
-     - no bench yet
+     - 200 mismatch samples and 2 corner runs of hysteresis_stbuf_1
+     - 114 s of CPU (0.56 s a run), 17 s wall on 8 cores
    * - signoff's own checks
      - DRC, LVS, abutment, arcs, routed
-     -
      - 15
-     - 9 s for one cell (signoff run)
+     - DRC, LVS, extraction, LEF, abutment, logic, liberty and arcs of one cell
+     - about 30 s wall on 8 cores
    * - faults
      - 5 single-cell rebuilds, each with one row run
-     -
      - 8
-     - none listed yet
+     - 2 (cut_m3_feedback and cut_m6_feedback), each a rebuild of hitmr_stbuf_1 and one run of stbuf_1_hysteresis at both corners
+     - 28 s wall on 8 cores for both
 
-The whole of ``make check`` took 66 s in that run. The estimates add up to about 100 CPU minutes, or 50 minutes on 2 cores if every stage keeps both cores busy. Constraint searches are the largest line.
+The spec and characterisation costs were measured at commit bc11eda with ``signoff run signoff/hitmr.toml`` (47 s wall, 160 s of CPU on 8 cores) and with ``taskset -c 0,1 .venv/bin/python -m hitmr.cli characterise``. A mismatch sample of the hysteresis bench costs 0.56 s against the 0.4 s of the estimate, because the bench runs at reltol = 1e-4. At that rate the 1,000 mismatch samples of the full library cost about 9 CPU minutes. The estimates add up to about 100 CPU minutes, or 50 minutes on 2 cores if every stage keeps both cores busy. Constraint searches are the largest line.
+
+CI stage times
+--------------
+
+STAGE_TIMES
 
 Generation of hitmr_stbuf_1
 ---------------------------

@@ -16,7 +16,7 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - A 15% hysteresis floor does not catch a cut M3. With M3 cut, M6 alone still lowers VIL, so the trigger keeps about 16% of VDD in width, while the intact trigger has 29 to 31%.
      - high
      - The width floor is 22% of VDD, VIH has a lower bound of 58% and VIL an upper bound of 42%, so each feedback device has its own bound. A second fault cuts M6.
-     - Open. The faults cut_m3_feedback and cut_m6_feedback and the Monte Carlo study come with the hysteresis_stbuf_1 bench.
+     - The faults cut_m3_feedback and cut_m6_feedback (tests/faults) are caught by spec:stbuf_1_hysteresis in ``signoff run signoff/hitmr.toml`` at commit bc11eda. With M3 cut the width falls to 14.2% of VDD and VIH to about 50%, and with M6 cut the width falls to 14.0% and VIL to about 51%, at slow_1p08V_125C. The intact cell keeps at least 27.9% over 200 mismatch samples (Monte Carlo page).
    * - 2
      - Cell Metal2 near the middle VDD rail shorts to the block's power grid, whose via stacks put Metal2 pads on the rails wherever a stripe crosses them. One crossing collides in about 3.7% of placements, so a block with 20 to 40 crossings shorts with a probability of 50 to 80%.
      - high
@@ -36,17 +36,17 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - Characterisation does not fit CI. Three corners of 7 x 7 flip-flop tables and 4 x 4 constraint tables with 10 bisection steps need about 410 CPU minutes.
      - high
      - Liberty is made at tt and ss first and at ff once the measured cost fits. Flip-flop delay tables may drop to 5 x 5. Constraints use a 2 x 2 grid and 6 bisection steps from a bracket. One ngspice process runs every point of an arc.
-     - Open. Covered by .ci/run on two cores with the stage times in budget.rst once characterisation is built.
+     - Liberty is made at typ_1p20V_25C and slow_1p08V_125C. One ngspice process runs the 49 points of one arc at one corner. For hitmr_stbuf_1 both corners cost 50 s of CPU (CI budget page). The flip-flop tables and constraint searches are open until the flip-flops are built.
    * - 6
      - Mismatch rows for upset masking do not fit CI. Five flip-flops with 200 samples of 2 to 5 s each need 1,000 transient runs, about 46 minutes on two cores.
      - high
      - Upset rows run at every corner without mismatch. Mismatch rows are kept for hysteresis (three cells) and voting (two voters). The locked specification has this form.
-     - Open. Covered by ``signoff run --only spec`` on two cores, with each row's sample count in report.json, once the benches exist.
+     - The hysteresis mismatch rows of hitmr_stbuf_1 run 200 samples in 114 s of CPU at commit bc11eda (CI budget page). Upset rows, vote rows and their benches are open until the voters and flip-flops are built.
    * - 7
      - Every planted fault rebuilds and characterises the whole library, so three faults cost three full builds.
      - high
      - ``make cell CELL=NAME`` regenerates one cell without characterisation, and every fault uses it as its build. voter_bypassed names a corner row, not a mismatch row.
-     - ``make cell CELL=NAME`` regenerates one cell's layout, its macro in lef/hitmr.lef and the netlists, in about 7 s for hitmr_stbuf_1 (budget.rst). The timing of ``signoff run --only faults`` is open until the first fault comes with the hysteresis bench.
+     - ``make cell CELL=NAME`` regenerates one cell's layout, its macro and the netlists in build/ without characterisation, in about 7 s for hitmr_stbuf_1. It is the build of both faults, and the faults check took 28 s for the two at commit bc11eda.
    * - 8
      - With one voter input stuck, most delay measures of the vote bench find no crossing, and the run is voided instead of failed.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before design work began, and one finding (11) was added f
 Cases from the second review
 ----------------------------
 
-A second review of the plan found four more cases by reading the plan and the specification, without simulation. Each concerns a part that is not built yet, so none has been simulated here, and each is listed in signoff/pending. Each rule below is part of the description of its part in index.rst (rules for parts not built yet), and the part is built to it.
+A second review of the plan found four more cases by reading the plan and the specification, without simulation. Each concerns a part that is not built yet, so none has been simulated here, and each is listed in signoff/pending. Each rule below is part of the description of its part on the library page (section Rules for parts not built yet), and the part is built to it.
 
 .. list-table::
    :header-rows: 1

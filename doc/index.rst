@@ -37,7 +37,7 @@ Cells
    * - hitmr_stbuf_1
      - X = A through a Schmitt trigger
      - A, X, VDD, VSS
-     - layout and views built, not characterised
+     - layout, views and Liberty at both corners
    * - hitmr_stbuf_2
      - as hitmr_stbuf_1 with twice the output drive
      - A, X, VDD, VSS
@@ -91,19 +91,49 @@ Views
      - the circuit description
    * - Verilog model
      - verilog/hitmr.v
-     - the circuit description
+     - the circuit description, with specify delays from the typical Liberty
    * - timing and power
-     - lib/hitmr_CORNER.lib
-     - the characteriser, not built yet
+     - lib/hitmr_typ_1p20V_25C.lib, lib/hitmr_slow_1p08V_125C.lib
+     - the characteriser, on the netlist that ``signoff extract`` writes
+
+``make library`` writes every view into build/, where signoff reads them, and ``make views`` copies them into the repository. signoff's rebuilt check holds the committed views equal to a fresh build, Liberty figures within 1% or 0.5 ps.
+
+Characterisation
+----------------
+
+The characteriser simulates build/extracted/CELL.spice at each corner with the kit's models. One ngspice process runs every point of one arc, in its own folder under build/characterise, and the processes share the cores. The grid is the kit's 7 x 7 grid (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF). The input is a straight ramp whose 20 to 80% time is the table's transition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay
+     - input at 50% of VDD to output at 50%
+   * - transition
+     - output from 20% to 80% of VDD
+   * - internal energy
+     - energy drawn from VDD over the transition, less leakage and, on a rising output, less the load's C VDD^2
+   * - leakage
+     - power from every source in each input state, and their mean as the cell's figure
+   * - input capacitance
+     - input charge over the swing on a rising and on a falling input, at a 0.0966 ns transition with the output unloaded
+
+The Verilog model's specify delays are the typical tables at 0.0966 ns and 0.0234 pF. A Schmitt input switches at VIH or VIL rather than at 50% of VDD, so its delay includes the time the input takes from 50% to the threshold, which grows with the input transition.
+
+Studies
+-------
+
+The Schmitt thresholds page compares the hand forms with the extracted sweeps, and the Monte Carlo page lists every mismatch sample of the hysteresis rows.
 
 Rules for parts not built yet
 -----------------------------
 
-These rules come from a second review of the plan (design_review.rst, cases from the second review). Each part is listed in signoff/pending until it is built, and each rule is part of its description.
+These rules come from a second review of the plan (Design review page, cases from the second review). Each part is listed in signoff/pending until it is built, and each rule is part of its description.
 
 - TMR flip-flop placement: sensitive diffusions of different copies (storage and clock nodes) keep a minimum distance, with its published source, as a hard constraint of the placement; the distance is measured on the drawn layout and reported for each flip-flop.
 - Constraint searches of the TMR flip-flops (setup, hold, recovery, removal and pulse width): a trial passes only if Q and the storage nodes of all three copies hold the right value after the edge.
 - CLK to Q of the TMR flip-flops: also characterised with each copy in turn held at its old value; the slowest result is published for setup analysis, and the delay with all copies switching is kept for hold analysis.
 - hysteresis_tmrstdfpq_1: the bench reads all three filtered nodes in every run and prints the least width, the VIH furthest from 66.5% and the VIL furthest from 33.5% of VDD.
 
-The sign-off corners are typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C). Items that are not met or not built yet are listed in signoff/pending. The findings of the design review and the tests that cover them are in design_review.rst, and the CI budget is in budget.rst.
+The sign-off corners are typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C). Items that are not met or not built yet are listed in signoff/pending. The findings of the design review and the tests that cover them are on the Design review page, and the CI budget is on the CI budget page.

@@ -24,13 +24,13 @@ Run
    * - item
      - value
    * - command
-     - ``python -m hitmr.montecarlo --values build/signoff/hitmr.sim.hysteresis_stbuf_1/spec/values.csv --doc doc/montecarlo.rst``
+     - ``python -m hitmr.montecarlo``
    * - commit
-     - 680ae61, with uncommitted changes in the work tree
+     - bc11eda
    * - values file
-     - build/signoff/hitmr.sim.hysteresis_stbuf_1/spec/values.csv (SHA-256 5e03110cf311c674...)
+     - build/signoff/hitmr/spec/values.csv (SHA-256 a7389851cb58735d...)
    * - values made by
-     - ``signoff sim signoff/hitmr.toml hysteresis_stbuf_1``, by the folder's name
+     - ``signoff run signoff/hitmr.toml``, by the folder's name
    * - corner
      - typ_1p20V_25C (tt, 1.2 V, 25 C)
    * - netlist
@@ -58,8 +58,8 @@ Rows
      - % of VDD
      - 200
      - 200
-     - 28.6625 (seed 191)
-     - 32.2328 (seed 197)
+     - 27.927 (seed 173)
+     - 32.1719 (seed 26)
      - 0
      - 98.51%
      - 98.5% at 95% confidence
@@ -69,8 +69,8 @@ Rows
      - % of VDD
      - 200
      - 200
-     - 62.4905 (seed 91)
-     - 67.3968 (seed 113)
+     - 63.1693 (seed 173)
+     - 66.9489 (seed 168)
      - 0
      - 98.51%
      - 98.5% at 95% confidence
@@ -80,8 +80,8 @@ Rows
      - % of VDD
      - 200
      - 200
-     - 33.3812 (seed 26)
-     - 36.2 (seed 173)
+     - 33.7481 (seed 126)
+     - 35.933 (seed 128)
      - 0
      - 98.51%
      - 98.5% at 95% confidence
@@ -188,204 +188,204 @@ The table gives each sample's values, in % of VDD, joined by seed across the row
 ====  =======  =======  =======
 seed  width    VIH      VIL
 ====  =======  =======  =======
-1     30.9406  66.753   35.8125
-2     30.1531  65.1968  35.0437
-3     29.9562  65.2437  35.2875
-4     30.5156  64.853   34.3375
-5     29.3406  63.7405  34.4
-6     29.5343  63.8343  34.3
-7     30.1437  65.578   35.4343
-8     30.4265  65.214   34.7875
-9     30.1406  65.553   35.4125
-10    30.3906  66.2343  35.8437
-11    29.0375  63.953   34.9156
-12    29.2985  64.5405  35.242
-13    30.6422  65.1796  34.5375
-14    29.3152  64.9437  35.6285
-15    31.0531  65.778   34.725
-16    30.5531  65.5656  35.0125
-17    29.3695  63.8851  34.5156
-18    31.5624  66.0624  34.5
-19    29.4414  64.807   35.3656
-20    29.9531  64.8905  34.9375
-21    30.4121  65.953   35.541
-22    30.0781  65.178   35.1
-23    31.6614  66.8171  35.1557
-24    31.9906  67.278   35.2875
-25    30.3406  65.378   35.0375
-26    30.0593  63.4405  33.3812
-27    30.5314  65.1313  34.6
-28    30.4796  65.1405  34.6609
-29    30.5289  65.5288  35.0
-30    28.6906  63.5905  34.9
-31    30.3285  65.5656  35.2371
-32    29.7086  65.2655  35.5569
-33    30.3281  65.953   35.625
-34    30.0187  64.578   34.5593
-35    30.9248  66.3655  35.4407
-36    29.8625  64.1187  34.2562
-37    30.9109  66.4453  35.5343
-38    29.961   64.2485  34.2875
-39    30.8906  65.9905  35.1
-40    31.1906  66.3905  35.2
-41    30.1531  65.3437  35.1906
-42    30.7314  65.178   34.4467
-43    29.5781  64.378   34.8
-44    30.116   64.3504  34.2343
-45    29.2877  64.4752  35.1875
-46    30.7406  64.5343  33.7937
-47    29.2218  63.678   34.4562
-48    31.3406  65.553   34.2125
-49    31.1103  65.7999  34.6896
-50    30.8125  66.2655  35.453
-51    29.4999  64.0124  34.5125
-52    29.5906  64.4905  34.9
-53    29.2984  63.8109  34.5125
-54    29.7018  64.1343  34.4325
-55    30.1511  65.9761  35.825
-56    31.0251  65.4188  34.3937
-57    29.6781  64.778   35.1
-58    29.1203  64.1452  35.025
-59    29.7093  63.9343  34.225
-60    29.6093  64.953   35.3437
-61    30.4242  65.4655  35.0414
-62    30.7156  65.9406  35.225
-63    30.0463  64.578   34.5318
-64    30.7445  65.737   34.9925
-65    30.9824  65.2495  34.2672
-66    30.5843  65.3749  34.7906
-67    29.8478  64.3477  34.5
-68    29.2906  63.5905  34.3
-69    30.7579  65.7454  34.9875
-70    29.7093  64.5218  34.8125
-71    30.3593  64.553   34.1937
-72    30.4218  64.8655  34.4437
-73    31.4984  66.978   35.4797
-74    30.5156  65.253   34.7375
-75    29.1406  63.653   34.5125
-76    30.5031  64.6906  34.1875
-77    30.6688  66.2655  35.5967
-78    31.2906  66.6905  35.4
-79    30.6499  65.6624  35.0125
-80    29.6656  64.953   35.2875
-81    29.405   63.8495  34.4445
-82    28.9406  62.953   34.0125
-83    30.031   64.5655  34.5346
-84    31.0218  64.978   33.9562
-85    30.813   65.3452  34.5322
-86    30.5531  65.278   34.725
-87    29.0234  64.2452  35.2218
-88    30.4007  65.4405  35.0398
-89    29.3234  64.278   34.9546
-90    30.3343  64.5343  34.2
-91    28.6671  62.4905  33.8234
-92    29.8656  64.053   34.1875
-93    30.4436  65.4655  35.0219
-94    29.5906  63.878   34.2875
-95    30.9234  66.4671  35.5437
-96    29.964   64.4515  34.4875
-97    30.4968  65.4968  35.0
-98    31.2807  65.4655  34.1848
-99    30.8683  65.8562  34.9878
-100   30.9781  65.8781  34.9
-101   30.5313  66.1313  35.6
-102   30.0     64.6124  34.6125
-103   30.6624  65.3437  34.6812
-104   30.8593  66.153   35.2937
-105   29.1453  64.5453  35.4
-106   29.3898  65.1171  35.7273
-107   30.1781  65.178   35.0
-108   30.5109  64.978   34.4672
-109   30.3781  66.378   36.0
-110   30.0718  64.453   34.3812
-111   31.9406  66.4405  34.5
-112   29.1795  64.0905  34.911
-113   31.4593  67.3968  35.9375
-114   31.0211  65.6495  34.6285
-115   30.6621  65.4495  34.7875
-116   30.3843  65.0405  34.6562
-117   30.1781  65.078   34.9
-118   29.9171  64.978   35.0609
-119   29.9406  63.9405  34.0
-120   31.2439  65.8905  34.6467
-121   30.9187  65.678   34.7594
-122   29.9631  64.9671  35.004
-123   30.4131  64.8655  34.4524
-124   30.8276  65.8275  35.0
-125   29.9843  64.0655  34.0812
-126   31.3987  65.4313  34.0326
-127   30.3593  64.7968  34.4375
-128   29.2311  65.353   36.1219
-129   30.8171  66.178   35.3609
-130   29.7683  64.1968  34.4285
-131   30.0288  64.3452  34.3164
-132   30.3343  65.278   34.9437
-133   31.0     66.2124  35.2125
-134   30.2781  64.478   34.2
-135   29.5464  65.5656  36.0192
-136   29.6218  64.7343  35.1125
-137   30.2406  64.478   34.2375
-138   29.4531  64.3968  34.9437
-139   31.1187  66.1437  35.025
-140   30.1063  65.9313  35.825
-141   30.6875  65.0437  34.3562
-142   30.7221  64.9343  34.2122
-143   30.2438  65.3905  35.1467
-144   30.9522  66.0773  35.1251
-145   30.5626  65.0626  34.5
-146   30.0421  64.8015  34.7593
-147   31.2801  65.6457  34.3656
-148   29.9812  64.6187  34.6375
-149   29.3143  64.3468  35.0325
-150   30.986   65.5327  34.5467
-151   30.5281  64.853   34.325
-152   31.0531  65.678   34.625
-153   29.2656  64.1655  34.9
-154   30.3218  64.8343  34.5125
-155   30.3343  65.178   34.8437
-156   29.5742  64.8741  35.3
-157   30.1407  65.4516  35.3109
-158   30.7406  66.253   35.5125
-159   31.6343  65.7905  34.1562
-160   30.4532  65.8999  35.4467
-161   29.6203  64.0437  34.4234
-162   31.2931  66.0218  34.7287
-163   29.8968  65.1218  35.225
-164   29.9547  65.3495  35.3949
-165   29.8188  65.0655  35.2467
-166   30.8218  65.1343  34.3125
-167   30.0531  65.278   35.225
-168   30.4515  65.3515  34.9
-169   30.0906  64.5343  34.4437
-170   29.4468  64.3905  34.9437
-171   29.175   63.9905  34.8156
-172   31.8781  66.6218  34.7437
-173   29.9999  66.1999  36.2
-174   30.2531  65.653   35.4
-175   30.2159  64.9626  34.7467
-176   30.7343  65.778   35.0437
-177   30.9122  66.1655  35.2533
-178   29.9406  64.078   34.1375
-179   30.4906  65.4343  34.9437
-180   30.3328  66.078   35.7453
-181   30.2683  65.1495  34.8812
-182   30.8781  65.878   35.0
-183   31.7985  66.6171  34.8186
-184   30.3749  65.278   34.9031
-185   30.2156  64.7405  34.525
-186   30.2531  64.578   34.325
-187   29.9406  65.378   35.4375
-188   29.7064  65.353   35.6467
-189   30.2968  65.6343  35.3375
-190   30.4314  65.478   35.0467
-191   28.6625  63.3655  34.7031
-192   30.1217  65.3655  35.2439
-193   30.3625  64.9968  34.6343
-194   29.5131  64.6568  35.1437
-195   29.6477  65.3762  35.7285
-196   29.6968  64.7968  35.1
-197   32.2328  66.7327  34.5
-198   30.7406  65.478   34.7375
-199   29.9015  65.2015  35.3
-200   30.6781  66.478   35.8
+1     29.8983  65.5458  35.6475
+2     30.0498  65.0693  35.0194
+3     29.8027  64.9693  35.1665
+4     30.5284  64.8692  34.3408
+5     31.1523  66.0736  34.9213
+6     30.1335  64.7862  34.6528
+7     30.1512  65.6175  35.4664
+8     31.7195  66.7568  35.0372
+9     30.7025  66.3693  35.6668
+10    29.413   65.1319  35.7189
+11    31.0101  66.6613  35.6512
+12    29.4423  64.9864  35.5441
+13    29.6904  64.0459  34.3556
+14    29.973   65.7818  35.8088
+15    29.8578  64.0712  34.2134
+16    31.0763  66.1458  35.0694
+17    30.9613  65.9458  34.9844
+18    30.477   64.8092  34.3322
+19    29.779   65.3225  35.5435
+20    30.4892  65.6693  35.1801
+21    29.3443  64.6497  35.3054
+22    31.4142  66.8229  35.4088
+23    29.2017  63.4229  34.2213
+24    29.6265  64.3517  34.7252
+25    30.3217  65.4164  35.0948
+26    32.1719  66.2344  34.0625
+27    29.9245  64.4458  34.5213
+28    30.4128  65.1459  34.7331
+29    31.2245  66.4458  35.2213
+30    30.8659  66.5319  35.666
+31    29.6571  64.6615  35.0045
+32    30.5851  66.413   35.8279
+33    29.6204  64.8458  35.2254
+34    31.1915  65.9458  34.7543
+35    30.5664  65.9301  35.3637
+36    29.9808  64.4458  34.465
+37    30.8279  66.2964  35.4686
+38    31.3978  66.0229  34.6251
+39    30.053   64.8084  34.7555
+40    29.0984  63.5445  34.4461
+41    30.6391  65.9644  35.3253
+42    30.8229  65.2319  34.409
+43    29.3503  64.0458  34.6955
+44    30.3798  64.8277  34.4479
+45    30.5975  66.1568  35.5592
+46    32.1548  66.2199  34.065
+47    30.9142  66.2229  35.3088
+48    30.6801  64.8255  34.1454
+49    30.5918  65.0738  34.482
+50    29.1375  64.2862  35.1488
+51    30.9501  65.8319  34.8818
+52    30.4611  65.5568  35.0956
+53    30.6202  65.7619  35.1417
+54    31.7391  66.2458  34.5067
+55    29.8234  65.4459  35.6225
+56    29.6807  63.6459  33.9652
+57    30.4678  65.9229  35.4551
+58    28.9134  63.8459  34.9325
+59    31.6429  66.43    34.7871
+60    30.7154  66.3229  35.6075
+61    29.9263  64.8693  34.943
+62    30.416   65.5619  35.1458
+63    30.0534  64.3622  34.3088
+64    29.87    64.5258  34.6557
+65    30.3332  64.3693  34.036
+66    30.5216  65.3738  34.8522
+67    30.2421  64.9824  34.7403
+68    31.1806  66.113   34.9324
+69    29.5173  63.9459  34.4286
+70    31.6121  66.9459  35.3338
+71    31.6156  66.0613  34.4457
+72    30.3872  64.896   34.5088
+73    30.0606  65.0906  35.03
+74    30.747   65.441   34.694
+75    31.667   66.8693  35.2023
+76    31.4627  66.0229  34.5602
+77    30.8264  66.3958  35.5694
+78    30.3808  65.6458  35.265
+79    30.5893  65.7319  35.1427
+80    30.6213  66.1764  35.5551
+81    30.0974  64.8644  34.7669
+82    31.5209  66.3908  34.8699
+83    30.4056  65.1319  34.7263
+84    30.9374  64.8693  33.9319
+85    30.4128  65.0459  34.6331
+86    29.8133  64.3459  34.5326
+87    29.1224  64.4464  35.324
+88    30.3013  65.4336  35.1322
+89    30.0138  65.3229  35.3091
+90    30.9153  65.2334  34.3181
+91    31.3368  66.3691  35.0322
+92    30.4939  65.0262  34.5322
+93    30.7167  65.634   34.9172
+94    31.5854  66.2458  34.6604
+95    29.7508  64.9943  35.2434
+96    30.6907  65.4458  34.7551
+97    30.5005  65.5319  35.0315
+98    30.8907  65.1229  34.2322
+99    30.1632  64.8954  34.7322
+100   29.7752  64.4319  34.6567
+101   29.8784  65.2509  35.3725
+102   30.5902  65.3459  34.7557
+103   30.5125  65.1459  34.6334
+104   29.98    64.9923  35.0123
+105   30.0029  65.8351  35.8323
+106   29.0694  64.6184  35.5491
+107   29.8934  64.8693  34.9759
+108   31.3326  65.9693  34.6367
+109   29.2856  65.0177  35.7321
+110   30.7678  65.3229  34.5551
+111   30.4905  64.7506  34.26
+112   30.309   65.5862  35.2772
+113   29.8163  65.5459  35.7296
+114   31.4678  66.2229  34.7551
+115   30.6626  65.43    34.7674
+116   29.9786  64.5319  34.5533
+117   30.08    64.9512  34.8712
+118   31.2134  66.6512  35.4378
+119   30.9431  65.2978  34.3548
+120   30.4808  64.8458  34.365
+121   31.2593  66.0459  34.7866
+122   30.4264  65.5391  35.1127
+123   30.8521  65.3458  34.4937
+124   29.7197  64.3388  34.6191
+125   30.5032  64.9229  34.4198
+126   30.5978  64.3459  33.7481
+127   31.4894  66.1459  34.6566
+128   28.9129  64.8459  35.933
+129   30.142   65.1693  35.0273
+130   30.8697  65.613   34.7433
+131   30.8224  65.3416  34.5192
+132   30.3017  65.2173  34.9156
+133   29.5708  64.4613  34.8905
+134   31.2371  65.713   34.476
+135   28.9355  64.7606  35.8251
+136   30.2508  65.583   35.3321
+137   30.972   65.4693  34.4973
+138   30.1305  65.3319  35.2014
+139   30.3245  65.1458  34.8213
+140   29.0657  64.4175  35.3518
+141   30.0423  64.2458  34.2034
+142   29.8532  63.8182  33.965
+143   30.1538  65.23    35.0762
+144   29.1997  63.6458  34.4461
+145   30.6494  65.1652  34.5158
+146   30.7944  65.7405  34.9461
+147   30.7691  65.0416  34.2725
+148   29.5226  63.9876  34.465
+149   31.2083  66.6613  35.4529
+150   30.534   64.9891  34.4551
+151   31.0711  65.5033  34.4322
+152   30.2677  64.541   34.2733
+153   30.8182  66.2693  35.4511
+154   30.8088  65.436   34.6272
+155   30.2826  65.0886  34.806
+156   30.0495  65.5817  35.5321
+157   29.1982  64.3458  35.1475
+158   30.5167  65.8319  35.3152
+159   31.2884  65.4258  34.1375
+160   30.3417  65.713   35.3713
+161   30.4149  65.2108  34.7959
+162   30.1078  64.5738  34.466
+163   30.0044  65.1229  35.1185
+164   30.4802  65.9663  35.4861
+165   30.7245  66.1458  35.4213
+166   30.4474  64.713   34.2656
+167   30.9754  66.3229  35.3475
+168   31.9459  66.9489  35.003
+169   30.8734  65.5693  34.6958
+170   30.4546  65.5693  35.1147
+171   29.9315  65.1965  35.265
+172   30.2378  64.752   34.5141
+173   27.927   63.1693  35.2423
+174   30.2457  65.5081  35.2625
+175   30.3898  65.2319  34.8422
+176   29.9319  64.8229  34.891
+177   29.6135  64.5458  34.9322
+178   30.712   65.0814  34.3694
+179   30.0552  64.9568  34.9015
+180   29.5849  65.23    35.6451
+181   30.1557  65.0503  34.8947
+182   29.2188  63.9509  34.7321
+183   29.8292  63.7459  33.9167
+184   30.8199  65.7367  34.9168
+185   29.8667  64.1988  34.3321
+186   30.3761  64.6319  34.2558
+187   30.0984  65.6445  35.5461
+188   30.3694  66.0319  35.6626
+189   29.8899  65.0738  35.1839
+190   30.2307  65.1458  34.9151
+191   31.1559  66.4855  35.3296
+192   30.5907  66.0229  35.4322
+193   30.5142  65.2229  34.7088
+194   30.0653  65.3643  35.299
+195   29.1438  64.6486  35.5048
+196   30.8116  66.2028  35.3912
+197   29.9831  63.8459  33.8628
+198   30.6791  65.3199  34.6408
+199   30.3398  65.73    35.3902
+200   30.947   66.713   35.766
 ====  =======  =======  =======

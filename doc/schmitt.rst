@@ -163,8 +163,8 @@ The extracted sweep is a transient run of the extracted netlist of hitmr_stbuf_1
    * - typ_1p20V_25C
      - VIH
      - extracted sweep
-     - 783.3
-     - 65.28
+     - 783.2
+     - 65.27
      - 
      - 
    * - typ_1p20V_25C
@@ -172,20 +172,20 @@ The extracted sweep is a transient run of the extracted netlist of hitmr_stbuf_1
      - square-law form
      - 814.9
      - 67.91
-     - +31.6
-     - +2.63
+     - +31.7
+     - +2.65
    * - typ_1p20V_25C
      - VIH
      - body-effect form
      - 815.9
      - 68.00
-     - +32.6
-     - +2.72
+     - +32.8
+     - +2.73
    * - typ_1p20V_25C
      - VIL
      - extracted sweep
-     - 418.0
-     - 34.84
+     - 418.8
+     - 34.90
      - 
      - 
    * - typ_1p20V_25C
@@ -193,20 +193,20 @@ The extracted sweep is a transient run of the extracted netlist of hitmr_stbuf_1
      - square-law form
      - 370.2
      - 30.85
-     - -47.8
-     - -3.99
+     - -48.6
+     - -4.05
    * - typ_1p20V_25C
      - VIL
      - body-effect form
      - 368.7
      - 30.72
-     - -49.4
-     - -4.12
+     - -50.1
+     - -4.18
    * - slow_1p08V_125C
      - VIH
      - extracted sweep
-     - 703.4
-     - 65.13
+     - 703.7
+     - 65.15
      - 
      - 
    * - slow_1p08V_125C
@@ -214,15 +214,15 @@ The extracted sweep is a transient run of the extracted netlist of hitmr_stbuf_1
      - square-law form
      - 750.1
      - 69.45
-     - +46.7
-     - +4.32
+     - +46.4
+     - +4.30
    * - slow_1p08V_125C
      - VIH
      - body-effect form
      - 751.1
      - 69.54
-     - +47.6
-     - +4.41
+     - +47.4
+     - +4.39
    * - slow_1p08V_125C
      - VIL
      - extracted sweep
@@ -250,4 +250,4 @@ Both forms place VIH too high and VIL too low at every corner, so they overstate
 Run
 ---
 
-Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.schmitt`` at commit 680ae61 with uncommitted changes. The runs are kept in build/schmitt/CORNER.
+Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.schmitt`` at commit f03e343. The runs are kept in build/schmitt/CORNER.

@@ -6,12 +6,14 @@ hitmr is a library of radiation-tolerant standard cells for the IHP SG13G2 proce
 
 | command | effect |
 | --- | --- |
-| `make` | creates the Python environment in .venv if it is missing and builds the library (layout, LEF, SPICE, Verilog and extraction of every built cell) |
-| `make check` | runs the unit tests, builds the library, runs `signoff run signoff/hitmr.toml` and prints the time of each stage |
+| `make` | creates the Python environment in .venv if it is missing and builds the library into build/ (layout, LEF, SPICE, extraction, Liberty at both corners and Verilog of every built cell) |
+| `make check` | builds the library, runs the unit tests, runs `signoff run signoff/hitmr.toml` and prints the time of each stage |
 
-The sizing loop and characterisation are not built yet, so `make` uses the committed sizes and writes no Liberty.
+The sizing loop is not built yet, so `make` uses the committed sizes.
 
 ## Sign-off
+
+`make views` copies the views that `make library` writes into build/ to lef/, lib/, spice/ and verilog/, where they are committed. signoff's rebuilt check compares the two.
 
 The library is judged by the machine's `signoff` command (/usr/local/bin/signoff), which must be on PATH. Its configuration is signoff/hitmr.toml, which includes the locked specification signoff/hitmr.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the library is not signed off then. `make check` fails when `signoff` fails.
 
@@ -23,6 +25,6 @@ The library is judged by the machine's `signoff` command (/usr/local/bin/signoff
 | KLayout Python module (klayout.db) | drawing the layout | PyPI |
 | OR-Tools CP-SAT | device placement and track assignment | PyPI |
 | z3 | Metal1 and Metal2 routing | PyPI |
-| ngspice | characterisation and benches, once they are built | the machine |
+| ngspice | characterisation, benches and studies | the machine |
 
 The kit is read from $PDK_ROOT/ihp-sg13g2. The Python packages are pinned in pyproject.toml and installed by `make`. CI runs .ci/run, which installs the Debian and Python packages that these commands use, runs `make check` and prints signoff/pending.
