@@ -55,7 +55,21 @@ The spec and characterisation costs were measured at commit bc11eda with ``signo
 CI stage times
 --------------
 
-STAGE_TIMES
+In the CI run of commit 8bd2a36 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone, on a machine where ``nproc`` reports 8 cores), ``make check`` printed these stage times. The whole of ``make check`` took 138 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall time
+   * - make library (generation, extraction, characterisation at both corners)
+     - 39 s
+   * - unit tests (103 tests, the crosscheck runs among them)
+     - 46 s
+   * - make block
+     - 0 s (not built)
+   * - signoff run, with 202 hysteresis runs and two faults
+     - 53 s
 
 Generation of hitmr_stbuf_1
 ---------------------------
