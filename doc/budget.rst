@@ -55,7 +55,7 @@ The spec and characterisation costs were measured at commit bc11eda with ``signo
 CI stage times
 --------------
 
-In the CI run of commit 8bd2a36 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone, on a machine where ``nproc`` reports 8 cores), ``make check`` printed these stage times. The whole of ``make check`` took 138 s.
+In the CI run of commit 7d262e2 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone, on a machine where ``nproc`` reports 8 cores), ``make check`` printed these stage times. The whole of ``make check`` took 138 s.
 
 .. list-table::
    :header-rows: 1
