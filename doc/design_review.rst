@@ -56,7 +56,7 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - A half's channel holds only a few Metal1 tracks, and widening the cell adds none, so a retry loop that only widens returns the same failing order.
      - medium
      - The track count is computed from the rules and the tallest device in each row. Placement has a density constraint at each column boundary, and the tallest devices are folded before the cell is widened.
-     - tests/test_tech.py::test_tracks_by_hand works the formula by hand for four device pairs. It gives 2 tracks for a 0.74 um NMOS with a 1.12 um PMOS and 5 tracks for 0.37 um and 0.56 um fingers. The review's figure of 3 tracks did not include pSD.i and pSD.j of the SG13G2 Layout Rules, which keep each row 0.30 um from the tie implant and from the other row's implant. tests/test_place.py::test_density_one_below_fails and test_density_at_limit_succeeds place hitmr_stbuf_1 with 2 tracks a half (infeasible) and 3 (solved). The generator folds the widest devices before it tries other placements, and it never widens a cell without a new order (hitmr.generate). hitmr_stbuf_1 is routed with its output inverter in two fingers. The drawn checks on hitmr_tmrdfpq_1 are open until that cell is built.
+     - tests/test_tech.py::test_tracks_from_the_rules checks the formula against the arithmetic written out from the rules for four device pairs. It gives 2 tracks for a 0.74 um NMOS with a 1.12 um PMOS and 5 tracks for 0.37 um and 0.56 um fingers. The review's figure of 3 tracks did not include pSD.i and pSD.j of the SG13G2 Layout Rules, which keep each row 0.30 um from the tie implant and from the other row's implant. tests/test_place.py::test_density_one_below_fails and test_density_at_limit_succeeds place hitmr_stbuf_1 with 2 tracks a half (infeasible) and 3 (solved). The generator folds the widest devices before it tries other placements, and it never widens a cell without a new order (hitmr.generate). hitmr_stbuf_1 is routed with its output inverter in two fingers. The drawn checks on hitmr_tmrdfpq_1 are open until that cell is built.
    * - 10
      - The sizing loop cannot finish one pattern-search step of a TMR flip-flop with 80 free widths.
      - medium

@@ -16,7 +16,7 @@ TYPICAL = {"process": "tt", "vdd": 1.2, "temp": 25}
     (4.0, 1.0, 1.9 / 3),
     (1.0, 4.0, 1.375 / 1.5),
 ])
-def test_vih_square_by_hand(b1, b3, expected):
+def test_vih_square_arithmetic(b1, b3, expected):
     assert schmitt.vih_square(1.2, 0.35, b1, b3) == pytest.approx(expected, abs=1e-12)
 
 
@@ -29,7 +29,7 @@ def test_vih_square_by_hand(b1, b3, expected):
     (4.0, 1.0, 1.7 / 3),
     (1.0, 4.0, 0.425 / 1.5),
 ])
-def test_vil_square_by_hand(b4, b6, expected):
+def test_vil_square_arithmetic(b4, b6, expected):
     assert schmitt.vil_square(1.2, 0.35, b4, b6) == pytest.approx(expected, abs=1e-12)
 
 

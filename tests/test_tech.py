@@ -1,6 +1,6 @@
-"""The track formula, worked by hand from the rules as the template applies them.
+"""The track formula against the arithmetic written out below from the rules, as the template applies them.
 
-Hand working, in nm (SG13G2 Layout Rules, sections 5.10 pSD, 5.14 Cont, 5.16 Metal1):
+Arithmetic, in nm (SG13G2 Layout Rules, sections 5.10 pSD, 5.14 Cont, 5.16 Metal1):
   NMOS bottom = tie top 150 + pSD.c1 30 + pSD.j 300 = 480
   PMOS top    = 3780 - tie 150 - pSD.d1 30 - pSD.i 300 = 3300
   margin      = Cnt.e 140 + Cont/2 80 = 220 on each side of the channel
@@ -18,7 +18,7 @@ from hitmr import tech
     (500, 700, 1620, 4),    # (1180 // 340) + 1
     (0, 0, 2820, 8),        # (2380 // 340) + 1, an empty half
 ])
-def test_tracks_by_hand(wn, wp, channel, expected):
+def test_tracks_from_the_rules(wn, wp, channel, expected):
     assert tech.pmos_top() - wp - tech.nmos_bottom() - wn == channel
     assert tech.tracks(wn, wp) == expected
 
