@@ -1,0 +1,578 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from hitmr import characterise, spice
+
+HITMR = "hitmr_stbuf_1"
+KIT = "sg13g2_buf_1"
+CELLS = (HITMR, KIT)
+CORNER = "typ_1p20V_25C"
+CONFIG = "signoff/hitmr.toml"
+EXTRACTED = Path("build/extracted")
+RUNS = Path("build/kitcompare")
+HITMR_LEF = Path("lef/hitmr.lef")
+PAGE = Path("doc/kit_comparison.rst")
+
+# one input slew (ns) and three loads (pF), all points of the kit's grid
+SLEW = 0.0966
+LOADS = (0.0234, 0.0648, 0.18)
+EDGES = ("rise", "fall")
+STATES = ("low", "high")
+# largest time step of the transient runs, and their length after the ramp: ns, and ns per pF of load
+STEP = 1e-3
+TAIL = 0.5
+TAIL_PER_LOAD = 20
+# the output must end within this fraction of VDD of its rail
+SETTLED = 0.02
+# rising threshold of the Schmitt trigger as a fraction of VDD, rounded, for the findings only
+THRESHOLD = 0.65
+
+# The check takes cell_rise at the largest load, where the kit's rise exceeds its fall by 16%. With a
+# tolerance of 7% of the table value no simulated delay can pass for both edges, and a factor of 2 fails too.
+CHECK_EDGE = "rise"
+CHECK_LOAD = 0.18
+TOLERANCE = 0.07
+
+TOKEN = re.compile(r'([A-Za-z_]\w*)\s*\(\s*"?([^"(){}]*?)"?\s*\)\s*\{|[{}]')
+COMMENT = re.compile(r"/\*.*?\*/", re.S)
+SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;")
+WIDTH = re.compile(r"^w=([0-9.eE+-]+)([unp]?)$", re.I)
+SCALE = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6}
+
+
+class CompareError(RuntimeError):
+    pass
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+@dataclass
+class CellFigures:
+    cell: str
+    area: float = 0.0
+    widths: dict = field(default_factory=dict)
+    delay: dict = field(default_factory=dict)
+    transition: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Table:
+    index_1: tuple
+    index_2: tuple
+    rows: tuple
+
+
+@dataclass(frozen=True)
+class Check:
+    table: str
+    other_table: str
+    slew: float
+    load: float
+    expected: float
+    other: float
+    simulated: float
+
+    @property
+    def error(self):
+        return (self.simulated - self.expected) / self.expected
+
+    @property
+    def margin(self):
+        return TOLERANCE * self.expected
+
+    @property
+    def passed(self):
+        near = abs(self.simulated - self.expected) <= self.margin
+        return near and abs(self.simulated - self.other) > self.margin
+
+
+def kit_file(*parts):
+    path = spice.kit_root().joinpath("libs.ref", "sg13g2_stdcell", *parts)
+    if not path.is_file():
+        raise CompareError(f"the kit has no {path}")
+    return path
+
+
+# areas
+
+def area(text, macro, source):
+    """Width times height of one macro's SIZE line, in um2."""
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == ["MACRO", macro]:
+            inside = True
+        elif inside and fields[:2] == ["END", macro]:
+            raise CompareError(f"{source}: macro {macro} has no SIZE")
+        elif inside:
+            match = SIZE.match(line)
+            if match:
+                return round(float(match.group(1)) * float(match.group(2)), 6)
+    raise CompareError(f"{source}: no macro {macro}")
+
+
+# netlists
+
+def extract(cell):
+    """Extract one cell with the sign-off tool; returns the netlist's path."""
+    command = ["signoff", "extract", CONFIG, cell]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise CompareError(f"{' '.join(command)}: {error}") from error
+    if result.returncode != 0:
+        lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
+        raise CompareError(f"{' '.join(command)} failed (exit {result.returncode}): "
+                           f"{lines[-1] if lines else 'no output'}")
+    netlist = EXTRACTED / f"{cell}.spice"
+    if not netlist.is_file():
+        raise CompareError(f"{' '.join(command)} wrote no {netlist}")
+    return netlist
+
+
+def output_widths(text, cell, source):
+    """Total NMOS and PMOS width in um of the devices whose drain or source is X."""
+    widths, inside = {"nmos": 0.0, "pmos": 0.0}, False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            break
+        elif inside and fields and fields[0][0] in "XxMm" and len(fields) > 5:
+            kind = "nmos" if "nmos" in fields[5] else "pmos" if "pmos" in fields[5] else None
+            if kind and "X" in (fields[1], fields[3]):
+                sizes = [WIDTH.match(entry) for entry in fields[6:] if WIDTH.match(entry)]
+                if len(sizes) != 1:
+                    raise CompareError(f"{source}: device {fields[0]} has no single width")
+                widths[kind] += float(sizes[0].group(1)) * SCALE[sizes[0].group(2).lower()]
+    if not inside:
+        raise CompareError(f"{source}: no subcircuit {cell}")
+    if not all(widths.values()):
+        raise CompareError(f"{source}: X of {cell} is not driven by both NMOS and PMOS devices")
+    return {kind: round(width, 6) for kind, width in widths.items()}
+
+
+# measurements
+
+def edge_figures(times, vin, vout, supply, vdd, load, edge):
+    """Delay and transition in ns and energy in fJ of one edge; load in pF."""
+    target = vdd if edge == "rise" else 0.0
+    if abs(vout[-1] - target) > SETTLED * vdd:
+        raise characterise.MeasureError(f"X ends at {vout[-1]:.3f} V, short of its {edge} to {target:g} V")
+    start = characterise.crossing(times, vin, 0.5 * vdd, edge)
+    end = characterise.crossing(times, vout, 0.5 * vdd, edge, after=start)
+    delay = (end - start) * 1e9
+    transition = characterise.transition(times, vout, vdd, edge) * 1e9
+    drawn = -vdd * characterise.integrate(times, supply)
+    leak = -vdd * supply[0] * (times[-1] - times[0])
+    charge = load * 1e-12 * vdd * vdd if edge == "rise" else 0.0
+    return delay, transition, (drawn - leak - charge) * 1e15
+
+
+def input_capacitance(times, current, vdd, edge):
+    """Input charge over the swing, in fF; a rising input takes charge in, a falling one gives it back."""
+    charge = -characterise.integrate(times, current)
+    if (charge > 0) != (edge == "rise"):
+        raise characterise.MeasureError(f"input charge {charge:.3g} C has the wrong sign for a {edge}")
+    return abs(charge) / vdd * 1e15
+
+
+def ratio(value, reference):
+    if reference == 0:
+        raise CompareError("a ratio to a zero reference")
+    return value / reference
+
+
+def spread(values):
+    """Least and greatest of a non-empty sequence."""
+    values = list(values)
+    if not values:
+        raise CompareError("no values to take the spread of")
+    return min(values), max(values)
+
+
+# bench
+
+def stop_time(load, ramp):
+    return characterise.EDGE_START + ramp + TAIL + TAIL_PER_LOAD * load
+
+
+def charge_time(ramp):
+    # two more ramp times than the delay runs, as the characteriser's input charge runs have
+    return characterise.EDGE_START + 3 * ramp + TAIL
+
+
+def deck(cell, netlist, order, corner):
+    """Both edges at each load, the leakage in each input state and the input charge on each edge."""
+    vdd = corner["vdd"]
+    ramp = characterise.ramp_of(SLEW)
+    start = characterise.EDGE_START
+    lines = [f"{cell} against the kit at {SLEW} ns", spice.header(corner),
+             f".include {Path(netlist).resolve()}",
+             f".param tramp={ramp:.6g}n cl=0 vstart=0 vend=0",
+             "vdd vdd 0 {vdd}", "vss vss 0 0",
+             f"va a 0 pwl(0 {{vstart}} {start}n {{vstart}} {{{start}n + tramp}} {{vend}})",
+             "cl x 0 {cl}", characterise.instance(cell, order), ".control"]
+    runs = 0
+
+    def level(edge):
+        return (0, vdd) if edge == "rise" else (vdd, 0)
+
+    for number, load in enumerate(LOADS):
+        for edge in EDGES:
+            low, high = level(edge)
+            lines += [f"alterparam cl={load:g}p", f"alterparam vstart={low}", f"alterparam vend={high}", "reset",
+                      f"tran {STEP}n {stop_time(load, ramp):.6g}n 0 {STEP}n",
+                      f"wrdata {edge}_{number}.txt v(a) v(x) i(vdd)", "destroy all"]
+            runs += 1
+    for state in STATES:
+        value = vdd if state == "high" else 0
+        # power from every source, since an input held high also feeds gate and junction leakage
+        lines += ["alterparam cl=0", f"alterparam vstart={value}", f"alterparam vend={value}", "reset", "op",
+                  "let leakage = -i(vdd) * v(vdd) - i(va) * v(a)", f"echo \"leakage_{state} = $&leakage\"",
+                  "destroy all"]
+        runs += 1
+    for edge in EDGES:
+        low, high = level(edge)
+        lines += ["alterparam cl=0", f"alterparam vstart={low}", f"alterparam vend={high}", "reset",
+                  f"tran {STEP}n {charge_time(ramp):.6g}n 0 {STEP}n",
+                  f"wrdata charge_{edge}.txt i(va)", "destroy all"]
+        runs += 1
+    lines += [f"echo \"runs = {runs}\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n", runs
+
+
+def simulate(cell, netlist, corner, runs=RUNS):
+    order = characterise.ports(netlist, cell)
+    if sorted(order) != ["A", "VDD", "VSS", "X"]:
+        raise CompareError(f"{netlist}: {cell} has ports {order}, not A, X, VDD and VSS")
+    folder = Path(runs) / cell
+    text, count = deck(cell, netlist, order, corner)
+    found = spice.figures(spice.run(text, folder))
+    if found.get("runs") != count:
+        raise CompareError(f"{folder}: the deck did not finish its {count} runs")
+    vdd = corner["vdd"]
+    result = CellFigures(cell)
+    result.widths = output_widths(Path(netlist).read_text(), cell, netlist)
+    for number, load in enumerate(LOADS):
+        for edge in EDGES:
+            path = folder / f"{edge}_{number}.txt"
+            times, (vin, vout, supply) = characterise.read_wrdata(path, 3)
+            try:
+                figures = edge_figures(times, vin, vout, supply, vdd, load, edge)
+            except characterise.MeasureError as error:
+                raise characterise.MeasureError(f"{path}: {error}") from error
+            result.delay[edge, load], result.transition[edge, load], result.energy[edge, load] = figures
+    for state in STATES:
+        key = f"leakage_{state}"
+        if key not in found:
+            raise CompareError(f"{folder}: no {key} in the output")
+        result.leakage[state] = found[key] * 1e12
+    for edge in EDGES:
+        path = folder / f"charge_{edge}.txt"
+        times, (current,) = characterise.read_wrdata(path, 1)
+        try:
+            result.capacitance[edge] = input_capacitance(times, current, vdd, edge)
+        except characterise.MeasureError as error:
+            raise characterise.MeasureError(f"{path}: {error}") from error
+    return result
+
+
+# Liberty
+
+def groups(text, name):
+    """The groups `name (argument) { ... }` directly inside text, as (argument, body) pairs."""
+    found, depth, opened = [], 0, None
+    for match in TOKEN.finditer(text):
+        if match.group(0) == "}":
+            depth -= 1
+            if depth < 0:
+                raise LibertyError("a closing brace without its group")
+            if depth == 0 and opened:
+                found.append((opened[0], text[opened[1]:match.start()]))
+                opened = None
+        else:
+            if depth == 0 and match.group(1) == name:
+                opened = (match.group(2).strip(), match.end())
+            depth += 1
+    if depth:
+        raise LibertyError("a group is never closed")
+    return found
+
+
+def only(text, name, argument, where):
+    found = [body for found_argument, body in groups(text, name) if found_argument == argument]
+    if not found:
+        raise LibertyError(f"{where}: no {name} {argument}")
+    if len(found) > 1:
+        raise LibertyError(f"{where}: {len(found)} groups {name} ({argument}) where one was expected")
+    return found[0]
+
+
+def attribute(text, name, where):
+    match = re.search(rf"\b{name}\s*:\s*\"?([^\";]*?)\"?\s*;", text)
+    if match is None:
+        raise LibertyError(f"{where}: no {name}")
+    return match.group(1).strip()
+
+
+def numbers(text, name, where):
+    match = re.search(rf"\b{name}\s*\(\s*\"([^\"]*)\"\s*\)", text)
+    if match is None:
+        raise LibertyError(f"{where}: no {name}")
+    try:
+        return tuple(float(value) for value in match.group(1).split(","))
+    except ValueError as error:
+        raise LibertyError(f"{where}: {name} is not a list of numbers ({error})") from error
+
+
+def liberty_table(text, cell, pin, related, name, source):
+    """One timing table of a cell's pin for one related pin, checked against its template."""
+    text = COMMENT.sub("", text)
+    libraries = groups(text, "library")
+    if len(libraries) != 1:
+        raise LibertyError(f"{source}: {len(libraries)} library groups where one was expected")
+    library = libraries[0][1]
+    where = f"{source}: cell {cell}"
+    pin_body = only(only(library, "cell", cell, source), "pin", pin, where)
+    where += f", pin {pin}"
+    timings = [body for _, body in groups(pin_body, "timing") if attribute(body, "related_pin", where) == related]
+    if len(timings) != 1:
+        raise LibertyError(f"{where}: {len(timings)} timing groups related to {related} where one was expected")
+    where += f", related to {related}"
+    tables = groups(timings[0], name)
+    if len(tables) != 1:
+        raise LibertyError(f"{where}: {len(tables)} tables {name} where one was expected")
+    template, body = tables[0]
+    layout = only(library, "lu_table_template", template, source)
+    variables = (attribute(layout, "variable_1", template), attribute(layout, "variable_2", template))
+    if variables != ("input_net_transition", "total_output_net_capacitance"):
+        raise LibertyError(f"{source}: template {template} has variables {variables}, "
+                           "not input transition by output load")
+    where += f", {name}"
+    index_1, index_2 = numbers(body, "index_1", where), numbers(body, "index_2", where)
+    match = re.search(r"\bvalues\s*\(([^)]*)\)", body)
+    if match is None:
+        raise LibertyError(f"{where}: no values")
+    try:
+        rows = tuple(tuple(float(value) for value in row.split(","))
+                     for row in re.findall(r'"([^"]*)"', match.group(1)))
+    except ValueError as error:
+        raise LibertyError(f"{where}: values that are not numbers ({error})") from error
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise LibertyError(f"{where}: values are not {len(index_1)} rows of {len(index_2)}")
+    return Table(index_1, index_2, rows)
+
+
+def lookup(table, slew, load, where):
+    """The table's value at one grid point, found by its index values."""
+    def position(points, value, name):
+        for place, point in enumerate(points):
+            if math.isclose(point, value, rel_tol=1e-6):
+                return place
+        raise LibertyError(f"{where}: {value:g} is not a point of {name} {points}")
+    return table.rows[position(table.index_1, slew, "index_1")][position(table.index_2, load, "index_2")]
+
+
+def liberty_check(text, simulated, source, cell=KIT, edge=CHECK_EDGE, slew=SLEW, load=CHECK_LOAD):
+    """A Liberty delay of X from A against the simulated one, with the other edge's delay at the same point."""
+    names = [f"cell_{edge}", f"cell_{'fall' if edge == 'rise' else 'rise'}"]
+    values = [lookup(liberty_table(text, cell, "X", "A", name, source), slew, load, f"{source}: {cell} {name}")
+              for name in names]
+    check = Check(*names, slew, load, *values, simulated)
+    if abs(check.expected - check.other) <= 2 * check.margin:
+        raise CompareError(f"{cell}: {check.table} {check.expected:.4g} ns and {check.other_table} "
+                           f"{check.other:.4g} ns lie within twice the tolerance of {TOLERANCE:.0%}, "
+                           "so the point cannot tell the edges apart")
+    return check
+
+
+# page
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise CompareError(f"cannot read the git commit: {error}") from error
+    # pages under doc/ do not change a run, so a rerun after committing them reads as clean
+    changed = sorted(line[3:] for line in status.stdout.splitlines() if not line[3:].startswith("doc/"))
+    return head.stdout.strip(), changed
+
+
+def command_line(argv):
+    executable = sys.executable
+    if executable.startswith(os.getcwd() + os.sep):
+        executable = os.path.relpath(executable)
+    return " ".join(["PYTHONPATH=.", executable, "-m", "hitmr.kitcompare", *argv])
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def result_rows(hitmr, kit):
+    rows = [["area", "", "um2", f"{hitmr.area:.4f}", f"{kit.area:.4f}"]]
+    for kind in ("nmos", "pmos"):
+        rows.append([f"output {kind.upper()} width", "", "um", f"{hitmr.widths[kind]:.2f}", f"{kit.widths[kind]:.2f}"])
+    for name in ("delay", "transition"):
+        for edge in EDGES:
+            for load in LOADS:
+                ours, theirs = getattr(hitmr, name)[edge, load], getattr(kit, name)[edge, load]
+                rows.append([f"{name}, X {edge}", f"{load:g}", "ns", f"{ours:.4f}", f"{theirs:.4f}"])
+    for load in LOADS:
+        for edge in EDGES:
+            rows.append([f"energy, X {edge}", f"{load:g}", "fJ",
+                         f"{hitmr.energy[edge, load]:.3f}", f"{kit.energy[edge, load]:.3f}"])
+        rows.append(["energy, rise and fall", f"{load:g}", "fJ",
+                     f"{sum(hitmr.energy[edge, load] for edge in EDGES):.3f}",
+                     f"{sum(kit.energy[edge, load] for edge in EDGES):.3f}"])
+    for state in STATES:
+        rows.append([f"leakage, A {state}", "", "pW", f"{hitmr.leakage[state]:.2f}", f"{kit.leakage[state]:.2f}"])
+    rows.append(["leakage, mean", "", "pW", f"{mean(hitmr.leakage):.2f}", f"{mean(kit.leakage):.2f}"])
+    for edge in EDGES:
+        rows.append([f"input capacitance, A {edge}", "", "fF",
+                     f"{hitmr.capacitance[edge]:.3f}", f"{kit.capacitance[edge]:.3f}"])
+    rows.append(["input capacitance, mean", "", "fF", f"{mean(hitmr.capacitance):.3f}", f"{mean(kit.capacitance):.3f}"])
+    # the ratio is taken from the printed figures, so that the page agrees with itself
+    return [row + [f"{ratio(float(row[3]), float(row[4])):.2f}"] for row in rows]
+
+
+def mean(values):
+    return sum(values.values()) / len(values)
+
+
+def findings(hitmr, kit):
+    extra = {edge: spread(hitmr.delay[edge, load] - kit.delay[edge, load] for load in LOADS) for edge in EDGES}
+    transitions = spread(ratio(hitmr.transition[edge, load], kit.transition[edge, load])
+                         for edge in EDGES for load in LOADS)
+    same = "the same widths" if hitmr.widths == kit.widths else "different widths"
+    ramp = characterise.ramp_of(SLEW)
+    return (f"Over the three loads, {HITMR} is slower than {KIT} by {extra['rise'][0]:.3f} to "
+            f"{extra['rise'][1]:.3f} ns on a rising X and by {extra['fall'][0]:.3f} to {extra['fall'][1]:.3f} ns "
+            f"on a falling X. Both cells drive X with output devices of {same}, and their output transitions "
+            f"differ by a ratio of {transitions[0]:.2f} to {transitions[1]:.2f}. "
+            f"The Schmitt trigger switches when the input passes about {THRESHOLD:.0%} of VDD on a rise and "
+            f"{1 - THRESHOLD:.0%} on a fall (Schmitt trigger thresholds, section Thresholds), not at 50%. "
+            f"At this bench's slew the input ramp takes {(THRESHOLD - 0.5) * ramp:.3f} ns from 50% of VDD to such "
+            f"a threshold, and the delay of {HITMR} includes this time. It grows in proportion to the input slew, "
+            "which this comparison holds at one value.")
+
+
+def document(corner_name, corner, results, check, command, version):
+    hitmr, kit = results[HITMR], results[KIT]
+    head, changed = version
+    ramp = characterise.ramp_of(SLEW)
+    loads = f"{', '.join(f'{load:g}' for load in LOADS[:-1])} or {LOADS[-1]:g} pF"
+    lines = ["Kit comparison", "==============", "", "Design", "------", "",
+             f"{HITMR} is the library's Schmitt-filtered buffer (X = A), double height. "
+             f"{KIT} is the kit's buffer of the same function, single height. "
+             f"This page sets the two side by side in one bench, to show what {HITMR} costs against the kit's "
+             "plain buffer in area, speed, energy, leakage and input load.", "",
+             "Bench", "-----", "",
+             f"Both cells are simulated at {corner_name} ({corner['process']}, {corner['vdd']:g} V, "
+             f"{corner['temp']:g} C) with the kit's models. Both netlists are extracted by ``signoff extract`` "
+             f"from the layouts, {HITMR} from the library's generated layout and {KIT} from the kit's own layout. "
+             f"The input A is a straight ramp whose 20 to 80% time is {SLEW:g} ns, so its full swing takes "
+             f"{ramp:.4g} ns. X drives a capacitor of {loads}. "
+             "The slew and the loads are points of the kit's Liberty grid. "
+             f"The input edge starts at {characterise.EDGE_START:g} ns. Each delay run lasts until {TAIL:g} ns "
+             f"plus {TAIL_PER_LOAD:g} ns per pF of load after the ramp's end, and each input charge run until "
+             f"{TAIL:g} ns plus two ramp times after it, with time steps of at most {STEP * 1000:g} ps. "
+             "Each cell has one ngspice run with every edge, load and input state in it. "
+             "The figures follow the conventions of the kit's Liberty, as in the table below.", ""]
+    lines += table(["figure", "definition"], [
+        ["area", "width times height of the macro in its LEF (the library's LEF and the kit's)"],
+        ["output width", "total width of the devices whose drain or source is X, from the extracted netlist"],
+        ["delay", "input at 50% of VDD to output at 50%"],
+        ["transition", "output from 20% to 80% of VDD"],
+        ["energy", "energy drawn from VDD over the run, less the leakage over the same time and, on a rising "
+                   "output, less the load's C VDD^2"],
+        ["leakage", "power from every source with A held low or high, and the mean of the two states"],
+        ["input capacitance", f"input charge over the swing on a rising and on a falling input at {SLEW:g} ns, "
+                              "with X unloaded, and the mean of the two"],
+    ])
+    lines += ["Results", "-------", "",
+              f"The ratio is the {HITMR} figure over the {KIT} figure. A load is given for the figures that "
+              "depend on it.", ""]
+    lines += table(["figure", "load (pF)", "unit", HITMR, KIT, "ratio"], result_rows(hitmr, kit))
+    lines += ["Liberty check", "-------------", "",
+              f"The simulated {check.table} of {KIT} (pin X related to A) is compared with the kit's Liberty at "
+              f"{corner_name}, at the grid point of {check.slew:g} ns and {check.load:g} pF. The check passes when "
+              f"the simulated value lies within {TOLERANCE:.0%} of the table value ({check.margin:.4f} ns) and "
+              f"further than that from {check.other_table} at the same point. The point is chosen where "
+              f"{check.other_table} differs from {check.table} by "
+              f"{abs(check.other - check.expected) / check.expected:.0%}, more than twice the tolerance, "
+              "so a swapped edge fails the check as well as a factor of 2.", ""]
+    lines += table(["table", "slew (ns)", "load (pF)", "Liberty (ns)", "simulated (ns)", "error",
+                    f"{check.other_table} (ns)", f"simulated less {check.other_table} (ns)", "result"],
+                   [[check.table, f"{check.slew:g}", f"{check.load:g}", f"{check.expected:.4f}",
+                     f"{check.simulated:.4f}", f"{100 * check.error:+.1f}%", f"{check.other:.4f}",
+                     f"{check.simulated - check.other:+.4f}", "pass" if check.passed else "fail"]])
+    lines += ["Findings", "--------", "", findings(hitmr, kit), ""]
+    state = f"at commit {head}"
+    if changed:
+        state += f", with uncommitted changes to {', '.join(changed)}"
+    lines += ["Run", "---", "",
+              f"Every figure on this page was made by ``{command}`` {state}. "
+              f"The command extracts both netlists on every run, and the runs are kept in {RUNS}/CELL.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="python -m hitmr.kitcompare",
+                                     description=f"{HITMR} against the kit's {KIT} in one bench")
+    parser.add_argument("--doc", type=Path, default=PAGE, help=f"page to write (default {PAGE})")
+    args = parser.parse_args(argv)
+    try:
+        corners = spice.corners()
+        if CORNER not in corners:
+            raise CompareError(f"no corner {CORNER} in {spice.LIMITS}")
+        corner = corners[CORNER]
+        version = commit()
+        lefs = {HITMR: HITMR_LEF, KIT: kit_file("lef", "sg13g2_stdcell.lef")}
+        results = {}
+        for cell in CELLS:
+            netlist = extract(cell)
+            results[cell] = simulate(cell, netlist, corner)
+            results[cell].area = area(Path(lefs[cell]).read_text(), cell, lefs[cell])
+        source = kit_file("lib", f"sg13g2_stdcell_{CORNER}.lib")
+        check = liberty_check(source.read_text(), results[KIT].delay[CHECK_EDGE, CHECK_LOAD], source)
+        args.doc.parent.mkdir(parents=True, exist_ok=True)
+        args.doc.write_text(document(CORNER, corner, results, check, command_line(argv), version))
+    except (CompareError, LibertyError, characterise.MeasureError, spice.SpiceError, OSError) as error:
+        print(f"hitmr.kitcompare: {error}", file=sys.stderr)
+        return 1
+    for cell in CELLS:
+        figures = results[cell]
+        print(f"{cell}: area {figures.area:g} um2, delay rise {figures.delay['rise', LOADS[0]]:.4f} ns, "
+              f"fall {figures.delay['fall', LOADS[0]]:.4f} ns at {LOADS[0]:g} pF, "
+              f"leakage {mean(figures.leakage):.1f} pW, input capacitance {mean(figures.capacitance):.3f} fF")
+    print(f"Liberty check: {check.table} {check.expected:.4f} ns, simulated {check.simulated:.4f} ns, "
+          f"error {100 * check.error:+.1f}%, {'pass' if check.passed else 'fail'}")
+    print(f"wrote {args.doc}")
+    if not check.passed:
+        print(f"hitmr.kitcompare: the Liberty check fails, {100 * check.error:+.1f}% against {TOLERANCE:.0%}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
