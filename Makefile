@@ -35,18 +35,34 @@ views:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# listed as hitmr:routed in signoff/pending
+# the block of flow/block through the stock flow on 2 threads, then again with two Schmitt buffers
+# fixed under TopMetal1 stripes, each run checked for hitmr instances kept on VSS-bottom double rows
 block:
-	@echo "make block: the block is not built yet, see signoff/pending"
+	@test -f build/gds/hitmr_stbuf_1.gds -a -f build/lib/hitmr_typ_1p20V_25C.lib || \
+	  { echo "make block: the library is not built, run make library first"; exit 2; }
+	@set -e; for variant in block block_stripe; do \
+	  work=$(CURDIR)/build/$$variant; results=$$work/results/ihp-sg13g2/tmr_bank/base; \
+	  case $$variant in block_stripe) stripe=1 ;; *) stripe=0 ;; esac; \
+	  rm -rf $$work; mkdir -p $$work; start=$$(date +%s); \
+	  $(MAKE) --no-print-directory -C $${FLOW_HOME:-/opt/orfs/flow} DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
+	    WORK_HOME=$$work UNDER_STRIPE=$$stripe NUM_CORES=2 > $$work/flow.log 2>&1 || \
+	    { tail -n 40 $$work/flow.log; echo "make block: the flow failed for $$variant, see $$work/flow.log"; exit 1; }; \
+	  cp $$results/6_final.odb $$results/6_final.gds $$work/; \
+	  $(PYTHON) -m hitmr.blockcheck --def $$results/6_final.def --synthesised $$results/1_2_yosys.v --final $$results/6_final.v; \
+	  RESULTS=$$results openroad -exit -no_init -no_splash flow/block/check_rows.tcl; \
+	  echo "make block: $$variant in $$(( $$(date +%s) - start )) s"; \
+	done
 
-# the tests run after the library, since the crosscheck reads its Liberty; each stage's wall time
-# is printed for doc/budget.rst
+# the tests run after the library, since the crosscheck reads its Liberty, and the block's second
+# placement is signed off for its routed check before the whole run; each stage's wall time is
+# printed for doc/budget.rst
 check:
 	@set -e; \
 	t0=$$(date +%s); $(MAKE) --no-print-directory library; \
 	t1=$$(date +%s); $(MAKE) --no-print-directory test; \
 	t2=$$(date +%s); $(MAKE) --no-print-directory block; \
-	t3=$$(date +%s); signoff run $(CONFIG) || status=$$?; \
-	t4=$$(date +%s); \
-	echo "stage times (s): library $$((t1 - t0)), test $$((t2 - t1)), block $$((t3 - t2)), signoff $$((t4 - t3)) on $$(nproc) cores"; \
+	t3=$$(date +%s); signoff run $(CONFIG) -D block=block_stripe --only routed || status=$$?; \
+	t4=$$(date +%s); signoff run $(CONFIG) || status=$$?; \
+	t5=$$(date +%s); \
+	echo "stage times (s): library $$((t1 - t0)), test $$((t2 - t1)), block $$((t3 - t2)), routed under the stripes $$((t4 - t3)), signoff $$((t5 - t4)) on $$(nproc) cores"; \
 	exit $${status:-0}
