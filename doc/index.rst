@@ -124,7 +124,32 @@ The Verilog model's specify delays are the typical tables at 0.0966 ns and 0.023
 Studies
 -------
 
-The Schmitt thresholds page compares the hand forms with the extracted sweeps, and the Monte Carlo page lists every mismatch sample of the hysteresis rows.
+The Schmitt thresholds page compares the hand forms with the extracted sweeps, the Monte Carlo page lists every mismatch sample of the hysteresis rows, and the kit comparison page sets hitmr_stbuf_1 beside sg13g2_buf_1.
+
+Block
+-----
+
+flow/block holds tmr_bank, an 8-bit register bank with three copies of kit flip-flops, a majority vote of each bit, and hitmr_stbuf_1 on every data input and on the enable (nine instances). ``make block`` runs it through OpenROAD-flow-scripts on the ihp-sg13g2 platform with the stock power grid, into build/block, and then a second time into build/block_stripe with two of the buffers fixed under TopMetal1 stripes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - library views
+     - ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_GDS from build/
+   * - fast corner
+     - no Liberty yet. The platform sets no CORNERS, so the flow reads only the typical Liberty
+   * - rows
+     - ADDITIONAL_SITES = hitmr_dbl, whose rows start on the VSS rails
+   * - protection
+     - hitmr_* in DONT_USE_CELLS, and every hitmr instance dont_touch before the floorplan
+   * - core
+     - (17.76, 18.9) to (123.36, 124.74) um, on the 0.48 um site grid
+   * - Metal2 tracks
+     - pitch 0.48 um from x = 0 (flow/block/make_tracks.tcl), so that every pin's two Via1 sites lie on tracks. The platform's own pitch of 0.42 um misses them
+
+The stock global_connect skips dont_touch instances, so the dont_touch hook joins the hitmr cells' supply pins to VDD and VSS itself. The flow leaves the nine input ports unbuffered, because each drives a dont_touch buffer.
 
 Rules for parts not built yet
 -----------------------------
