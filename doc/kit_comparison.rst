@@ -261,4 +261,4 @@ Over the three loads, hitmr_stbuf_1 is slower than sg13g2_buf_1 by 0.087 to 0.09
 Run
 ---
 
-Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.kitcompare`` at commit f76a6b4, with uncommitted changes to Makefile, flow/, hitmr/kitcompare.py, signoff/hitmr.toml, tests/cases/kitcompare_buffer.spice, tests/cases/kitcompare_library.lib, tests/test_kitcompare.py. The command extracts both netlists on every run, and the runs are kept in build/kitcompare/CELL.
+Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.kitcompare`` at commit e708c7b. The command extracts both netlists on every run, and the runs are kept in build/kitcompare/CELL.
