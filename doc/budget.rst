@@ -32,8 +32,8 @@ Stages
    * - block
      - 1
      - 8
-     - not built
-     -
+     - 2 placements of tmr_bank (about 2,700 devices) through the stock flow on 2 threads, each signed off for its routed check
+     - 120 s wall for both placements, and 16 s for each routed check
    * - spec rows
      - 3 x 200 hysteresis and 2 x 200 vote samples, about 60 corner runs
      - 10
@@ -55,7 +55,7 @@ The spec and characterisation costs were measured at commit bc11eda with ``signo
 CI stage times
 --------------
 
-In the CI run of commit 7d262e2 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone, on a machine where ``nproc`` reports 8 cores), ``make check`` printed these stage times. The whole of ``make check`` took 138 s.
+In the CI run of commit dea2af8 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone, on a machine where ``nproc`` reports 8 cores), ``make check`` printed these stage times. The whole of ``make check`` took 266 s, and the flow ran on 2 threads.
 
 .. list-table::
    :header-rows: 1
@@ -63,36 +63,14 @@ In the CI run of commit 7d262e2 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a
    * - stage
      - wall time
    * - make library (generation, extraction, characterisation at both corners)
-     - 39 s
-   * - unit tests (103 tests, the crosscheck runs among them)
-     - 46 s
-   * - make block
-     - 0 s (not built)
-   * - signoff run, with 202 hysteresis runs and two faults
-     - 53 s
+     - 27 s
+   * - unit tests (122 tests, the crosscheck runs among them)
+     - 42 s
+   * - make block (both placements of tmr_bank)
+     - 120 s
+   * - signoff run, routed check of the placement under the stripes
+     - 16 s
+   * - signoff run, with 202 hysteresis runs, two faults and the routed check
+     - 61 s
 
-Generation of hitmr_stbuf_1
----------------------------
-
-Generation is measured as a benchmark, not as a timed test, with ``taskset -c 0 .venv/bin/python -m hitmr.cli cell hitmr_stbuf_1`` on one core. The counts are written by every generation to build/gds/CELL.stats.json.
-
-.. list-table::
-   :header-rows: 1
-
-   * - solver step
-     - calls
-     - count
-   * - CP-SAT placement
-     - 2 (the unfolded circuit is infeasible at once, the folded one is solved to optimum)
-     - 100,594 branches
-   * - CP-SAT track assignment
-     - 2 (one a half)
-     -
-   * - z3 routing
-     - 3 checks over 2 halves (one half needed the second metal budget)
-     - rlimit count 8.5 million for the two routings that succeeded
-   * - whole generation
-     -
-     - 7.2 s of CPU and 7.2 s wall time on one core
-
-The target is under 60 s on one core, so hitmr_stbuf_1 leaves a wide margin. The TMR flip-flops, with about ten times the devices, are the ones to watch.
+A block placement took 56 s and 59 s under ``taskset -c 0,1`` on this machine, so the block stays near 2 minutes on a 2-core CI machine. The whole run stays well inside 60 minutes.
