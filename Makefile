@@ -8,6 +8,7 @@ CONFIG := signoff/hitmr.toml
 # the sizing loop (make optimise) is not built yet: make builds the library from the committed sizes
 all: $(VENV)/bin/python
 	$(MAKE) library
+	$(PYTHON) -m hitmr.cli summary
 	@echo "make: the sizing loop is not built yet, so the library was built from the sizes in hitmr/cells"
 
 $(VENV)/bin/python:

@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from hitmr import abstract, characterise, circuits, generate, liberty, spice
+from hitmr import abstract, characterise, circuits, generate, kitcompare, liberty, spice
 
 BUILD = Path("build")
 # views that make library writes into build/, and make views copies into the repository
@@ -63,6 +63,32 @@ def characterise_library(names):
     write_netlists(circuits.cell_names(), typical_delays())
 
 
+def summary(names):
+    """Each cell beside its nearest kit cell: area, and delay at the Verilog model's grid point."""
+    slew = characterise.SLEWS[liberty.SPECIFY_POINT[0]]
+    load = characterise.LOADS[liberty.SPECIFY_POINT[1]]
+    own_lef = Path(VIEWS["lef/hitmr.lef"]).read_text()
+    own_lib = (BUILD / "lib" / f"{lib_name(TYPICAL)}.lib").read_text()
+    kit_lef = kitcompare.kit_file("lef", "sg13g2_stdcell.lef").read_text()
+    kit_lib = kitcompare.kit_file("lib", f"sg13g2_stdcell_{TYPICAL}.lib").read_text()
+    print(f"{TYPICAL}, input transition {slew} ns, load {load} pF")
+    for name in names:
+        circuit = circuits.load(name)
+        kit = circuit.kit_cell
+        own_area = kitcompare.area(own_lef, name, "the library's LEF")
+        kit_area = kitcompare.area(kit_lef, kit, "the kit's LEF")
+        print(f"{name}: {own_area:g} um2 beside {kit}: {kit_area:g} um2")
+        for output in circuit.outputs:
+            for related in circuit.inputs:
+                figures = []
+                for cell, text, source in ((name, own_lib, "the library's Liberty"), (kit, kit_lib, "the kit's Liberty")):
+                    for table_name in ("cell_rise", "cell_fall"):
+                        table = kitcompare.liberty_table(text, cell, output, related, table_name, source)
+                        figures.append(kitcompare.lookup(table, slew, load, f"{source}, {cell}"))
+                print(f"  {related} to {output}: rise {figures[0]:.3f} ns, fall {figures[1]:.3f} ns beside "
+                      f"rise {figures[2]:.3f} ns, fall {figures[3]:.3f} ns")
+
+
 def copy_views():
     pairs = dict(VIEWS)
     for corner_name in spice.corners():
@@ -83,6 +109,7 @@ def main(argv=None):
     sub.add_parser("layout", help="every cell's layout, the LEF and the netlists, into build/")
     sub.add_parser("characterise", help="Liberty of every cell at every corner, and the Verilog delays, into build/")
     sub.add_parser("views", help="copy the built views into lef/, lib/, spice/ and verilog/")
+    sub.add_parser("summary", help="each built cell beside its nearest kit cell")
     study = sub.add_parser("schmitt", help="the Schmitt study into doc/schmitt.rst")
     study.add_argument("rest", nargs=argparse.REMAINDER)
     report = sub.add_parser("montecarlo", help="the Monte Carlo report into doc/montecarlo.rst")
@@ -91,7 +118,6 @@ def main(argv=None):
     comparison.add_argument("rest", nargs=argparse.REMAINDER)
     args = parser.parse_args(argv)
     if args.command == "kitcompare":
-        from hitmr import kitcompare
         return kitcompare.main(args.rest)
     if args.command == "schmitt":
         from hitmr import schmitt
@@ -106,10 +132,13 @@ def main(argv=None):
             layout(circuits.cell_names(), one_cell=False)
         elif args.command == "characterise":
             characterise_library(circuits.cell_names())
+        elif args.command == "summary":
+            summary(circuits.cell_names())
         else:
             copy_views()
     except (generate.GenerationError, circuits.CircuitError, characterise.MeasureError, spice.SpiceError,
-            liberty.LibertyError, FileNotFoundError, ValueError) as error:
+            liberty.LibertyError, kitcompare.CompareError, kitcompare.LibertyError, FileNotFoundError,
+            ValueError) as error:
         print(f"hitmr: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,15 @@
+from hitmr import cli, circuits
+
+
+def test_summary_sets_each_cell_beside_its_kit_cell(capsys):
+    # reads the views that make library wrote, as CI runs the tests after it
+    assert cli.main(["summary"]) == 0
+    printed = capsys.readouterr().out
+    for name in circuits.cell_names():
+        assert f"{name}: " in printed and f"beside {circuits.load(name).kit_cell}: " in printed
+
+
+def test_summary_without_views_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "VIEWS", {**cli.VIEWS, "lef/hitmr.lef": str(tmp_path / "none.lef")})
+    assert cli.main(["summary"]) == 1
+    assert "none.lef" in capsys.readouterr().err

@@ -6,7 +6,7 @@ hitmr is a library of radiation-tolerant standard cells for the IHP SG13G2 proce
 
 | command | effect |
 | --- | --- |
-| `make` | creates the Python environment in .venv if it is missing and builds the library into build/ (layout, LEF, SPICE, extraction, Liberty at both corners and Verilog of every built cell) |
+| `make` | creates the Python environment in .venv if it is missing and builds the library into build/ (layout, LEF, SPICE, extraction, Liberty at both corners and Verilog of every built cell) and prints each cell beside its nearest kit cell |
 | `make check` | builds the library, runs the unit tests, runs `signoff run signoff/hitmr.toml` and prints the time of each stage |
 
 The sizing loop is not built yet, so `make` uses the committed sizes.
