@@ -17,10 +17,6 @@ class Segment:
     pin: bool = False
     track: int | None = None
 
-    @property
-    def rows(self):
-        return 2 if self.pin else 1
-
 
 @dataclass
 class Half:
@@ -31,7 +27,6 @@ class Half:
     gates: dict
     links: set
     segments: list = field(default_factory=list)
-    pins: dict = field(default_factory=dict)
     through: list = field(default_factory=list)
 
 
@@ -84,7 +79,5 @@ def build(circuit, placement):
             segment = Segment(net, chosen["lo"], chosen["hi"], rows["nmos"], rows["pmos"], net_gates,
                               pin=chosen["pin"], track=chosen["track"])
             half.segments.append(segment)
-            if segment.pin:
-                half.pins[net] = (segment.lo, segment.hi)
         halves.append(half)
     return halves

@@ -471,22 +471,6 @@ def pin_reach(lo):
     return hi - lo
 
 
-def positions(column, net, x, flip):
-    result = []
-    if column.gate == net:
-        result.append(x[column.index])
-    for kind in ("nmos", "pmos"):
-        unit = column.unit(kind)
-        if unit is None:
-            continue
-        f = flip[(column.index, kind)]
-        if unit.left == net:
-            result.append(x[column.index] - 1 + 2 * f)
-        if unit.right == net:
-            result.append(x[column.index] + 1 - 2 * f)
-    return result
-
-
 def forbid_sharing(model, first, second, adjacent, flip):
     """first sits just left of second: each shared row must meet on one net, and copies never meet."""
     for kind in ("nmos", "pmos"):
