@@ -1,13 +1,12 @@
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hitmr import characterise, spice
+from hitmr import characterise, pages, spice
 
 HITMR = "hitmr_stbuf_1"
 KIT = "sg13g2_buf_1"
@@ -401,29 +400,8 @@ def liberty_check(text, simulated, source, cell=KIT, edge=CHECK_EDGE, slew=SLEW,
 
 # page
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise CompareError(f"cannot read the git commit: {error}") from error
-    # pages under doc/ do not change a run, so a rerun after committing them reads as clean
-    changed = sorted(line[3:] for line in status.stdout.splitlines() if not line[3:].startswith("doc/"))
-    return head.stdout.strip(), changed
-
-
-def command_line(argv):
-    executable = sys.executable
-    if executable.startswith(os.getcwd() + os.sep):
-        executable = os.path.relpath(executable)
-    return " ".join(["PYTHONPATH=.", executable, "-m", "hitmr.kitcompare", *argv])
-
-
 def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
+    return pages.list_table(header, rows) + [""]
 
 
 def result_rows(hitmr, kit):
@@ -545,7 +523,7 @@ def main(argv=None):
         if CORNER not in corners:
             raise CompareError(f"no corner {CORNER} in {spice.LIMITS}")
         corner = corners[CORNER]
-        version = commit()
+        version = pages.commit()
         lefs = {HITMR: HITMR_LEF, KIT: kit_file("lef", "sg13g2_stdcell.lef")}
         results = {}
         for cell in CELLS:
@@ -555,8 +533,10 @@ def main(argv=None):
         source = kit_file("lib", f"sg13g2_stdcell_{CORNER}.lib")
         check = liberty_check(source.read_text(), results[KIT].delay[CHECK_EDGE, CHECK_LOAD], source)
         args.doc.parent.mkdir(parents=True, exist_ok=True)
-        args.doc.write_text(document(CORNER, corner, results, check, command_line(argv), version))
-    except (CompareError, LibertyError, characterise.MeasureError, spice.SpiceError, OSError) as error:
+        command = pages.command_line("hitmr.kitcompare", argv)
+        args.doc.write_text(document(CORNER, corner, results, check, command, version))
+    except (CompareError, LibertyError, pages.PageError, characterise.MeasureError, spice.SpiceError,
+            OSError) as error:
         print(f"hitmr.kitcompare: {error}", file=sys.stderr)
         return 1
     for cell in CELLS:

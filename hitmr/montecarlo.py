@@ -3,12 +3,12 @@ import csv
 import hashlib
 import math
 import re
-import shlex
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from hitmr import pages
 
 LIMITS = Path("signoff/hitmr.limits.toml")
 VALUES = Path("build/signoff/hitmr/spec/values.csv")
@@ -190,18 +190,10 @@ def demonstrated_yield(samples, misses, confidence):
     return 1 - high
 
 
-def run_line(argv, doc):
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True,
-                                check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise MonteCarloError(f"git cannot name the commit: {error}") from None
-    # leave the report itself out, so that a rerun after committing it reads as clean
-    changed = [line for line in status.splitlines() if line[3:] != str(doc)]
-    command = shlex.join(["python", "-m", "hitmr.montecarlo", *argv])
-    return command, commit + (", with uncommitted changes in the work tree" if changed else "")
+def run_line(argv):
+    head, changed = pages.commit()
+    command = pages.command_line("hitmr.montecarlo", argv)
+    return command, head + (", with uncommitted changes in the work tree" if changed else "")
 
 
 def made_by(values_path):
@@ -220,14 +212,6 @@ def simple_table(header, lines):
     body = ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip()
             for line in [header, *lines]]
     return [rule, body[0], rule, *body[1:], rule]
-
-
-def list_table(header, lines):
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for line in [header, *lines]:
-        text.append(f"   * - {line[0]}")
-        text.extend(f"     - {cell}".rstrip() for cell in line[1:])
-    return text
 
 
 def corner_words(corner):
@@ -315,7 +299,7 @@ def write_doc(spec, found, values_path, command, commit):
         "them. A row with fewer stops the report, as does a values file that cannot be read. A row with no values "
         "in the file is listed as not run.")
     text += ["", "Run", "---", ""]
-    text += list_table(["item", "value"], [
+    text += pages.list_table(["item", "value"], [
         ["command", f"``{command}``"],
         ["commit", commit],
         ["values file", f"{values_path} (SHA-256 {digest}...)"],
@@ -335,13 +319,13 @@ def write_doc(spec, found, values_path, command, commit):
         lines.append([row.name, row.limit(), row.unit, str(len(samples.values)), str(row.samples),
                       f"{least[1][1]} (seed {least[0]})", f"{greatest[1][1]} (seed {greatest[0]})",
                       str(len(result.misses)), percent(result.bound), target_words(row), result.status])
-    text += list_table(["row", "limits", "unit", "samples found", "samples expected", "least", "greatest", "misses",
+    text += pages.list_table(["row", "limits", "unit", "samples found", "samples expected", "least", "greatest", "misses",
                         "demonstrated yield", "target", "status"], lines)
     text += ["", "Misses", "------", ""]
     misses = sorted(([seed, result.row.name, value, result.row.unit, result.row.limit()]
                      for result in results for seed, value in result.misses), key=lambda line: line[:2])
     if misses:
-        text += list_table(["seed", "row", "value", "unit", "limits"], [[str(line[0]), *line[1:]] for line in misses])
+        text += pages.list_table(["seed", "row", "value", "unit", "limits"], [[str(line[0]), *line[1:]] for line in misses])
     elif found:
         text.append("No sample of a row that was run lies outside its limits.")
     else:
@@ -378,10 +362,10 @@ def main(argv=None):
     try:
         spec = load_specification(LIMITS)
         found = read_values(args.values, spec)
-        command, commit = run_line(argv, args.doc)
+        command, commit = run_line(argv)
         text = write_doc(spec, found, args.values, command, commit)
         args.doc.write_text(text)
-    except (MonteCarloError, OSError) as error:
+    except (MonteCarloError, pages.PageError, OSError) as error:
         print(f"hitmr.montecarlo: {error}", file=sys.stderr)
         return 1
     for result in judge(spec, found):

@@ -1,13 +1,10 @@
 import argparse
 import math
-import os
-import shlex
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from hitmr import circuits, spice, tech
+from hitmr import circuits, pages, spice, tech
 
 CELL = "hitmr_stbuf_1"
 PORTS = ["X", "A", "VDD", "VSS"]
@@ -332,32 +329,8 @@ def forms(devices):
     return square, body
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise SchmittError(f"cannot read the git commit: {error}") from error
-    name = head.stdout.strip()
-    # pages under doc/ do not change a run, so a rerun after committing them reads as clean
-    changed = [line for line in status.stdout.splitlines() if not line[3:].startswith("doc/")]
-    return f"{name} with uncommitted changes" if changed else name
-
-
-def command_line(argv):
-    executable = sys.executable
-    if executable.startswith(os.getcwd() + os.sep):
-        executable = os.path.relpath(executable)
-    prefix = f"PYTHONPATH={os.environ['PYTHONPATH']} " if os.environ.get("PYTHONPATH") else ""
-    return f"{prefix}{executable} -m hitmr.schmitt" + "".join(" " + shlex.quote(a) for a in argv)
-
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
+def table_lines(header, rows):
+    return pages.list_table(header, rows) + [""]
 
 
 def document(circuit, corners, results, command, version):
@@ -371,7 +344,7 @@ def document(circuit, corners, results, command, version):
              "M4 and M5 pull Y1 up in series through p1, and M6 drains p1 to VSS while Y1 is low. "
              f"All devices have L = {tech.GATE_LENGTH / 1000:g} um, "
              "with NMOS bodies at VSS and PMOS bodies at VDD.", ""]
-    lines += table(["device", "type", "gate", "drain", "source", "W (um)"],
+    lines += table_lines(["device", "type", "gate", "drain", "source", "W (um)"],
                    [[d.name, d.model, d.gate, d.drain, d.source, f"{d.width / 1000:.2f}"]
                     for d in circuit.devices if d.name in ("M1", "M2", "M3", "M4", "M5", "M6")])
     lines += ["Expressions", "-----------", "",
@@ -436,7 +409,7 @@ def document(circuit, corners, results, command, version):
         ("b4/b6", "", lambda d: f"{d.beta['M4'] / d.beta['M6']:.3f}"),
     ]:
         rows.append([label, unit] + [get(results[name]["devices"]) for name in names])
-    lines += table(["parameter", "unit"] + names, rows)
+    lines += table_lines(["parameter", "unit"] + names, rows)
     lines += ["Thresholds", "----------", "",
               f"The extracted sweep is a transient run of the extracted netlist of {CELL} "
               f"with {LOAD * 1e15:g} fF on X and the input ramped from 0 to VDD and back, "
@@ -457,7 +430,7 @@ def document(circuit, corners, results, command, version):
                     f"{1000 * (value - reference):+.1f}", f"{100 * (value - reference) / vdd:+.2f}"]
                 rows.append([name, edge.upper(), source, f"{1000 * value:.1f}",
                              f"{100 * value / vdd:.2f}"] + error)
-    lines += table(["corner", "threshold", "source", "mV", "% of VDD", "error (mV)", "error (points)"], rows)
+    lines += table_lines(["corner", "threshold", "source", "mV", "% of VDD", "error (mV)", "error (points)"], rows)
     lines += sense(results)
     lines += ["Run", "---", "",
               f"Every figure on this page was made by ``{command}`` at commit {version}. "
@@ -489,7 +462,8 @@ def main(argv=None):
     try:
         corners = spice.corners()
         circuit = circuits.load(CELL)
-        version = commit()
+        head, changed = pages.commit()
+        version = f"{head} with uncommitted changes" if changed else head
         results = {}
         for name, corner in corners.items():
             devices = measure_devices(corner, circuit, BUILD / name / "devices")
@@ -501,8 +475,8 @@ def main(argv=None):
                   f"body effect {1000 * body.vih:.1f}), VIL {1000 * measured.vil:.1f} mV "
                   f"(square-law {1000 * square.vil:.1f}, body effect {1000 * body.vil:.1f})")
         args.doc.parent.mkdir(parents=True, exist_ok=True)
-        args.doc.write_text(document(circuit, corners, results, command_line(argv), version))
-    except (SchmittError, spice.SpiceError, circuits.CircuitError, OSError) as error:
+        args.doc.write_text(document(circuit, corners, results, pages.command_line("hitmr.schmitt", argv), version))
+    except (SchmittError, pages.PageError, spice.SpiceError, circuits.CircuitError, OSError) as error:
         print(f"hitmr.schmitt: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.doc}")

@@ -82,3 +82,9 @@ def test_one_macro_rewritten_in_place(generated):
     empty = abstract.write_lef([])
     added = abstract.replace_macro(empty, circuit, drawing)
     assert added == abstract.write_lef([(circuit, drawing)])
+
+
+def test_page_table():
+    from hitmr import pages
+    assert pages.list_table(["a", "b"], [["1", ""]]) == [
+        ".. list-table::", "   :header-rows: 1", "", "   * - a", "     - b", "   * - 1", "     -"]
