@@ -46,19 +46,19 @@ The ratio is the hitmr_stbuf_1 figure over the sg13g2_buf_1 figure. A load is gi
      - sg13g2_buf_1
      - ratio
    * - area
-     - 
+     -
      - um2
      - 39.9168
      - 7.2576
      - 5.50
    * - output NMOS width
-     - 
+     -
      - um
      - 0.74
      - 0.74
      - 1.00
    * - output PMOS width
-     - 
+     -
      - um
      - 1.12
      - 1.12
@@ -190,37 +190,37 @@ The ratio is the hitmr_stbuf_1 figure over the sg13g2_buf_1 figure. A load is gi
      - 11.909
      - 2.27
    * - leakage, A low
-     - 
+     -
      - pW
      - 158.32
      - 104.86
      - 1.51
    * - leakage, A high
-     - 
+     -
      - pW
      - 105.70
      - 96.96
      - 1.09
    * - leakage, mean
-     - 
+     -
      - pW
      - 132.01
      - 100.91
      - 1.31
    * - input capacitance, A rise
-     - 
+     -
      - fF
      - 5.366
      - 2.639
      - 2.03
    * - input capacitance, A fall
-     - 
+     -
      - fF
      - 5.357
      - 2.639
      - 2.03
    * - input capacitance, mean
-     - 
+     -
      - fF
      - 5.362
      - 2.639
@@ -261,4 +261,4 @@ Over the three loads, hitmr_stbuf_1 is slower than sg13g2_buf_1 by 0.087 to 0.09
 Run
 ---
 
-Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.kitcompare`` at commit e708c7b. The command extracts both netlists on every run, and the runs are kept in build/kitcompare/CELL.
+Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.kitcompare`` at commit 09811a9. The command extracts both netlists on every run, and the runs are kept in build/kitcompare/CELL.

@@ -24,9 +24,9 @@ Run
    * - item
      - value
    * - command
-     - ``python -m hitmr.montecarlo``
+     - ``PYTHONPATH=. .venv/bin/python -m hitmr.montecarlo``
    * - commit
-     - bc11eda
+     - 09811a9
    * - values file
      - build/signoff/hitmr/spec/values.csv (SHA-256 a7389851cb58735d...)
    * - values made by

@@ -137,11 +137,11 @@ Each corner has one ngspice run of single sg13_lv devices with source at ground.
      - 611.9
      - 476.5
    * - b1/b3
-     - 
+     -
      - 0.906
      - 0.904
    * - b4/b6
-     - 
+     -
      - 0.779
      - 0.778
 
@@ -165,8 +165,8 @@ The extracted sweep is a transient run of the extracted netlist of hitmr_stbuf_1
      - extracted sweep
      - 783.2
      - 65.27
-     - 
-     - 
+     -
+     -
    * - typ_1p20V_25C
      - VIH
      - square-law form
@@ -186,8 +186,8 @@ The extracted sweep is a transient run of the extracted netlist of hitmr_stbuf_1
      - extracted sweep
      - 418.8
      - 34.90
-     - 
-     - 
+     -
+     -
    * - typ_1p20V_25C
      - VIL
      - square-law form
@@ -207,8 +207,8 @@ The extracted sweep is a transient run of the extracted netlist of hitmr_stbuf_1
      - extracted sweep
      - 703.7
      - 65.15
-     - 
-     - 
+     -
+     -
    * - slow_1p08V_125C
      - VIH
      - square-law form
@@ -228,8 +228,8 @@ The extracted sweep is a transient run of the extracted netlist of hitmr_stbuf_1
      - extracted sweep
      - 387.7
      - 35.90
-     - 
-     - 
+     -
+     -
    * - slow_1p08V_125C
      - VIL
      - square-law form
@@ -250,4 +250,4 @@ Both forms place VIH too high and VIL too low at every corner, so they overstate
 Run
 ---
 
-Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.schmitt`` at commit f03e343. The runs are kept in build/schmitt/CORNER.
+Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.schmitt`` at commit 09811a9. The runs are kept in build/schmitt/CORNER.
