@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from hitmr import circuits, pages, spice, tech
+from hitmr import characterise, circuits, pages, spice, tech
 
 CELL = "hitmr_stbuf_1"
 PORTS = ["X", "A", "VDD", "VSS"]
@@ -266,17 +266,13 @@ def measure_devices(corner, circuit, folder):
 
 
 def check_netlist(netlist):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise SchmittError(f"no extracted netlist at {netlist}; run signoff extract signoff/hitmr.toml")
-    for line in netlist.read_text().splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == CELL:
-            if fields[2:] != PORTS:
-                raise SchmittError(f"{netlist}: {CELL} has ports {' '.join(fields[2:])}, "
-                                   f"expected {' '.join(PORTS)}")
-            return netlist.resolve()
-    raise SchmittError(f"{netlist}: no subcircuit {CELL}")
+    try:
+        order = characterise.ports(netlist, CELL)
+    except characterise.MeasureError as error:
+        raise SchmittError(str(error)) from error
+    if order != PORTS:
+        raise SchmittError(f"{netlist}: {CELL} has ports {' '.join(order)}, expected {' '.join(PORTS)}")
+    return Path(netlist).resolve()
 
 
 def sweep_deck(corner, netlist):
