@@ -37,7 +37,8 @@ def layout(circuit, log=None):
     excluding those before it. A placement whose channel cannot be routed is followed by the
     next one; an undecided solver call stops the cell.
     """
-    stats = {"placements": 0, "track_assignments": 0, "routings": 0, "z3_checks": 0, "place_branches": 0, "route_rlimit": 0, "attempts": []}
+    stats = {"placements": 0, "track_assignments": 0, "routings": 0, "z3_checks": 0, "place_branches": 0,
+             "route_rlimit": 0, "attempts": []}
     tried = []
     for plan, folded in enumerate(foldings(circuit)):
         excluded = []
@@ -45,9 +46,9 @@ def layout(circuit, log=None):
             stats["placements"] += 1
             try:
                 placement = place.place(folded, exclude=excluded)
+            except place.Undecided as error:
+                raise GenerationError(f"{circuit.name}: placement step: {error}") from error
             except place.PlacementError as error:
-                if "undecided" in str(error):
-                    raise GenerationError(f"{circuit.name}: placement step: {error}") from error
                 tried.append(f"folding {plan}: {error}")
                 break
             stats["place_branches"] += placement.stats["branches"]
@@ -59,19 +60,19 @@ def layout(circuit, log=None):
                 stats["track_assignments"] += 1
                 try:
                     place.assign_tracks(circuit.name, half)
+                except place.Undecided as error:
+                    raise GenerationError(f"{circuit.name}: track step: {error}") from error
                 except place.PlacementError as error:
-                    if "undecided" in str(error):
-                        raise GenerationError(f"{circuit.name}: track step: {error}") from error
                     failed = error
                     break
                 stats["routings"] += 1
                 try:
                     routes[half.index] = route.route(circuit.name, half)
-                except route.RoutingError as error:
-                    if "unsat" not in str(error):
-                        raise GenerationError(f"{circuit.name}: routing step: {error}") from error
+                except route.Unroutable as error:
                     failed = error
                     break
+                except route.RoutingError as error:
+                    raise GenerationError(f"{circuit.name}: routing step: {error}") from error
                 stats["route_rlimit"] += routes[half.index].get("_stats", {}).get("rlimit count", 0)
                 stats["z3_checks"] += routes[half.index].get("_stats", {}).get("checks", 0)
             stats["attempts"].append((plan, attempt, "routed" if failed is None else "unsat"))

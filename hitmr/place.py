@@ -16,6 +16,10 @@ class PlacementError(RuntimeError):
     pass
 
 
+class Undecided(PlacementError):
+    """CP-SAT stopped at its limit without an answer."""
+
+
 @dataclass(frozen=True)
 class Unit:
     device: str
@@ -421,7 +425,7 @@ def place(circuit, tracks=None, limit=PLACE_LIMIT, exclude=(), min_width=0):
     if status == cp_model.INFEASIBLE:
         raise PlacementError(f"{circuit.name}: placement infeasible with at most {available} tracks a half")
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise PlacementError(f"{circuit.name}: placement undecided at its limit ({engine.StatusName(status)})")
+        raise Undecided(f"{circuit.name}: placement undecided at its limit ({engine.StatusName(status)})")
 
     placed = [Placed(c, engine.Value(half[c.index]), engine.Value(x[c.index]),
                      {kind: bool(engine.Value(flip[(c.index, kind)])) for kind in ("nmos", "pmos")})
@@ -548,7 +552,7 @@ def assign_tracks(cell, half, limit=TRACK_LIMIT):
     if status == cp_model.INFEASIBLE:
         raise PlacementError(f"{cell}: track assignment of half {half.index} infeasible in {half.tracks} tracks")
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise PlacementError(f"{cell}: track assignment of half {half.index} undecided ({engine.StatusName(status)})")
+        raise Undecided(f"{cell}: track assignment of half {half.index} undecided ({engine.StatusName(status)})")
     for i, segment in enumerate(segments):
         segment.track = engine.Value(track[i])
     half.crossings = sum(engine.Value(c) for c in crossings)

@@ -12,6 +12,10 @@ class RoutingError(RuntimeError):
     pass
 
 
+class Unroutable(RoutingError):
+    """The half has no routing: a proof of unsat, or no place for a pin."""
+
+
 @dataclass
 class NetRoute:
     net: str
@@ -105,9 +109,7 @@ def route(cell, half, rlimit=RLIMIT, steps=SLACK_STEPS):
     for checks, slack in enumerate(steps, 1):
         try:
             result = route_once(cell, half, rlimit, slack)
-        except RoutingError as error:
-            if "unsat" not in str(error):
-                raise
+        except Unroutable as error:
             failure = error
             continue
         result["_stats"]["slack"] = slack
@@ -316,7 +318,7 @@ def route_once(cell, half, rlimit, slack):
                     solver.add(z3.Implies(choice, z3.And(*need)))
                     options.append(choice)
             if not options:
-                raise RoutingError(f"{cell}: routing of half {half.index} unsat: no pin window for {net}")
+                raise Unroutable(f"{cell}: routing of half {half.index} unsat: no pin window for {net}")
             solver.add(z3.Or(*options))
         if net not in roots:
             if not ends:
@@ -371,7 +373,7 @@ def route_once(cell, half, rlimit, slack):
     if status == z3.unknown:
         raise RoutingError(f"{cell}: routing of half {half.index} unknown at rlimit {rlimit} ({solver.reason_unknown()})")
     if status == z3.unsat:
-        raise RoutingError(f"{cell}: routing of half {half.index} unsat at this width")
+        raise Unroutable(f"{cell}: routing of half {half.index} unsat at this width")
     model = solver.model()
 
     def value(variable):

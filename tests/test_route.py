@@ -55,3 +55,11 @@ def test_unsat_writes_no_layout(tmp_path, monkeypatch):
 def test_unknown_at_limit_names_cell_and_step():
     with pytest.raises(route.RoutingError, match="case: routing of half 0 unknown at rlimit"):
         route.route("case", crossing_case(3), rlimit=1000)
+
+
+def test_unknown_stops_the_cell(monkeypatch, tmp_path):
+    real_route = route.route
+    monkeypatch.setattr(generate.route, "route", lambda cell, half, **options: real_route(cell, half, rlimit=1000))
+    with pytest.raises(generate.GenerationError, match="hitmr_stbuf_1: routing step: .* unknown at rlimit"):
+        generate.generate("hitmr_stbuf_1", tmp_path)
+    assert not any(Path(tmp_path).rglob("*.gds"))
