@@ -300,10 +300,7 @@ def draw_half(drawing, circuit, placement, half, routes):
         stub = route is not None and position in (route.nmos_stubs if kind == "nmos" else route.pmos_stubs)
         rail = net in SUPPLIES and channel.RAIL_ROW[net] == kind
         straight = through.get(position) == net
-        if rail:
-            rail_y = RAIL_Y[net]
-            m.add("Metal1", x - HALF_WIRE, min(rail_y, bottom), x + HALF_WIRE, max(rail_y, top), net)
-        if straight:
+        if rail or straight:
             rail_y = RAIL_Y[net]
             m.add("Metal1", x - HALF_WIRE, min(rail_y, bottom), x + HALF_WIRE, max(rail_y, top), net)
         if stub:
