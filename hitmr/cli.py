@@ -31,7 +31,9 @@ def write_netlists(names, delays=None):
 
 def typical_delays():
     path = BUILD / "lib" / f"{lib_name(TYPICAL)}.lib"
-    return liberty.specify_delays(path.read_text()) if path.is_file() else None
+    if not path.is_file():
+        return None
+    return liberty.specify_delays(path.read_text(), [circuits.load(n) for n in circuits.cell_names()], str(path))
 
 
 def layout(names, one_cell):

@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from hitmr import characterise
+from hitmr import characterise, kitcompare
 
 HEADER = "/* hitmr Liberty, written by hitmr.liberty from ngspice runs of the extracted netlists */"
 DELAY_TEMPLATE = "hitmr_delay_7x7"
@@ -136,39 +136,20 @@ def library(name, corner, cells, areas_um2):
 
 # the Verilog model's specify delays: the typical table at this grid point
 SPECIFY_POINT = (1, 1)
-VALUES = re.compile(r'"([^"]*)"')
 
 
-def specify_delays(text):
-    """(cell, related, output) -> (rise, fall) delay in ns at SPECIFY_POINT, read back from Liberty text."""
+def specify_delays(text, cells, source="the typical Liberty"):
+    """(cell, input, output) -> (rise, fall) delay in ns at SPECIFY_POINT, read back from Liberty text."""
+    i, j = SPECIFY_POINT
     delays = {}
-    cell = output = related = None
-    lines = text.splitlines()
-    k = 0
-    while k < len(lines):
-        line = lines[k].strip()
-        if line.startswith("cell ("):
-            cell = line.split("(")[1].split(")")[0]
-        elif line.startswith("pin ("):
-            output = line.split("(")[1].split(")")[0]
-        elif line.startswith("related_pin"):
-            related = line.split('"')[1]
-        elif line.startswith(("cell_rise (", "cell_fall (")):
-            edge = 0 if line.startswith("cell_rise") else 1
-            rows = []
-            k += 1
-            while not lines[k].strip().startswith(");"):
-                rows += VALUES.findall(lines[k]) if lines[k].strip().startswith('"') else []
-                k += 1
-            i, j = SPECIFY_POINT
-            try:
-                value = float(rows[i].split(",")[j])
-            except (IndexError, ValueError) as error:
-                raise LibertyError(f"{cell}: table {line} is garbled") from error
-            entry = delays.setdefault((cell, related, output), [None, None])
-            entry[edge] = value
-        k += 1
-    for key, (rise, fall) in delays.items():
-        if rise is None or fall is None:
-            raise LibertyError(f"{key}: a rise or fall delay is missing")
-    return {key: tuple(value) for key, value in delays.items()}
+    for circuit in cells:
+        for output in circuit.outputs:
+            for related in circuit.inputs:
+                values = []
+                for name in ("cell_rise", "cell_fall"):
+                    table = kitcompare.liberty_table(text, circuit.name, output, related, name, source)
+                    if i >= len(table.index_1) or j >= len(table.index_2):
+                        raise LibertyError(f"{source}: {circuit.name} {name} has no point {SPECIFY_POINT}")
+                    values.append(table.rows[i][j])
+                delays[(circuit.name, related, output)] = tuple(values)
+    return delays

@@ -1,6 +1,28 @@
+from pathlib import Path
+
 import pytest
 
-from hitmr import characterise as ch, circuits, liberty
+from hitmr import characterise as ch, circuits, kitcompare, liberty
+
+CASE_CELL = """
+cell = "case_buf_1"
+kit = "ihp-sg13g2"
+inputs = ["A"]
+outputs = ["X"]
+nets = []
+function = { X = "A" }
+[sizes]
+n = 0.5
+[[device]]
+name = "MN"
+type = "sg13_lv_nmos"
+gate = "A"
+drain = "X"
+source = "VSS"
+width = "n"
+"""
+
+CASES = Path(__file__).parent / "cases"
 
 # a straight ramp from 0 to 1.2 V between 1 ns and 2 ns, sampled every 0.1 ns, held after
 TIMES = [0.1e-9 * k for k in range(31)]
@@ -100,15 +122,14 @@ def test_arcs_follow_the_function():
 
 
 def test_specify_delays_read_back():
-    text = "\n".join([
-        "cell (c) {", "pin (X) {", 'related_pin : "A";', "cell_rise (t) {", 'index_1 ("1, 2");',
-        "values ( \\", '"0.1, 0.2", \\', '"0.3, 0.4" \\', ");", "}", "cell_fall (t) {",
-        "values ( \\", '"0.5, 0.6", \\', '"0.7, 0.8" \\', ");", "}"])
-    assert liberty.specify_delays(text) == {("c", "A", "X"): (0.4, 0.8)}
-    with pytest.raises(liberty.LibertyError, match="garbled"):
-        liberty.specify_delays(text.replace('"0.3, 0.4"', '"0.3"'))
-    with pytest.raises(liberty.LibertyError, match="missing"):
-        liberty.specify_delays(text.split("cell_fall")[0])
+    # the made-up case_buf_1: row 1 and column 1 of its tables, related to A only
+    text = (CASES / "kitcompare_library.lib").read_text()
+    cell = circuits.parse(CASE_CELL)
+    assert liberty.specify_delays(text, [cell]) == {("case_buf_1", "A", "X"): (0.22, 0.17)}
+    with pytest.raises(kitcompare.LibertyError, match="values"):
+        liberty.specify_delays(text.replace('"0.21, 0.22, 0.25, 0.30"', '"0.21"'), [cell])
+    with pytest.raises(kitcompare.LibertyError, match="cell_fall"):
+        liberty.specify_delays(text.replace("cell_fall (delay_3x4)", "cell_other (delay_3x4)"), [cell])
 
 
 def test_areas_from_the_lef(tmp_path):

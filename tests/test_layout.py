@@ -31,7 +31,7 @@ def test_committed_abstract_is_current(generated):
 def test_committed_netlists_are_current():
     loaded = [circuits.load(name) for name in circuits.cell_names()]
     assert Path("spice/hitmr.spice").read_text() == circuits.write_spice(loaded)
-    delays = liberty.specify_delays(Path("lib/hitmr_typ_1p20V_25C.lib").read_text())
+    delays = liberty.specify_delays(Path("lib/hitmr_typ_1p20V_25C.lib").read_text(), loaded)
     assert Path("verilog/hitmr.v").read_text() == circuits.write_verilog(loaded, delays)
 
 
