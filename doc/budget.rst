@@ -18,7 +18,7 @@ Stages
      - 9 cells
      - 9
      - 1 cell
-     - 7.2 s on one core (below)
+     - 6.0 s wall on one core (below)
    * - delay tables, 2 corners
      - 8 combinational arcs and 7 flip-flop tables a corner
      - 13
@@ -74,3 +74,31 @@ In the CI run of commit dea2af8 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a
      - 61 s
 
 A block placement took 56 s and 59 s under ``taskset -c 0,1`` on this machine, so the block stays near 2 minutes on a 2-core CI machine. The whole run stays well inside 60 minutes.
+
+The block times come from ``taskset -c 0,1 make block`` run just before commit dea2af8.
+
+Generation of hitmr_stbuf_1
+---------------------------
+
+Generation is measured as a benchmark, not as a timed test, with ``taskset -c 0 .venv/bin/python -m hitmr.cli cell hitmr_stbuf_1`` on one core at commit a71f4e4. Every generation writes its counts to build/gds/CELL.stats.json.
+
+.. list-table::
+   :header-rows: 1
+
+   * - solver step
+     - calls
+     - count
+   * - CP-SAT placement
+     - 2 (the unfolded circuit is infeasible at once, the folded one is solved to optimum)
+     - 104,665 branches
+   * - CP-SAT track assignment
+     - 2 (one a half)
+     -
+   * - z3 routing
+     - 3 checks over 2 halves (one half needed the second metal budget)
+     - rlimit count 1.1 million for the two routings that succeeded
+   * - whole generation
+     -
+     - 5.2 s of CPU and 6.0 s wall time on one core
+
+The target is under 60 s on one core, so hitmr_stbuf_1 leaves a wide margin. The TMR flip-flops, with about ten times the devices, are the ones to watch.

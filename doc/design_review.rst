@@ -46,7 +46,7 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - Every planted fault rebuilds and characterises the whole library, so three faults cost three full builds.
      - high
      - ``make cell CELL=NAME`` regenerates one cell without characterisation, and every fault uses it as its build. voter_bypassed names a corner row, not a mismatch row.
-     - ``make cell CELL=NAME`` regenerates one cell's layout, its macro and the netlists in build/ without characterisation, in 7.2 s on one core for hitmr_stbuf_1 (CI budget page, generation). It is the build of both faults, and the faults check took 28 s for the two at commit bc11eda.
+     - ``make cell CELL=NAME`` regenerates one cell's layout, its macro and the netlists in build/ without characterisation, in 6.0 s on one core for hitmr_stbuf_1 at commit a71f4e4 (CI budget page, generation). It is the build of both faults, and the faults check took 28 s for the two at commit bc11eda.
    * - 8
      - With one voter input stuck, most delay measures of the vote bench find no crossing, and the run is voided instead of failed.
      - medium
