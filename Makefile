@@ -2,6 +2,8 @@ VENV := .venv
 PYTHON ?= $(VENV)/bin/python
 PYTHON3 ?= python3
 CONFIG := signoff/hitmr.toml
+# targets that run the package build the environment first, unless PYTHON names another interpreter
+ENVIRONMENT := $(filter $(VENV)/bin/python,$(PYTHON))
 
 .PHONY: all venv cell library views test block check
 
@@ -19,26 +21,26 @@ venv:
 	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test]'
 
 # one cell's layout, its macro and the netlists, without characterisation (the build of every planted fault)
-cell:
+cell: $(ENVIRONMENT)
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 2; }
 	$(PYTHON) -m hitmr.cli cell $(CELL)
 
 # every cell's layout, extraction and characterisation, with all views, into build/
-library:
+library: $(ENVIRONMENT)
 	$(PYTHON) -m hitmr.cli layout
 	signoff extract $(CONFIG)
 	$(PYTHON) -m hitmr.cli characterise
 
 # copy the built views into lef/, lib/, spice/ and verilog/ to be committed
-views:
+views: $(ENVIRONMENT)
 	$(PYTHON) -m hitmr.cli views
 
-test:
+test: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
 # the block of flow/block through the stock flow on 2 threads, then again with two Schmitt buffers
 # fixed under TopMetal1 stripes, each run checked for hitmr instances kept on VSS-bottom double rows
-block:
+block: $(ENVIRONMENT)
 	@test -f build/gds/hitmr_stbuf_1.gds -a -f build/lib/hitmr_typ_1p20V_25C.lib || \
 	  { echo "make block: the library is not built, run make library first"; exit 2; }
 	@set -e; for variant in block block_stripe; do \
@@ -57,7 +59,7 @@ block:
 # the tests run after the library, since the crosscheck reads its Liberty, and the block's second
 # placement is signed off for its routed check before the whole run; each stage's wall time is
 # printed for doc/budget.rst
-check:
+check: $(ENVIRONMENT)
 	@set -e; \
 	t0=$$(date +%s); $(MAKE) --no-print-directory library; \
 	t1=$$(date +%s); $(MAKE) --no-print-directory test; \

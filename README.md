@@ -7,7 +7,7 @@ hitmr is a library of radiation-tolerant standard cells for the IHP SG13G2 proce
 | command | effect |
 | --- | --- |
 | `make` | creates the Python environment in .venv if it is missing and builds the library into build/ (layout, LEF, SPICE, extraction, Liberty at both corners and Verilog of every built cell) and prints each cell beside its nearest kit cell |
-| `make check` | builds the library, runs the unit tests, runs `signoff run signoff/hitmr.toml` and prints the time of each stage |
+| `make check` | creates the Python environment if it is missing, builds the library, runs the unit tests, runs `signoff run signoff/hitmr.toml` and prints the time of each stage |
 
 The sizing loop is not built yet, so `make` uses the committed sizes.
 
@@ -27,4 +27,4 @@ The library is judged by the machine's `signoff` command (/usr/local/bin/signoff
 | z3 | Metal1 and Metal2 routing | PyPI |
 | ngspice | characterisation, benches and studies | the machine |
 
-The kit is read from $PDK_ROOT/ihp-sg13g2. The Python packages are pinned in pyproject.toml and installed by `make`. CI runs .ci/run, which installs the Debian and Python packages that these commands use, runs `make check` and prints signoff/pending.
+The kit is read from $PDK_ROOT/ihp-sg13g2. The Python packages are pinned in pyproject.toml and installed by `make`. CI runs .ci/run, which installs the Debian packages that these commands use, removes any Python environment, runs `make check` (which creates it as on a fresh clone) and prints signoff/pending.
