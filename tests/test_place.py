@@ -34,9 +34,9 @@ def test_folding_order(folded):
 
 def two_segment_half(pin):
     from hitmr import channel
-    h = channel.Half(0, 8, 3, {}, {}, set())
-    h.segments = [channel.Segment("a", 0, 4, [0, 4], [], [], pin=pin),
-                  channel.Segment("b", 2, 6, [], [2, 6], [])]
+    h = channel.Half(index=0, positions=8, tracks=3, contacts={}, gates={}, links=set())
+    h.segments = [channel.Segment(net="a", lo=0, hi=4, nmos=[0, 4], pmos=[], gates=[], pin=pin),
+                  channel.Segment(net="b", lo=2, hi=6, nmos=[], pmos=[2, 6], gates=[])]
     return h
 
 

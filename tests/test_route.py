@@ -6,7 +6,7 @@ from hitmr import channel, generate, route
 
 
 def half(tracks, segments, contacts):
-    h = channel.Half(0, 8, tracks, contacts, {}, set())
+    h = channel.Half(index=0, positions=8, tracks=tracks, contacts=contacts, gates={}, links=set())
     h.nmos_width = 500
     h.pmos_width = 700
     h.segments = segments
@@ -17,8 +17,8 @@ def crossing_case(tracks):
     # nets a and b each join two NMOS contacts, and their spans overlap
     contacts = {("nmos", 0): ("a", 500), ("nmos", 4): ("a", 500),
                 ("nmos", 2): ("b", 500), ("nmos", 6): ("b", 500)}
-    segments = [channel.Segment("a", 0, 4, [0, 4], [], [], track=0),
-                channel.Segment("b", 2, 6, [2, 6], [], [], track=1 if tracks > 1 else 0)]
+    segments = [channel.Segment(net="a", lo=0, hi=4, nmos=[0, 4], pmos=[], gates=[], track=0),
+                channel.Segment(net="b", lo=2, hi=6, nmos=[2, 6], pmos=[], gates=[], track=1 if tracks > 1 else 0)]
     return half(tracks, segments, contacts)
 
 
@@ -31,7 +31,7 @@ def test_three_tracks_route():
 
 
 def test_one_track_is_unsat():
-    with pytest.raises(route.RoutingError, match="unsat"):
+    with pytest.raises(route.Unroutable):
         route.route("case", crossing_case(1))
 
 
