@@ -1,3 +1,4 @@
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,6 +9,10 @@ CELL_FOLDER = Path(__file__).parent / "cells"
 SUPPLIES = ("VDD", "VSS")
 DEVICE_TYPES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 BODY = {"nmos": "VSS", "pmos": "VDD"}
+KEYS = {"cell", "kit", "kit_cell", "inputs", "outputs", "function", "sequential", "clock", "nets", "sizes", "device"}
+DEVICE_KEYS = {"name", "type", "gate", "drain", "source", "width", "fingers", "copy"}
+OPERATORS = ("&", "|", "^")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class CircuitError(ValueError):
@@ -48,6 +53,12 @@ class Circuit:
     nets: list
     sizes: dict
     devices: list = field(default_factory=list)
+    # a flip-flop names its clock, and each output's function is then its next state
+    clock: str = ""
+
+    @property
+    def sequential(self):
+        return bool(self.clock)
 
     @property
     def ports(self):
@@ -72,7 +83,10 @@ def load(name, folder=None):
     path = Path(folder or CELL_FOLDER) / f"{name}.toml"
     if not path.is_file():
         raise CircuitError(f"{name}: no circuit description at {path}")
-    return parse(path.read_text(), str(path))
+    circuit = parse(path.read_text(), str(path))
+    if circuit.name != name:
+        raise CircuitError(f"{path}: describes {circuit.name}, not {name}")
+    return circuit
 
 
 def parse(text, where="<text>"):
@@ -83,6 +97,10 @@ def parse(text, where="<text>"):
     for key in ("cell", "kit", "inputs", "outputs", "nets", "sizes", "device", "function"):
         if key not in data:
             raise CircuitError(f"{where}: missing key '{key}'")
+    for key in data:
+        if key not in KEYS:
+            raise CircuitError(f"{where}: unknown key '{key}'")
+    check_types(data, where)
     try:
         tech.check_kit(data["kit"])
     except tech.TechError as error:
@@ -99,11 +117,74 @@ def parse(text, where="<text>"):
         function=dict(data["function"]),
         nets=list(data["nets"]),
         sizes=sizes,
+        clock=clock_of(data, where),
     )
     for entry in data["device"]:
         circuit.devices.append(make_device(circuit, entry))
     validate(circuit)
     return circuit
+
+
+def check_types(data, where):
+    for key in ("cell", "kit", "kit_cell"):
+        if key in data and not (isinstance(data[key], str) and data[key]):
+            raise CircuitError(f"{where}: '{key}' must be a name")
+    for key in ("inputs", "outputs", "nets"):
+        value = data[key]
+        if not isinstance(value, list) or not all(isinstance(net, str) and NAME.fullmatch(net) for net in value):
+            raise CircuitError(f"{where}: '{key}' must be a list of net names")
+    for key in ("function", "sizes"):
+        if not isinstance(data[key], dict):
+            raise CircuitError(f"{where}: '{key}' must be a table")
+    for output, expression in data["function"].items():
+        if not isinstance(expression, str):
+            raise CircuitError(f"{where}: function of {output} must be a string")
+    devices = data["device"]
+    if not isinstance(devices, list) or not all(isinstance(entry, dict) for entry in devices):
+        raise CircuitError(f"{where}: 'device' must be an array of tables ([[device]])")
+    for entry in devices:
+        for key in entry:
+            if key not in DEVICE_KEYS:
+                raise CircuitError(f"{where}: device {entry.get('name', '?')}: unknown key '{key}'")
+        for key in ("name", "type", "gate", "drain", "source", "copy"):
+            if key in entry and not isinstance(entry[key], str):
+                raise CircuitError(f"{where}: device {entry.get('name', '?')}: '{key}' must be a string")
+
+
+def clock_of(data, where):
+    sequential = data.get("sequential", False)
+    if not isinstance(sequential, bool):
+        raise CircuitError(f"{where}: 'sequential' must be true or false")
+    clock = data.get("clock", "")
+    if sequential and not (isinstance(clock, str) and clock):
+        raise CircuitError(f"{where}: a sequential cell must name its clock input")
+    if clock and not sequential:
+        raise CircuitError(f"{where}: 'clock' is given but 'sequential' is not true")
+    return clock
+
+
+def function_names(expression, label):
+    """The names that a function of !, &, |, ^ and parentheses reads; a malformed function raises."""
+    names = []
+    depth = 0
+    operand = True
+    for token in re.findall(r"[A-Za-z_][A-Za-z0-9_]*|\S", expression):
+        if operand and token == "!":
+            continue
+        if operand and token == "(":
+            depth += 1
+        elif operand and NAME.fullmatch(token):
+            names.append(token)
+            operand = False
+        elif not operand and token in OPERATORS:
+            operand = True
+        elif not operand and token == ")" and depth:
+            depth -= 1
+        else:
+            raise CircuitError(f"{label}: unexpected {token!r} in {expression!r}")
+    if operand or depth:
+        raise CircuitError(f"{label}: {expression!r} is incomplete")
+    return names
 
 
 def to_nm(value, what):
@@ -174,6 +255,16 @@ def validate(circuit):
     for output in circuit.outputs:
         if output not in circuit.function:
             raise CircuitError(f"{circuit.name}: output {output} has no function")
+    if circuit.sequential and circuit.clock not in circuit.inputs:
+        raise CircuitError(f"{circuit.name}: clock {circuit.clock} is not an input")
+    readable = set(circuit.inputs) - {circuit.clock}
+    for output, expression in circuit.function.items():
+        label = f"{circuit.name}: function of {output}"
+        if output not in circuit.outputs:
+            raise CircuitError(f"{label}: {output} is not an output")
+        for name in function_names(expression, label):
+            if name not in readable:
+                raise CircuitError(f"{label}: {name} is not a data input")
     if not circuit.devices:
         raise CircuitError(f"{circuit.name}: no devices")
 
@@ -201,6 +292,15 @@ def write_spice(circuits):
     return "\n".join(parts) + "\n"
 
 
+def timing_paths(circuit):
+    """(related pin, output, specify path) of every arc that the model's specify block states."""
+    if circuit.sequential:
+        return [(circuit.clock, output,
+                 f"(posedge {circuit.clock} => ({output} : {verilog_expression(circuit.function[output])}))")
+                for output in circuit.outputs]
+    return [(name, output, f"({name} => {output})") for output in circuit.outputs for name in circuit.inputs]
+
+
 def verilog_module(circuit, delays=None):
     ports = circuit.outputs + circuit.inputs
     lines = ["`celldefine", f"module {circuit.name} ({', '.join(ports)});"]
@@ -208,15 +308,22 @@ def verilog_module(circuit, delays=None):
         lines.append(f"  output {output};")
     for name in circuit.inputs:
         lines.append(f"  input {name};")
+    if circuit.sequential:
+        lines.append(f"  reg {', '.join(circuit.outputs)};")
     lines.append("")
-    for output, expression in circuit.function.items():
-        lines.append(f"  assign {output} = {verilog_expression(expression)};")
+    if circuit.sequential:
+        lines.append(f"  always @(posedge {circuit.clock}) begin")
+        for output, expression in circuit.function.items():
+            lines.append(f"    {output} <= {verilog_expression(expression)};")
+        lines.append("  end")
+    else:
+        for output, expression in circuit.function.items():
+            lines.append(f"  assign {output} = {verilog_expression(expression)};")
     lines.append("")
     lines.append("  specify")
-    for output in circuit.outputs:
-        for name in circuit.inputs:
-            rise, fall = (delays or {}).get((circuit.name, name, output), (0.0, 0.0))
-            lines.append(f"    ({name} => {output}) = ({rise:.3f}, {fall:.3f});")
+    for related, output, path in timing_paths(circuit):
+        rise, fall = (delays or {}).get((circuit.name, related, output), (0.0, 0.0))
+        lines.append(f"    {path} = ({rise:.3f}, {fall:.3f});")
     lines.append("  endspecify")
     lines.append("endmodule")
     lines.append("`endcelldefine")
