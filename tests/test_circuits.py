@@ -1,6 +1,14 @@
-import pytest
+import collections
+import itertools
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
-from hitmr import circuits
+import pytest
+from circuits_list import CIRCUITS
+
+from hitmr import circuits, liberty
 
 PLAN_TABLE = {
     # device: (type, gate, drain, source), from the plan's table of hitmr_stbuf_1
@@ -89,3 +97,352 @@ def test_garbled_descriptions_fail(old, new, message):
 def test_missing_description_fails(tmp_path):
     with pytest.raises(circuits.CircuitError, match="no circuit description"):
         circuits.load("hitmr_none", tmp_path)
+
+
+# cases and voters
+
+CASES = Path(__file__).parent / "cases" / "circuits"
+N = "sg13_lv_nmos"
+P = "sg13_lv_pmos"
+# the generator's row holds fingers up to these widths, in nm
+ROW_LIMIT = {"nmos": 760, "pmos": 940}
+
+# device: (type, gate, drain, source, width in nm of the kit device that it stands for)
+INVERTER_PAIR = {
+    "MN1": (N, "A", "Y1", "VSS", 740), "MP1": (P, "A", "Y1", "VDD", 1120),
+    "MN2": (N, "Y1", "Y", "VSS", 740), "MP2": (P, "Y1", "Y", "VDD", 1120),
+}
+NAND2 = {
+    "MN1": (N, "A", "Y", "n1", 740), "MN2": (N, "B", "n1", "VSS", 740),
+    "MP1": (P, "A", "Y", "VDD", 1120), "MP2": (P, "B", "Y", "VDD", 1120),
+}
+NAND3 = {
+    "MN1": (N, "A", "Y", "n1", 740), "MN2": (N, "B", "n1", "n2", 740), "MN3": (N, "C", "n2", "VSS", 740),
+    "MP1": (P, "A", "Y", "VDD", 1120), "MP2": (P, "B", "Y", "VDD", 1120), "MP3": (P, "C", "Y", "VDD", 1120),
+}
+# sg13g2_a21oi_1 widths
+INVERTED_MAJORITY = {
+    "MN1": (N, "A", "Y", "n1", 740), "MN2": (N, "B", "n1", "VSS", 740),
+    "MN3": (N, "C", "Y", "n2", 740), "MN4": (N, "A", "n2", "VSS", 740), "MN5": (N, "B", "n2", "VSS", 740),
+    "MP1": (P, "A", "Y", "p1", 1120), "MP2": (P, "B", "p1", "VDD", 1120),
+    "MP3": (P, "C", "Y", "p2", 1120), "MP4": (P, "A", "p2", "VDD", 1120), "MP5": (P, "B", "p2", "VDD", 1120),
+}
+# sg13g2_a21o_1 widths
+MAJORITY = {
+    "MN1": (N, "A", "Y1", "n1", 640), "MN2": (N, "B", "n1", "VSS", 640),
+    "MN3": (N, "C", "Y1", "n2", 640), "MN4": (N, "A", "n2", "VSS", 640), "MN5": (N, "B", "n2", "VSS", 640),
+    "MP1": (P, "A", "Y1", "p1", 1000), "MP2": (P, "B", "p1", "VDD", 1000),
+    "MP3": (P, "C", "Y1", "p2", 1000), "MP4": (P, "A", "p2", "VDD", 1000), "MP5": (P, "B", "p2", "VDD", 1000),
+    "MN6": (N, "Y1", "X", "VSS", 740), "MP6": (P, "Y1", "X", "VDD", 1120),
+}
+# the committed widths of hitmr_stbuf_1
+STBUF_WIDTHS = (500, 500, 550, 700, 700, 900, 740, 1120)
+SCHMITT = {name: row + (width,) for (name, row), width in zip(PLAN_TABLE.items(), STBUF_WIDTHS)}
+# sg13g2_dfrbpq_1 widths, its device named in each comment
+FLIPFLOP = {
+    "MN1": (N, "CLK", "clkn", "VSS", 740),  # MN2
+    "MP1": (P, "CLK", "clkn", "VDD", 1120),  # MP2
+    "MN2": (N, "clkn", "clkp", "VSS", 740),  # MN3
+    "MP2": (P, "clkn", "clkp", "VDD", 1120),  # MP3
+    "MN3": (N, "D", "dn", "VSS", 420),  # MN0
+    "MP3": (P, "D", "dn", "VDD", 420),  # MP1
+    "MN4": (N, "clkn", "dn", "master", 420),  # MN4
+    "MP4": (P, "clkp", "dn", "master", 420),  # MP4
+    "MN5": (N, "master", "master_out", "VSS", 740),  # MN8
+    "MP5": (P, "master", "master_out", "VDD", 1000),  # MP8
+    "MN6": (N, "clkp", "master", "n1", 420),  # MN5
+    "MN7": (N, "master_out", "n1", "VSS", 420),  # MN6
+    "MP6": (P, "clkn", "master", "p1", 420),  # MP6
+    "MP7": (P, "master_out", "p1", "VDD", 420),  # MP5
+    "MN8": (N, "clkp", "master_out", "slave", 740),  # MN9
+    "MP8": (P, "clkn", "master_out", "slave", 1000),  # MP9
+    "MN9": (N, "slave", "slave_out", "VSS", 420),  # MN12
+    "MP9": (P, "slave", "slave_out", "VDD", 420),  # MP12
+    "MN10": (N, "clkn", "slave", "n2", 420),  # MN10
+    "MN11": (N, "slave_out", "n2", "VSS", 420),  # MN11
+    "MP10": (P, "clkp", "slave", "p2", 420),  # MP11
+    "MP11": (P, "slave_out", "p2", "VDD", 420),  # MP10
+    "MN12": (N, "slave_out", "Q", "VSS", 740),  # MN15
+    "MP12": (P, "slave_out", "Q", "VDD", 1120),  # MP15
+}
+TABLES = {"inv2": INVERTER_PAIR, "nand2": NAND2, "nand3": NAND3, "nmaj3": INVERTED_MAJORITY, "maj3": MAJORITY,
+          "stbuf": SCHMITT, "dff_core": FLIPFLOP}
+CELL_TABLES = {"hitmr_nmaj3_1": INVERTED_MAJORITY, "hitmr_maj3_1": MAJORITY, "hitmr_stbuf_1": SCHMITT}
+NEW_CELLS = ["hitmr_nmaj3_1", "hitmr_maj3_1"]
+
+
+def case_names():
+    return [stem for stem, _ in CIRCUITS]
+
+
+def table_of(name):
+    if name in CELL_TABLES:
+        return CELL_TABLES[name]
+    return TABLES[name.removeprefix("case_").rsplit("_", 1)[0]]
+
+
+def load_any(name):
+    return circuits.load(name) if name.startswith("hitmr_") else circuits.load(name, CASES)
+
+
+def subcircuit_devices(circuit):
+    """Ports and devices of the cell as write_spice puts them: name -> (type, gate, drain, source, body, parameters)."""
+    text = circuits.write_spice([circuit])
+    body = text.split(f".subckt {circuit.name} ")[1].split("\n.ends")[0].splitlines()
+    devices = {}
+    for line in body[1:]:
+        name, drain, gate, source, bulk, model, *parameters = line.split()
+        devices[name.removeprefix("X")] = (model, gate, drain, source, bulk, dict(p.split("=") for p in parameters))
+    return body[0].split(), devices
+
+
+def conducting(devices, values):
+    """Nets joined through the devices that conduct at these gate values, each mapped to its group's root."""
+    root = {}
+
+    def find(net):
+        while root.setdefault(net, net) != net:
+            net = root[net]
+        return net
+
+    for model, gate, drain, source, *_ in devices.values():
+        if values[gate] == (model == N):
+            root[find(drain)] = find(source)
+    return find
+
+
+def settle(devices, inputs, keep=None):
+    """Every steady state at these inputs, found by guessing each internal gate net and keeping the guesses
+    that the networks drive back; keep names net values that a state must match, as a latch holds."""
+    fixed = {"VDD": True, "VSS": False, **inputs}
+    guessed = sorted({row[1] for row in devices.values()} - set(fixed))
+    nets = {net for row in devices.values() for net in row[1:4]}
+    states = []
+    for bits in itertools.product((False, True), repeat=len(guessed)):
+        values = {**fixed, **dict(zip(guessed, bits))}
+        if any(values[net] != value for net, value in (keep or {}).items()):
+            continue
+        find = conducting(devices, values)
+        levels = {}
+        for net, value in fixed.items():
+            if levels.setdefault(find(net), value) != value:
+                break
+        else:
+            state = {net: levels.get(find(net)) for net in nets}
+            if all(state[net] == values[net] for net in guessed):
+                states.append(state)
+    return states
+
+
+def verilog_function(text, output):
+    """The assign expression of one output, as a function of a dict of input values (~ & ^ | and parentheses)."""
+    expression = re.search(rf"assign {output} = (.*);", text).group(1)
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|\S", expression)
+
+    def evaluate(values):
+        position = 0
+
+        def binary(level):
+            nonlocal position
+            operators = ("|", "^", "&")
+            if level == len(operators):
+                return unary()
+            value = binary(level + 1)
+            while position < len(tokens) and tokens[position] == operators[level]:
+                position += 1
+                right = binary(level + 1)
+                value = {"|": value | right, "^": value ^ right, "&": value & right}[operators[level]]
+            return value
+
+        def unary():
+            nonlocal position
+            token = tokens[position]
+            position += 1
+            if token == "~":
+                return not unary()
+            if token == "(":
+                value = binary(0)
+                assert tokens[position] == ")"
+                position += 1
+                return value
+            return values[token]
+
+        result = binary(0)
+        assert position == len(tokens), expression
+        return bool(result)
+
+    return evaluate
+
+
+def vectors(names):
+    for bits in itertools.product((False, True), repeat=len(names)):
+        yield dict(zip(names, bits))
+
+
+def majority(values):
+    return sum(values.values()) >= 2
+
+
+def test_case_list_matches_the_folder():
+    assert sorted(case_names()) == sorted(path.stem for path in CASES.glob("*.toml"))
+    for stem, description in CIRCUITS:
+        assert description
+        assert stem.endswith(("_min", "_kit"))
+        assert stem.removeprefix("case_").rsplit("_", 1)[0] in TABLES
+
+
+@pytest.mark.parametrize("name", case_names() + list(CELL_TABLES))
+def test_devices_and_connections(name):
+    circuit = load_any(name)
+    ports, devices = subcircuit_devices(circuit)
+    table = table_of(name)
+    assert ports == circuit.outputs + circuit.inputs + ["VDD", "VSS"]
+    assert len(devices) == len(circuit.devices) == len(table)
+    assert {device: row[:4] for device, row in devices.items()} == {device: row[:4] for device, row in table.items()}
+    for model, _, _, _, bulk, parameters in devices.values():
+        assert bulk == ("VSS" if model == N else "VDD")
+        assert parameters["l"] == "0.13u"
+        assert "m" not in parameters
+
+
+@pytest.mark.parametrize("name", case_names() + NEW_CELLS)
+def test_fingers_fit_the_row(name):
+    for device in load_any(name).devices:
+        limit = ROW_LIMIT[device.kind]
+        assert 300 <= device.finger_width <= limit, device.name
+        assert device.fingers == -(-device.width // limit), f"{device.name} is folded more than it needs"
+
+
+@pytest.mark.parametrize("name", case_names())
+def test_case_sizes(name):
+    circuit = circuits.load(name, CASES)
+    table = table_of(name)
+    for device in circuit.devices:
+        expected = 300 if name.endswith("_min") else table[device.name][4]
+        assert device.width == expected, device.name
+
+
+@pytest.mark.parametrize("name", [n for n in case_names() if "dff" not in n] + list(CELL_TABLES))
+def test_netlist_computes_the_verilog_function(name):
+    circuit = load_any(name)
+    _, devices = subcircuit_devices(circuit)
+    text = circuits.write_verilog([circuit])
+    for output in circuit.outputs:
+        function = verilog_function(text, output)
+        for values in vectors(circuit.inputs):
+            states = settle(devices, values)
+            assert len(states) == 1, (values, states)
+            assert states[0][output] is function(values), values
+
+
+@pytest.mark.parametrize("name, output, inverted", [
+    ("hitmr_nmaj3_1", "Y", True), ("hitmr_maj3_1", "X", False),
+    ("case_nmaj3_min", "Y", True), ("case_nmaj3_kit", "Y", True),
+    ("case_maj3_min", "X", False), ("case_maj3_kit", "X", False),
+])
+def test_voters_vote(name, output, inverted):
+    circuit = load_any(name)
+    assert circuit.inputs == ["A", "B", "C"] and circuit.outputs == [output]
+    function = verilog_function(circuits.write_verilog([circuit]), output)
+    for values in vectors("ABC"):
+        assert function(values) is (majority(values) != inverted), values
+
+
+def test_voter_inputs_load_as_stated():
+    # A and B each drive two NMOS and two PMOS, C one of each
+    for name in ("hitmr_nmaj3_1", "hitmr_maj3_1"):
+        gates = collections.Counter((device.gate, device.kind) for device in circuits.load(name).devices)
+        assert [gates[(pin, "nmos")] for pin in "ABC"] == [2, 2, 1]
+        assert [gates[(pin, "pmos")] for pin in "ABC"] == [2, 2, 1]
+
+
+def test_voters_are_in_the_library():
+    assert {"hitmr_nmaj3_1", "hitmr_maj3_1"} <= set(circuits.cell_names())
+    assert circuits.load("hitmr_nmaj3_1").kit_cell == "sg13g2_a21oi_1"
+    assert circuits.load("hitmr_maj3_1").kit_cell == "sg13g2_a21o_1"
+    assert "Y" not in circuits.load("hitmr_maj3_1").ports
+
+
+def test_stbuf_views_are_unchanged():
+    circuit = circuits.load("hitmr_stbuf_1")
+    delays = liberty.specify_delays(Path("lib/hitmr_typ_1p20V_25C.lib").read_text(), [circuit])
+    assert circuits.write_spice([circuit]) == Path("spice/hitmr.spice").read_text()
+    assert circuits.write_verilog([circuit], delays) == Path("verilog/hitmr.v").read_text()
+
+
+@pytest.mark.parametrize("name", ["case_dff_core_min", "case_dff_core_kit"])
+def test_flip_flop_takes_d_at_the_rising_edge(name):
+    circuit = circuits.load(name, CASES)
+    assert circuit.sequential and circuit.clock == "CLK"
+    _, devices = subcircuit_devices(circuit)
+    for data in (False, True):
+        # CLK low: the master follows D and the slave holds either value
+        states = settle(devices, {"CLK": False, "D": data})
+        assert {state["master_out"] for state in states} == {data}
+        assert {state["Q"] for state in states} == {False, True}
+        master = states[0]["master"]
+
+        # CLK rises: the master holds and the slave takes its value
+        states = settle(devices, {"CLK": True, "D": data}, keep={"master": master})
+        assert [state["Q"] for state in states] == [data]
+
+        # D changes while CLK is high, then CLK falls: Q holds
+        states = settle(devices, {"CLK": True, "D": not data}, keep={"master": master})
+        assert [state["Q"] for state in states] == [data]
+        states = settle(devices, {"CLK": False, "D": not data}, keep={"slave": states[0]["slave"]})
+        assert [state["Q"] for state in states] == [data]
+
+
+def test_flip_flop_model():
+    circuit = circuits.load("case_dff_core_kit", CASES)
+    text = circuits.write_verilog([circuit], {("case_dff_core_kit", "CLK", "Q"): (0.31, 0.29)})
+    assert "module case_dff_core_kit (Q, CLK, D);" in text
+    assert "  reg Q;\n\n  always @(posedge CLK) begin\n    Q <= D;\n  end\n" in text
+    assert "    (posedge CLK => (Q : D)) = (0.310, 0.290);" in text
+    assert "assign" not in text
+    assert ".subckt case_dff_core_kit Q CLK D VDD VSS" in circuits.write_spice([circuit])
+
+
+def test_verilog_compiles(tmp_path):
+    if not shutil.which("iverilog"):
+        pytest.skip("iverilog is not installed")
+    loaded = [load_any(name) for name in case_names() + list(CELL_TABLES)]
+    source = tmp_path / "models.v"
+    source.write_text(circuits.write_verilog(loaded))
+    result = subprocess.run(["iverilog", "-o", str(tmp_path / "models"), str(source)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+FLOP = (CASES / "case_dff_core_min.toml").read_text()
+VOTER = (CASES / "case_maj3_min.toml").read_text()
+
+
+@pytest.mark.parametrize("text, old, new, message", [
+    (VOTER, 'function = { X = "A&B | B&C | C&A" }', 'function = { X = "A&B | B&" }', "incomplete"),
+    (VOTER, 'function = { X = "A&B | B&C | C&A" }', 'function = { X = "A&&B | C" }', "unexpected '&'"),
+    (VOTER, 'function = { X = "A&B | B&C | C&A" }', 'function = { X = "(A&B | C" }', "incomplete"),
+    (VOTER, 'function = { X = "A&B | B&C | C&A" }', 'function = { X = "A&B) | C" }', "unexpected '\\)'"),
+    (VOTER, 'function = { X = "A&B | B&C | C&A" }', 'function = { X = "A&B | B&D" }', "D is not a data input"),
+    (VOTER, 'function = { X = "A&B | B&C | C&A" }', 'function = { X = "A&B | B&C | C&A", Y1 = "A" }', "not an output"),
+    (VOTER, 'function = { X = "A&B | B&C | C&A" }', 'function = { X = 1 }', "must be a string"),
+    (VOTER, 'inputs = ["A", "B", "C"]', 'inputs = "ABC"', "list of net names"),
+    (VOTER, 'nets = ["Y1"', 'nets = ["Y 1"', "list of net names"),
+    (VOTER, 'kit_cell = "sg13g2_a21o_1"', 'kit_cel = "sg13g2_a21o_1"', "unknown key 'kit_cel'"),
+    (VOTER, 'width = "output_p"', 'width = "output_p"\nfinger = 2', "unknown key 'finger'"),
+    (VOTER, 'gate = "Y1"', 'gate = 1', "'gate' must be a string"),
+    (FLOP, 'sequential = true', 'sequential = "yes"', "true or false"),
+    (FLOP, 'sequential = true', '', "'sequential' is not true"),
+    (FLOP, 'clock = "CLK"', '', "must name its clock"),
+    (FLOP, 'clock = "CLK"', 'clock = "D"', "D is not a data input"),
+    (FLOP, 'clock = "CLK"', 'clock = "clkn"', "clkn is not an input"),
+])
+def test_garbled_circuits_fail(text, old, new, message):
+    assert old in text
+    with pytest.raises(circuits.CircuitError, match=message):
+        circuits.parse(text.replace(old, new, 1))
+
+
+def test_cell_must_match_its_file(tmp_path):
+    (tmp_path / "case_other.toml").write_text(VOTER)
+    with pytest.raises(circuits.CircuitError, match="describes case_maj3_min, not case_other"):
+        circuits.load("case_other", tmp_path)

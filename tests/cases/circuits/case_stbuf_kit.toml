@@ -1,0 +1,83 @@
+cell = "case_stbuf_kit"
+kit = "ihp-sg13g2"
+kit_cell = "sg13g2_buf_1"
+inputs = ["A"]
+outputs = ["X"]
+function = { X = "A" }
+nets = ["n1", "p1", "Y1"]
+
+# widths in um, as committed for hitmr_stbuf_1, folded where wider than the row limit
+[sizes]
+input_n = 0.50
+input_p = 0.70
+feedback_n = 0.55
+feedback_p = 0.90
+output_n = 0.74
+output_p = 1.12
+
+# schmitt trigger
+[[device]]
+name = "M1"
+type = "sg13_lv_nmos"
+gate = "A"
+drain = "n1"
+source = "VSS"
+width = "input_n"
+
+[[device]]
+name = "M2"
+type = "sg13_lv_nmos"
+gate = "A"
+drain = "Y1"
+source = "n1"
+width = "input_n"
+
+[[device]]
+name = "M3"
+type = "sg13_lv_nmos"
+gate = "Y1"
+drain = "VDD"
+source = "n1"
+width = "feedback_n"
+
+[[device]]
+name = "M4"
+type = "sg13_lv_pmos"
+gate = "A"
+drain = "p1"
+source = "VDD"
+width = "input_p"
+
+[[device]]
+name = "M5"
+type = "sg13_lv_pmos"
+gate = "A"
+drain = "Y1"
+source = "p1"
+width = "input_p"
+
+[[device]]
+name = "M6"
+type = "sg13_lv_pmos"
+gate = "Y1"
+drain = "VSS"
+source = "p1"
+width = "feedback_p"
+
+# output inverter
+[[device]]
+name = "M7"
+type = "sg13_lv_nmos"
+gate = "Y1"
+drain = "X"
+source = "VSS"
+width = "output_n"
+
+[[device]]
+name = "M8"
+type = "sg13_lv_pmos"
+gate = "Y1"
+drain = "X"
+source = "VDD"
+width = "output_p"
+fingers = 2
