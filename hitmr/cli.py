@@ -56,7 +56,7 @@ def layout(names, one_cell):
 
 def characterise_library(names):
     results = characterise.characterise(names)
-    areas = liberty.areas(VIEWS["lef/hitmr.lef"])
+    areas = {name: liberty.drawn_area(BUILD / "gds" / f"{name}.gds", name) for name in names}
     for corner_name, corner in spice.corners().items():
         cells = [(circuits.load(name), results[(name, corner_name)]) for name in names]
         write(BUILD / "lib" / f"{lib_name(corner_name)}.lib",
@@ -85,8 +85,8 @@ def summary(names):
                 figures = []
                 for cell, text, source in ((name, own_lib, "the library's Liberty"), (kit, kit_lib, "the kit's Liberty")):
                     for table_name in ("cell_rise", "cell_fall"):
-                        table = kitcompare.liberty_table(text, cell, output, related, table_name, source)
-                        figures.append(kitcompare.lookup(table, slew, load, f"{source}, {cell}"))
+                        table = liberty.read_table(text, cell, output, related, table_name, source)
+                        figures.append(liberty.lookup(table, slew, load, f"{source}, {cell}"))
                 print(f"  {related} to {output}: rise {figures[0]:.3f} ns, fall {figures[1]:.3f} ns beside "
                       f"rise {figures[2]:.3f} ns, fall {figures[3]:.3f} ns")
 
@@ -139,8 +139,7 @@ def main(argv=None):
         else:
             copy_views()
     except (generate.GenerationError, circuits.CircuitError, characterise.MeasureError, spice.SpiceError,
-            liberty.LibertyError, kitcompare.CompareError, kitcompare.LibertyError, FileNotFoundError,
-            ValueError) as error:
+            liberty.LibertyError, kitcompare.CompareError, FileNotFoundError, ValueError) as error:
         print(f"hitmr: {error}", file=sys.stderr)
         return 1
     return 0

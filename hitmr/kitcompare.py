@@ -1,12 +1,11 @@
 import argparse
-import math
 import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hitmr import characterise, pages, spice
+from hitmr import characterise, liberty, pages, spice
 
 HITMR = "hitmr_stbuf_1"
 KIT = "sg13g2_buf_1"
@@ -38,18 +37,12 @@ CHECK_EDGE = "rise"
 CHECK_LOAD = 0.18
 TOLERANCE = 0.07
 
-TOKEN = re.compile(r'([A-Za-z_]\w*)\s*\(\s*"?([^"(){}]*?)"?\s*\)\s*\{|[{}]')
-COMMENT = re.compile(r"/\*.*?\*/", re.S)
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;")
 WIDTH = re.compile(r"^w=([0-9.eE+-]+)([unp]?)$", re.I)
 SCALE = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6}
 
 
 class CompareError(RuntimeError):
-    pass
-
-
-class LibertyError(RuntimeError):
     pass
 
 
@@ -63,13 +56,6 @@ class CellFigures:
     energy: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
-
-
-@dataclass(frozen=True)
-class Table:
-    index_1: tuple
-    index_2: tuple
-    rows: tuple
 
 
 @dataclass(frozen=True)
@@ -289,106 +275,13 @@ def simulate(cell, netlist, corner, runs=RUNS):
     return result
 
 
-# Liberty
-
-def groups(text, name):
-    """The groups `name (argument) { ... }` directly inside text, as (argument, body) pairs."""
-    found, depth, opened = [], 0, None
-    for match in TOKEN.finditer(text):
-        if match.group(0) == "}":
-            depth -= 1
-            if depth < 0:
-                raise LibertyError("a closing brace without its group")
-            if depth == 0 and opened:
-                found.append((opened[0], text[opened[1]:match.start()]))
-                opened = None
-        else:
-            if depth == 0 and match.group(1) == name:
-                opened = (match.group(2).strip(), match.end())
-            depth += 1
-    if depth:
-        raise LibertyError("a group is never closed")
-    return found
-
-
-def only(text, name, argument, where):
-    found = [body for found_argument, body in groups(text, name) if found_argument == argument]
-    if not found:
-        raise LibertyError(f"{where}: no {name} {argument}")
-    if len(found) > 1:
-        raise LibertyError(f"{where}: {len(found)} groups {name} ({argument}) where one was expected")
-    return found[0]
-
-
-def attribute(text, name, where):
-    match = re.search(rf"\b{name}\s*:\s*\"?([^\";]*?)\"?\s*;", text)
-    if match is None:
-        raise LibertyError(f"{where}: no {name}")
-    return match.group(1).strip()
-
-
-def numbers(text, name, where):
-    match = re.search(rf"\b{name}\s*\(\s*\"([^\"]*)\"\s*\)", text)
-    if match is None:
-        raise LibertyError(f"{where}: no {name}")
-    try:
-        return tuple(float(value) for value in match.group(1).split(","))
-    except ValueError as error:
-        raise LibertyError(f"{where}: {name} is not a list of numbers ({error})") from error
-
-
-def liberty_table(text, cell, pin, related, name, source):
-    """One timing table of a cell's pin for one related pin, checked against its template."""
-    text = COMMENT.sub("", text)
-    libraries = groups(text, "library")
-    if len(libraries) != 1:
-        raise LibertyError(f"{source}: {len(libraries)} library groups where one was expected")
-    library = libraries[0][1]
-    where = f"{source}: cell {cell}"
-    pin_body = only(only(library, "cell", cell, source), "pin", pin, where)
-    where += f", pin {pin}"
-    timings = [body for _, body in groups(pin_body, "timing") if attribute(body, "related_pin", where) == related]
-    if len(timings) != 1:
-        raise LibertyError(f"{where}: {len(timings)} timing groups related to {related} where one was expected")
-    where += f", related to {related}"
-    tables = groups(timings[0], name)
-    if len(tables) != 1:
-        raise LibertyError(f"{where}: {len(tables)} tables {name} where one was expected")
-    template, body = tables[0]
-    layout = only(library, "lu_table_template", template, source)
-    variables = (attribute(layout, "variable_1", template), attribute(layout, "variable_2", template))
-    if variables != ("input_net_transition", "total_output_net_capacitance"):
-        raise LibertyError(f"{source}: template {template} has variables {variables}, "
-                           "not input transition by output load")
-    where += f", {name}"
-    index_1, index_2 = numbers(body, "index_1", where), numbers(body, "index_2", where)
-    match = re.search(r"\bvalues\s*\(([^)]*)\)", body)
-    if match is None:
-        raise LibertyError(f"{where}: no values")
-    try:
-        rows = tuple(tuple(float(value) for value in row.split(","))
-                     for row in re.findall(r'"([^"]*)"', match.group(1)))
-    except ValueError as error:
-        raise LibertyError(f"{where}: values that are not numbers ({error})") from error
-    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-        raise LibertyError(f"{where}: values are not {len(index_1)} rows of {len(index_2)}")
-    return Table(index_1, index_2, rows)
-
-
-def lookup(table, slew, load, where):
-    """The table's value at one grid point, found by its index values."""
-    def position(points, value, name):
-        for place, point in enumerate(points):
-            if math.isclose(point, value, rel_tol=1e-6):
-                return place
-        raise LibertyError(f"{where}: {value:g} is not a point of {name} {points}")
-    return table.rows[position(table.index_1, slew, "index_1")][position(table.index_2, load, "index_2")]
-
+# Liberty check
 
 def liberty_check(text, simulated, source, cell=KIT, edge=CHECK_EDGE, slew=SLEW, load=CHECK_LOAD):
     """A Liberty delay of X from A against the simulated one, with the other edge's delay at the same point."""
     names = [f"cell_{edge}", f"cell_{'fall' if edge == 'rise' else 'rise'}"]
-    values = [lookup(liberty_table(text, cell, "X", "A", name, source), slew, load, f"{source}: {cell} {name}")
+    values = [liberty.lookup(liberty.read_table(text, cell, "X", "A", name, source), slew, load,
+                             f"{source}: {cell} {name}")
               for name in names]
     check = Check(*names, slew, load, *values, simulated)
     if abs(check.expected - check.other) <= 2 * check.margin:
@@ -535,7 +428,7 @@ def main(argv=None):
         args.doc.parent.mkdir(parents=True, exist_ok=True)
         command = pages.command_line("hitmr.kitcompare", argv)
         args.doc.write_text(document(CORNER, corner, results, check, command, version))
-    except (CompareError, LibertyError, pages.PageError, characterise.MeasureError, spice.SpiceError,
+    except (CompareError, liberty.LibertyError, pages.PageError, characterise.MeasureError, spice.SpiceError,
             OSError) as error:
         print(f"hitmr.kitcompare: {error}", file=sys.stderr)
         return 1

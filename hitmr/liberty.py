@@ -1,17 +1,29 @@
+import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
-from hitmr import characterise, kitcompare
+import klayout.db as db
+
+from hitmr import characterise, tech
 
 HEADER = "/* hitmr Liberty, written by hitmr.liberty from ngspice runs of the extracted netlists */"
 DELAY_TEMPLATE = "hitmr_delay_7x7"
 POWER_TEMPLATE = "hitmr_power_7x7"
 TABLES = {"rise": ("cell_rise", "rise_transition", "rise_power"), "fall": ("cell_fall", "fall_transition", "fall_power")}
-SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;")
+TOKEN = re.compile(r'([A-Za-z_]\w*)\s*\(\s*"?([^"(){}]*?)"?\s*\)\s*\{|[{}]')
+COMMENT = re.compile(r"/\*.*?\*/", re.S)
 
 
 class LibertyError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Table:
+    index_1: tuple
+    index_2: tuple
+    rows: tuple
 
 
 def number(value):
@@ -35,20 +47,27 @@ def table(name, template, values, indent):
     return lines
 
 
-def areas(lef):
-    """Cell areas in um2 from the SIZE lines of the library's LEF."""
-    path = Path(lef)
+def drawn_area(gds, cell):
+    """Width times height of the cell's prBoundary in its GDS, in um2."""
+    path = Path(gds)
     if not path.is_file():
-        raise LibertyError(f"no LEF at {path}")
-    found, cell = {}, None
-    for line in path.read_text().splitlines():
-        if line.startswith("MACRO "):
-            cell = line.split()[1]
-        match = SIZE.match(line)
-        if match and cell:
-            found[cell] = round(float(match.group(1)) * float(match.group(2)), 6)
-            cell = None
-    return found
+        raise LibertyError(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LibertyError(f"{path}: cannot read the layout ({error})") from error
+    top = layout.cell(cell)
+    if top is None:
+        raise LibertyError(f"{path}: no cell {cell}")
+    layer = layout.find_layer(*tech.LAYERS["prBoundary"])
+    shapes = [] if layer is None else list(top.shapes(layer).each())
+    if len(shapes) != 1:
+        raise LibertyError(f"{path}: {cell} has {len(shapes)} prBoundary shapes where one was expected")
+    if not shapes[0].is_box():
+        raise LibertyError(f"{path}: the prBoundary of {cell} is not a rectangle")
+    box = shapes[0].box
+    return round(box.width() * box.height() * layout.dbu * layout.dbu, 6)
 
 
 def when(state):
@@ -128,7 +147,7 @@ def library(name, corner, cells, areas_um2):
               f"    index_1 ({index(characterise.SLEWS)});", f"    index_2 ({index(characterise.LOADS)});", "  }"]
     for circuit, result in cells:
         if circuit.name not in areas_um2:
-            raise LibertyError(f"{circuit.name} has no macro in the LEF")
+            raise LibertyError(f"{circuit.name} has no drawn area")
         lines += cell_group(circuit, result, areas_um2[circuit.name])
     lines.append("}")
     return "\n".join(lines) + "\n"
@@ -147,9 +166,105 @@ def specify_delays(text, cells, source="the typical Liberty"):
             for related in circuit.inputs:
                 values = []
                 for name in ("cell_rise", "cell_fall"):
-                    table = kitcompare.liberty_table(text, circuit.name, output, related, name, source)
+                    table = read_table(text, circuit.name, output, related, name, source)
                     if i >= len(table.index_1) or j >= len(table.index_2):
                         raise LibertyError(f"{source}: {circuit.name} {name} has no point {SPECIFY_POINT}")
                     values.append(table.rows[i][j])
                 delays[(circuit.name, related, output)] = tuple(values)
     return delays
+
+
+# reading
+
+def groups(text, name):
+    """The groups `name (argument) { ... }` directly inside text, as (argument, body) pairs."""
+    found, depth, opened = [], 0, None
+    for match in TOKEN.finditer(text):
+        if match.group(0) == "}":
+            depth -= 1
+            if depth < 0:
+                raise LibertyError("a closing brace without its group")
+            if depth == 0 and opened:
+                found.append((opened[0], text[opened[1]:match.start()]))
+                opened = None
+        else:
+            if depth == 0 and match.group(1) == name:
+                opened = (match.group(2).strip(), match.end())
+            depth += 1
+    if depth:
+        raise LibertyError("a group is never closed")
+    return found
+
+
+def only(text, name, argument, where):
+    found = [body for found_argument, body in groups(text, name) if found_argument == argument]
+    if not found:
+        raise LibertyError(f"{where}: no {name} {argument}")
+    if len(found) > 1:
+        raise LibertyError(f"{where}: {len(found)} groups {name} ({argument}) where one was expected")
+    return found[0]
+
+
+def attribute(text, name, where):
+    match = re.search(rf"\b{name}\s*:\s*\"?([^\";]*?)\"?\s*;", text)
+    if match is None:
+        raise LibertyError(f"{where}: no {name}")
+    return match.group(1).strip()
+
+
+def numbers(text, name, where):
+    match = re.search(rf"\b{name}\s*\(\s*\"([^\"]*)\"\s*\)", text)
+    if match is None:
+        raise LibertyError(f"{where}: no {name}")
+    try:
+        return tuple(float(value) for value in match.group(1).split(","))
+    except ValueError as error:
+        raise LibertyError(f"{where}: {name} is not a list of numbers ({error})") from error
+
+
+def read_table(text, cell, pin, related, name, source):
+    """One timing table of a cell's pin for one related pin, checked against its template."""
+    text = COMMENT.sub("", text)
+    libraries = groups(text, "library")
+    if len(libraries) != 1:
+        raise LibertyError(f"{source}: {len(libraries)} library groups where one was expected")
+    library = libraries[0][1]
+    where = f"{source}: cell {cell}"
+    pin_body = only(only(library, "cell", cell, source), "pin", pin, where)
+    where += f", pin {pin}"
+    timings = [body for _, body in groups(pin_body, "timing") if attribute(body, "related_pin", where) == related]
+    if len(timings) != 1:
+        raise LibertyError(f"{where}: {len(timings)} timing groups related to {related} where one was expected")
+    where += f", related to {related}"
+    tables = groups(timings[0], name)
+    if len(tables) != 1:
+        raise LibertyError(f"{where}: {len(tables)} tables {name} where one was expected")
+    template, body = tables[0]
+    layout = only(library, "lu_table_template", template, source)
+    variables = (attribute(layout, "variable_1", template), attribute(layout, "variable_2", template))
+    if variables != ("input_net_transition", "total_output_net_capacitance"):
+        raise LibertyError(f"{source}: template {template} has variables {variables}, "
+                           "not input transition by output load")
+    where += f", {name}"
+    index_1, index_2 = numbers(body, "index_1", where), numbers(body, "index_2", where)
+    match = re.search(r"\bvalues\s*\(([^)]*)\)", body)
+    if match is None:
+        raise LibertyError(f"{where}: no values")
+    try:
+        rows = tuple(tuple(float(value) for value in row.split(","))
+                     for row in re.findall(r'"([^"]*)"', match.group(1)))
+    except ValueError as error:
+        raise LibertyError(f"{where}: values that are not numbers ({error})") from error
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise LibertyError(f"{where}: values are not {len(index_1)} rows of {len(index_2)}")
+    return Table(index_1, index_2, rows)
+
+
+def lookup(table, slew, load, where):
+    """The table's value at one grid point, found by its index values."""
+    def position(points, value, name):
+        for place, point in enumerate(points):
+            if math.isclose(point, value, rel_tol=1e-6):
+                return place
+        raise LibertyError(f"{where}: {value:g} is not a point of {name} {points}")
+    return table.rows[position(table.index_1, slew, "index_1")][position(table.index_2, load, "index_2")]

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from hitmr import characterise as ch, circuits, kitcompare, liberty
+from hitmr import characterise as ch, circuits, liberty
 
 CASE_CELL = """
 cell = "case_buf_1"
@@ -123,17 +123,10 @@ def test_arcs_follow_the_function():
 
 def test_specify_delays_read_back():
     # the made-up case_buf_1: row 1 and column 1 of its tables, related to A only
-    text = (CASES / "kitcompare_library.lib").read_text()
+    text = (CASES / "liberty_library.lib").read_text()
     cell = circuits.parse(CASE_CELL)
     assert liberty.specify_delays(text, [cell]) == {("case_buf_1", "A", "X"): (0.22, 0.17)}
-    with pytest.raises(kitcompare.LibertyError, match="values"):
+    with pytest.raises(liberty.LibertyError, match="values"):
         liberty.specify_delays(text.replace('"0.21, 0.22, 0.25, 0.30"', '"0.21"'), [cell])
-    with pytest.raises(kitcompare.LibertyError, match="cell_fall"):
+    with pytest.raises(liberty.LibertyError, match="cell_fall"):
         liberty.specify_delays(text.replace("cell_fall (delay_3x4)", "cell_other (delay_3x4)"), [cell])
-
-
-def test_areas_from_the_lef(tmp_path):
-    lef = write(tmp_path / "a.lef", "MACRO c\n  SIZE 5.28 BY 7.56 ;\nEND c\n")
-    assert liberty.areas(lef) == {"c": pytest.approx(39.9168)}
-    with pytest.raises(liberty.LibertyError, match="no LEF"):
-        liberty.areas(tmp_path / "none.lef")

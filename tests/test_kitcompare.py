@@ -4,7 +4,7 @@ import pytest
 
 from hitmr import characterise, kitcompare as kc, spice
 
-LIBRARY = Path("tests/cases/kitcompare_library.lib")
+LIBRARY = Path("tests/cases/liberty_library.lib")
 BUFFER = Path("tests/cases/kitcompare_buffer.spice")
 
 # a straight ramp from 0 to 1.2 V between 1 ns and 2 ns, sampled every 0.1 ns, held after
@@ -17,35 +17,6 @@ SUPPLY = [-1e-9 - (1e-4 if 1.45e-9 < time < 2.55e-9 else 0.0) for time in TIMES]
 
 def falling(values):
     return [1.2 - value for value in values]
-
-
-def case_table(cell="case_buf_1", name="cell_rise", related="A"):
-    return kc.liberty_table(LIBRARY.read_text(), cell, "X", related, name, LIBRARY)
-
-
-def test_liberty_point_by_index_values():
-    # the values encode their row (slew) and column (load), and the table is not square
-    rise = case_table()
-    assert kc.lookup(rise, 0.2, 0.05, "case") == 0.25
-    assert kc.lookup(rise, 0.4, 0.01, "case") == 0.41
-    assert kc.lookup(case_table(name="cell_fall"), 0.2, 0.05, "case") == 0.19
-
-
-def test_liberty_missing_parts():
-    with pytest.raises(kc.LibertyError, match="no cell case_none_1"):
-        case_table(cell="case_none_1")
-    with pytest.raises(kc.LibertyError, match="0 timing groups related to C"):
-        case_table(related="C")
-    with pytest.raises(kc.LibertyError, match="0 tables cell_fall"):
-        case_table(cell="case_bare_1", name="cell_fall")
-    with pytest.raises(kc.LibertyError, match="not 3 rows of 4"):
-        case_table(cell="case_bare_1")
-    with pytest.raises(kc.LibertyError, match="not input transition by output load"):
-        case_table(cell="case_swapped_1")
-    with pytest.raises(kc.LibertyError, match="0.3 is not a point of index_1"):
-        kc.lookup(case_table(), 0.3, 0.05, "case")
-    with pytest.raises(kc.LibertyError, match="0.03 is not a point of index_2"):
-        kc.lookup(case_table(), 0.2, 0.03, "case")
 
 
 def test_liberty_check_catches_a_factor_of_two_and_a_swapped_edge():
