@@ -15,6 +15,7 @@ CONFIG = "signoff/hitmr.toml"
 EXTRACTED = Path("build/extracted")
 RUNS = Path("build/kitcompare")
 HITMR_LEF = Path("lef/hitmr.lef")
+HITMR_LIBERTY = Path(f"lib/hitmr_{CORNER}.lib")
 PAGE = Path("doc/kit_comparison.rst")
 
 # one input slew (ns) and three loads (pF), all points of the kit's grid
@@ -26,8 +27,12 @@ STATES = ("low", "high")
 STEP = 1e-3
 TAIL = 0.5
 TAIL_PER_LOAD = 20
+# time of the return edge in the single-edge runs, after every run's end, ns
+NO_RETURN = 1000
 # the output must end within this fraction of VDD of its rail
 SETTLED = 0.02
+# times from a rise of A to the next fall, ns, at the first load
+GAPS = (1.0, 10.0, 100.0)
 # rising threshold of the Schmitt trigger as a fraction of VDD, rounded, for the findings only
 THRESHOLD = 0.65
 
@@ -56,6 +61,7 @@ class CellFigures:
     energy: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
+    recovery: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -151,8 +157,11 @@ def output_widths(text, cell, source):
 
 # measurements
 
-def edge_figures(times, vin, vout, supply, vdd, load, edge):
-    """Delay and transition in ns and energy in fJ of one edge; load in pF."""
+def edge_figures(times, vin, vout, supply, vdd, load, edge, leakage=None):
+    """Delay and transition in ns and energy in fJ of one edge; load in pF, leakage current in A.
+
+    The leakage is that of the settled input state, the run's first sample unless given.
+    """
     target = vdd if edge == "rise" else 0.0
     if abs(vout[-1] - target) > SETTLED * vdd:
         raise characterise.MeasureError(f"X ends at {vout[-1]:.3f} V, short of its {edge} to {target:g} V")
@@ -161,9 +170,17 @@ def edge_figures(times, vin, vout, supply, vdd, load, edge):
     delay = (end - start) * 1e9
     transition = characterise.transition(times, vout, vdd, edge) * 1e9
     drawn = -vdd * characterise.integrate(times, supply)
-    leak = -vdd * supply[0] * (times[-1] - times[0])
+    leak = -vdd * (supply[0] if leakage is None else leakage) * (times[-1] - times[0])
     charge = load * 1e-12 * vdd * vdd if edge == "rise" else 0.0
     return delay, transition, (drawn - leak - charge) * 1e15
+
+
+def recovery_figures(times, vin, vout, supply, vdd, gap, leakage):
+    """Delay in ns and energy in fJ of a fall that follows a rise by gap ns, from a run saved after gap ns."""
+    if abs(times[0] * 1e9 - gap) > STEP:
+        raise characterise.MeasureError(f"the run is saved from {times[0] * 1e9:.4g} ns, not from {gap:g} ns")
+    delay, _, energy = edge_figures(times, vin, vout, supply, vdd, LOADS[0], "fall", leakage)
+    return delay, energy
 
 
 def input_capacitance(times, current, vdd, edge):
@@ -200,15 +217,17 @@ def charge_time(ramp):
 
 
 def deck(cell, netlist, order, corner):
-    """Both edges at each load, the leakage in each input state and the input charge on each edge."""
+    """Both edges at each load, the leakage in each input state, the input charge on each edge and a fall
+    after a rise for each gap."""
     vdd = corner["vdd"]
     ramp = characterise.ramp_of(SLEW)
     start = characterise.EDGE_START
     lines = [f"{cell} against the kit at {SLEW} ns", spice.header(corner),
              f".include {Path(netlist).resolve()}",
-             f".param tramp={ramp:.6g}n cl=0 vstart=0 vend=0",
+             f".param tramp={ramp:.6g}n cl=0 vstart=0 vend=0 gap={NO_RETURN:g}n",
              "vdd vdd 0 {vdd}", "vss vss 0 0",
-             f"va a 0 pwl(0 {{vstart}} {start}n {{vstart}} {{{start}n + tramp}} {{vend}})",
+             f"va a 0 pwl(0 {{vstart}} {start}n {{vstart}} {{{start}n + tramp}} {{vend}} "
+             f"{{{start}n + gap}} {{vend}} {{{start}n + gap + tramp}} {{vstart}})",
              "cl x 0 {cl}", characterise.instance(cell, order), ".control"]
     runs = 0
 
@@ -235,6 +254,13 @@ def deck(cell, netlist, order, corner):
                   f"tran {STEP}n {charge_time(ramp):.6g}n 0 {STEP}n",
                   f"wrdata charge_{edge}.txt i(va)", "destroy all"]
         runs += 1
+    # each run is saved from EDGE_START before the fall, so its window is as long as the settled fall's
+    for number, gap in enumerate(GAPS):
+        lines += [f"alterparam cl={LOADS[0]:g}p", "alterparam vstart=0", f"alterparam vend={vdd}",
+                  f"alterparam gap={gap:g}n", "reset",
+                  f"tran {STEP}n {gap + stop_time(LOADS[0], ramp):.6g}n {gap:g}n {STEP}n",
+                  f"wrdata recovery_{number}.txt v(a) v(x) i(vdd)", "destroy all"]
+        runs += 1
     lines += [f"echo \"runs = {runs}\"", ".endc", ".end"]
     return "\n".join(lines) + "\n", runs
 
@@ -260,6 +286,15 @@ def simulate(cell, netlist, corner, runs=RUNS):
             except characterise.MeasureError as error:
                 raise characterise.MeasureError(f"{path}: {error}") from error
             result.delay[edge, load], result.transition[edge, load], result.energy[edge, load] = figures
+            if (edge, number) == ("fall", 0):
+                settled_current = supply[0]
+    for number, gap in enumerate(GAPS):
+        path = folder / f"recovery_{number}.txt"
+        times, (vin, vout, supply) = characterise.read_wrdata(path, 3)
+        try:
+            result.recovery[gap] = recovery_figures(times, vin, vout, supply, vdd, gap, settled_current)
+        except characterise.MeasureError as error:
+            raise characterise.MeasureError(f"{path}: {error}") from error
     for state in STATES:
         key = f"leakage_{state}"
         if key not in found:
@@ -291,6 +326,22 @@ def liberty_check(text, simulated, source, cell=KIT, edge=CHECK_EDGE, slew=SLEW,
     return check
 
 
+def liberty_energy(text, cell, source, slew=SLEW, loads=LOADS):
+    """Internal energy in fJ of each edge of X from A at one slew and each load, from Liberty text."""
+    # the tables hold pJ only with these units
+    if not re.search(r"\bcapacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)", text, re.I):
+        raise liberty.LibertyError(f"{source}: the capacitive load unit is not 1 pF")
+    if liberty.attribute(text, "voltage_unit", source) != "1V":
+        raise liberty.LibertyError(f"{source}: the voltage unit is not 1 V")
+    found = {}
+    for edge in EDGES:
+        name = f"{edge}_power"
+        table = liberty.read_table(text, cell, "X", "A", name, source)
+        for load in loads:
+            found[edge, load] = 1000 * liberty.lookup(table, slew, load, f"{source}: {cell} {name}")
+    return found
+
+
 # page
 
 def table(header, rows):
@@ -307,12 +358,8 @@ def result_rows(hitmr, kit):
                 ours, theirs = getattr(hitmr, name)[edge, load], getattr(kit, name)[edge, load]
                 rows.append([f"{name}, X {edge}", f"{load:g}", "ns", f"{ours:.4f}", f"{theirs:.4f}"])
     for load in LOADS:
-        for edge in EDGES:
-            rows.append([f"energy, X {edge}", f"{load:g}", "fJ",
-                         f"{hitmr.energy[edge, load]:.3f}", f"{kit.energy[edge, load]:.3f}"])
-        rows.append(["energy, rise and fall", f"{load:g}", "fJ",
-                     f"{sum(hitmr.energy[edge, load] for edge in EDGES):.3f}",
-                     f"{sum(kit.energy[edge, load] for edge in EDGES):.3f}"])
+        rows.append(["energy, X rise plus fall", f"{load:g}", "fJ", f"{cycle(hitmr.energy, load):.3f}",
+                     f"{cycle(kit.energy, load):.3f}"])
     for state in STATES:
         rows.append([f"leakage, A {state}", "", "pW", f"{hitmr.leakage[state]:.2f}", f"{kit.leakage[state]:.2f}"])
     rows.append(["leakage, mean", "", "pW", f"{mean(hitmr.leakage):.2f}", f"{mean(kit.leakage):.2f}"])
@@ -326,6 +373,72 @@ def result_rows(hitmr, kit):
 
 def mean(values):
     return sum(values.values()) / len(values)
+
+
+def cycle(energy, load):
+    return sum(energy[edge, load] for edge in EDGES)
+
+
+def energy_rows(hitmr, kit, stated):
+    """Each edge and the full cycle, simulated and from each cell's Liberty; stated is keyed by cell."""
+    rows = []
+    for load in LOADS:
+        for label, edges in (("X rise", ("rise",)), ("X fall", ("fall",)), ("rise plus fall", EDGES)):
+            row = [f"{load:g}", label]
+            for figures in (hitmr, kit):
+                row += [f"{sum(figures.energy[edge, load] for edge in edges):.3f}",
+                        f"{sum(stated[figures.cell][edge, load] for edge in edges):.3f}"]
+            rows.append(row)
+    return rows
+
+
+def cycle_errors(figures, stated):
+    """Least and greatest relative difference of the simulated full cycle from the Liberty's."""
+    return spread(ratio(cycle(figures.energy, load), cycle(stated, load)) - 1 for load in LOADS)
+
+
+def differs(errors):
+    least, greatest = errors
+    if max(abs(least), abs(greatest)) < 0.0005:
+        return "less than 0.1%"
+    return f"{least:+.1%} to {greatest:+.1%}"
+
+
+def fall_figures(figures, gap=None):
+    """Fall delay in ns and energy in fJ at the first load as printed, gap ns after a rise or settled if None."""
+    delay, energy = (figures.delay["fall", LOADS[0]], figures.energy["fall", LOADS[0]]) if gap is None \
+        else figures.recovery[gap]
+    return float(f"{delay:.4f}"), float(f"{energy:.3f}")
+
+
+def fall_changes(figures, gap):
+    # from the printed figures, so that the page agrees with itself
+    return tuple(ratio(late, settled) - 1 for late, settled in zip(fall_figures(figures, gap), fall_figures(figures)))
+
+
+def recovery_rows(results):
+    rows = []
+    for figures in results:
+        for gap in GAPS:
+            (delay, energy), (delay_change, energy_change) = fall_figures(figures, gap), fall_changes(figures, gap)
+            rows.append([figures.cell, f"{gap:g}", f"{delay:.4f}", f"{delay_change:+.1%}", f"{energy:.3f}",
+                         f"{energy_change:+.1%}"])
+        delay, energy = fall_figures(figures)
+        rows.append([figures.cell, "settled", f"{delay:.4f}", "", f"{energy:.3f}", ""])
+    return rows
+
+
+def above(fraction):
+    return f"{abs(fraction):.1%} {'above' if fraction >= 0 else 'below'}"
+
+
+def recovery_finding(hitmr, kit):
+    delay, energy = fall_changes(hitmr, GAPS[0])
+    largest = max(abs(value) for gap in GAPS for value in fall_changes(kit, gap))
+    bound = "less than 0.1%" if largest < 0.001 else f"at most {largest:.1%}"
+    return (f"{GAPS[0]:g} ns after a rise the fall delay of {HITMR} is {above(delay)} and its energy {above(energy)} "
+            f"the settled figures that the Liberty uses. The fall of {KIT} changes by {bound} in delay and energy "
+            "over the same times.")
 
 
 def findings(hitmr, kit):
@@ -345,7 +458,7 @@ def findings(hitmr, kit):
             "which this comparison holds at one value.")
 
 
-def document(corner_name, corner, results, check, command, version):
+def document(corner_name, corner, results, check, stated, command, version):
     hitmr, kit = results[HITMR], results[KIT]
     head, changed = version
     ramp = characterise.ramp_of(SLEW)
@@ -372,8 +485,8 @@ def document(corner_name, corner, results, check, command, version):
         ["output width", "total width of the devices whose drain or source is X, from the extracted netlist"],
         ["delay", "input at 50% of VDD to output at 50%"],
         ["transition", "output from 20% to 80% of VDD"],
-        ["energy", "energy drawn from VDD over the run, less the leakage over the same time and, on a rising "
-                   "output, less the load's C VDD^2"],
+        ["energy", "energy drawn from VDD over the run of one edge, less the leakage over the same time and, on "
+                   "a rising output, less the load's C VDD^2, and the sum over a rise and a fall"],
         ["leakage", "power from every source with A held low or high, and the mean of the two states"],
         ["input capacitance", f"input charge over the swing on a rising and on a falling input at {SLEW:g} ns, "
                               "with X unloaded, and the mean of the two"],
@@ -382,6 +495,28 @@ def document(corner_name, corner, results, check, command, version):
               f"The ratio is the {HITMR} figure over the {KIT} figure. A load is given for the figures that "
               "depend on it.", ""]
     lines += table(["figure", "load (pF)", "unit", HITMR, KIT, "ratio"], result_rows(hitmr, kit))
+    kit_errors, hitmr_errors = cycle_errors(kit, stated[KIT]), cycle_errors(hitmr, stated[HITMR])
+    lines += ["Energy", "------", "",
+              "The energy of a full cycle of X, one rise and one fall, is the figure to compare, because the two "
+              "Liberty files split it between the edges differently. The kit's Liberty gives each edge about half of "
+              "the energy of a full cycle, while the library's Liberty gives each edge the supply energy drawn during "
+              f"that edge, as this bench does. The table sets the simulated energies at {SLEW:g} ns beside each "
+              f"cell's Liberty at {corner_name}.", ""]
+    lines += table(["load (pF)", "energy", f"{HITMR} (fJ)", f"{HITMR} Liberty (fJ)", f"{KIT} (fJ)",
+                    f"{KIT} Liberty (fJ)"], energy_rows(hitmr, kit, stated))
+    lines += [f"Over the three loads the simulated full cycle of {KIT} differs from its Liberty's by "
+              f"{differs(kit_errors)}, and that of {HITMR} from the library's by {differs(hitmr_errors)}.", ""]
+    lines += ["Fall soon after a rise", "----------------------", "",
+              f"The fall of X in {HITMR} depends on how long ago the last rise was. After a rise M6 discharges node "
+              "p1 from VDD, and slowly once p1 nears the threshold voltage of M6, so a fall soon after a rise "
+              "starts with p1 higher than in the settled state. The Liberty's tables and the falls above start "
+              "from the settled state, the operating point with A held high. In the runs below A rises as in the "
+              f"bench and falls again the given time after the start of the rise, at {SLEW:g} ns and {LOADS[0]:g} "
+              f"pF. Each run is saved from {characterise.EDGE_START:g} ns before the fall for as long as the "
+              "settled fall run, and the leakage taken off its energy is that of the settled state with A high.", ""]
+    lines += table(["cell", "time since the rise (ns)", "delay, X fall (ns)", "change", "energy, X fall (fJ)",
+                    "change"], recovery_rows([hitmr, kit]))
+    lines += [recovery_finding(hitmr, kit), ""]
     lines += ["Liberty check", "-------------", "",
               f"The simulated {check.table} of {KIT} (pin X related to A) is compared with the kit's Liberty at "
               f"{corner_name}, at the grid point of {check.slew:g} ns and {check.load:g} pF. The check passes when "
@@ -424,10 +559,13 @@ def main(argv=None):
             results[cell] = simulate(cell, netlist, corner)
             results[cell].area = area(Path(lefs[cell]).read_text(), cell, lefs[cell])
         source = kit_file("lib", f"sg13g2_stdcell_{CORNER}.lib")
-        check = liberty_check(source.read_text(), results[KIT].delay[CHECK_EDGE, CHECK_LOAD], source)
+        kit_text = source.read_text()
+        check = liberty_check(kit_text, results[KIT].delay[CHECK_EDGE, CHECK_LOAD], source)
+        stated = {KIT: liberty_energy(kit_text, KIT, source),
+                  HITMR: liberty_energy(HITMR_LIBERTY.read_text(), HITMR, HITMR_LIBERTY)}
         args.doc.parent.mkdir(parents=True, exist_ok=True)
         command = pages.command_line("hitmr.kitcompare", argv)
-        args.doc.write_text(document(CORNER, corner, results, check, command, version))
+        args.doc.write_text(document(CORNER, corner, results, check, stated, command, version))
     except (CompareError, liberty.LibertyError, pages.PageError, characterise.MeasureError, spice.SpiceError,
             OSError) as error:
         print(f"hitmr.kitcompare: {error}", file=sys.stderr)
@@ -437,6 +575,9 @@ def main(argv=None):
         print(f"{cell}: area {figures.area:g} um2, delay rise {figures.delay['rise', LOADS[0]]:.4f} ns, "
               f"fall {figures.delay['fall', LOADS[0]]:.4f} ns at {LOADS[0]:g} pF, "
               f"leakage {mean(figures.leakage):.1f} pW, input capacitance {mean(figures.capacitance):.3f} fF")
+        print(f"{cell}: energy of rise plus fall {cycle(figures.energy, LOADS[0]):.3f} fJ at {LOADS[0]:g} pF, "
+              f"fall {GAPS[0]:g} ns after a rise {figures.recovery[GAPS[0]][0]:.4f} ns and "
+              f"{figures.recovery[GAPS[0]][1]:.3f} fJ")
     print(f"Liberty check: {check.table} {check.expected:.4f} ns, simulated {check.simulated:.4f} ns, "
           f"error {100 * check.error:+.1f}%, {'pass' if check.passed else 'fail'}")
     print(f"wrote {args.doc}")

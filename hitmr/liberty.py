@@ -13,6 +13,9 @@ POWER_TEMPLATE = "hitmr_power_7x7"
 TABLES = {"rise": ("cell_rise", "rise_transition", "rise_power"), "fall": ("cell_fall", "fall_transition", "fall_power")}
 TOKEN = re.compile(r'([A-Za-z_]\w*)\s*\(\s*"?([^"(){}]*?)"?\s*\)\s*\{|[{}]')
 COMMENT = re.compile(r"/\*.*?\*/", re.S)
+# group, template group and input variable of the tables that are read
+READING = {"timing": ("timing", "lu_table_template", "input_net_transition"),
+           "power": ("internal_power", "power_lut_template", "input_transition_time")}
 
 
 class LibertyError(RuntimeError):
@@ -223,7 +226,8 @@ def numbers(text, name, where):
 
 
 def read_table(text, cell, pin, related, name, source):
-    """One timing table of a cell's pin for one related pin, checked against its template."""
+    """One timing or internal power table of a cell's pin for one related pin, checked against its template."""
+    kind, template_kind, variable = READING["power" if name.endswith("_power") else "timing"]
     text = COMMENT.sub("", text)
     libraries = groups(text, "library")
     if len(libraries) != 1:
@@ -232,17 +236,17 @@ def read_table(text, cell, pin, related, name, source):
     where = f"{source}: cell {cell}"
     pin_body = only(only(library, "cell", cell, source), "pin", pin, where)
     where += f", pin {pin}"
-    timings = [body for _, body in groups(pin_body, "timing") if attribute(body, "related_pin", where) == related]
-    if len(timings) != 1:
-        raise LibertyError(f"{where}: {len(timings)} timing groups related to {related} where one was expected")
+    found = [body for _, body in groups(pin_body, kind) if attribute(body, "related_pin", where) == related]
+    if len(found) != 1:
+        raise LibertyError(f"{where}: {len(found)} {kind} groups related to {related} where one was expected")
     where += f", related to {related}"
-    tables = groups(timings[0], name)
+    tables = groups(found[0], name)
     if len(tables) != 1:
         raise LibertyError(f"{where}: {len(tables)} tables {name} where one was expected")
     template, body = tables[0]
-    layout = only(library, "lu_table_template", template, source)
+    layout = only(library, template_kind, template, source)
     variables = (attribute(layout, "variable_1", template), attribute(layout, "variable_2", template))
-    if variables != ("input_net_transition", "total_output_net_capacitance"):
+    if variables != (variable, "total_output_net_capacitance"):
         raise LibertyError(f"{source}: template {template} has variables {variables}, "
                            "not input transition by output load")
     where += f", {name}"

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from hitmr import characterise, kitcompare as kc, spice
+from hitmr import characterise, kitcompare as kc, liberty, spice
 
 LIBRARY = Path("tests/cases/liberty_library.lib")
 BUFFER = Path("tests/cases/kitcompare_buffer.spice")
@@ -64,6 +64,80 @@ def test_edge_figures_of_known_ramps():
     assert (delay, transition, energy) == pytest.approx((0.5, 0.6, 132.0))
 
 
+def test_edge_figures_with_a_given_leakage():
+    # the run's own 1 nA over 3 ns at 1.2 V is 0.0036 fJ, and a given 1 uA is 3.6 fJ
+    args = (TIMES, falling(RAMP), falling(LATE), SUPPLY, 1.2, 0.01, "fall")
+    assert kc.edge_figures(*args, leakage=0.0)[2] == pytest.approx(132.0036)
+    assert kc.edge_figures(*args, leakage=-1e-6)[2] == pytest.approx(128.4036)
+
+
+def test_recovery_figures_need_the_saved_window():
+    # the window starts at the first sample, within one time step of the gap
+    late = [time + 1e-9 for time in TIMES]
+    args = (falling(RAMP), falling(LATE), SUPPLY, 1.2)
+    assert kc.recovery_figures(late, *args, 1.0, -1e-9) == pytest.approx((0.5, 132.0))
+    assert kc.recovery_figures(late, *args, 1.0009, -1e-9) == pytest.approx((0.5, 132.0))
+    with pytest.raises(characterise.MeasureError, match="saved from 1 ns, not from 1.0011 ns"):
+        kc.recovery_figures(late, *args, 1.0011, -1e-9)
+    with pytest.raises(characterise.MeasureError, match="saved from 0 ns"):
+        kc.recovery_figures(TIMES, *args, 1.0, -1e-9)
+    with pytest.raises(characterise.MeasureError, match="short of its fall"):
+        kc.recovery_figures(late, falling(RAMP), LATE, SUPPLY, 1.2, 1.0, -1e-9)
+
+
+def test_liberty_energy_in_fj():
+    found = kc.liberty_energy(LIBRARY.read_text(), "case_buf_1", LIBRARY, 0.2, (0.05, 0.01))
+    assert found == pytest.approx({("rise", 0.05): 1250.0, ("fall", 0.05): 2250.0,
+                                   ("rise", 0.01): 1210.0, ("fall", 0.01): 2210.0})
+    text = LIBRARY.read_text()
+    with pytest.raises(liberty.LibertyError, match="load unit is not 1 pF"):
+        kc.liberty_energy(text.replace("(1,pf)", "(1,ff)"), "case_buf_1", LIBRARY, 0.2, (0.05,))
+    with pytest.raises(liberty.LibertyError, match="voltage unit is not 1 V"):
+        kc.liberty_energy(text.replace('"1V"', '"1mV"'), "case_buf_1", LIBRARY, 0.2, (0.05,))
+    with pytest.raises(liberty.LibertyError, match="no voltage_unit"):
+        kc.liberty_energy(text.replace('voltage_unit : "1V";', ""), "case_buf_1", LIBRARY, 0.2, (0.05,))
+    with pytest.raises(liberty.LibertyError, match="0 internal_power groups"):
+        kc.liberty_energy(text, "case_close_1", LIBRARY, 0.2, (0.05,))
+
+
+def figures_of(cell, rise=5.0, fall=5.0, late=(0.1, 5.0)):
+    return kc.CellFigures(cell, 1.0, {"nmos": 0.74, "pmos": 1.12},
+                          {(edge, load): 0.1 for edge in kc.EDGES for load in kc.LOADS},
+                          {(edge, load): 0.1 for edge in kc.EDGES for load in kc.LOADS},
+                          {(edge, load): rise if edge == "rise" else fall for edge in kc.EDGES for load in kc.LOADS},
+                          {"low": 100.0, "high": 90.0}, {"rise": 2.0, "fall": 2.0},
+                          {gap: late for gap in kc.GAPS})
+
+
+def test_cycle_errors_least_and_greatest():
+    figures = figures_of("case_buf_1", 4.0, 8.0)
+    rising = {(edge, load): 6.0 * (1 + 0.01 * place) for edge in kc.EDGES for place, load in enumerate(kc.LOADS)}
+    falling_values = {(edge, load): 6.0 * (1 + 0.01 * (2 - place))
+                      for edge in kc.EDGES for place, load in enumerate(kc.LOADS)}
+    for stated in (rising, falling_values):
+        least, greatest = kc.cycle_errors(figures, stated)
+        assert (least, greatest) == pytest.approx((12 / 12.24 - 1, 0.0))
+
+
+def test_differences_round_to_the_printed_figure():
+    assert kc.differs((-0.0004, 0.0004)) == "less than 0.1%"
+    assert kc.differs((-0.0004, 0.0006)) == "-0.0% to +0.1%"
+    assert kc.differs((0.004, 0.051)) == "+0.4% to +5.1%"
+
+
+def test_recovery_changes_and_their_sign():
+    # a fall 1.9% slower and 4.1% dearer than the settled 0.1 ns and 5 fJ, and one that is faster
+    slow = figures_of(kc.HITMR, late=(0.1019, 5.205))
+    assert kc.fall_changes(slow, kc.GAPS[0]) == pytest.approx((0.019, 0.041))
+    fast = figures_of(kc.KIT, late=(0.0995, 5.0))
+    assert kc.fall_changes(fast, kc.GAPS[0]) == pytest.approx((-0.005, 0.0))
+    assert kc.recovery_finding(slow, fast).startswith(
+        f"1 ns after a rise the fall delay of {kc.HITMR} is 1.9% above and its energy 4.1% above")
+    assert f"{kc.KIT} changes by at most 0.5% in delay" in kc.recovery_finding(slow, fast)
+    assert f"{kc.KIT} changes by less than 0.1% in delay" in kc.recovery_finding(slow, figures_of(kc.KIT))
+    assert "0.5% below and its energy 0.0% above" in kc.recovery_finding(fast, fast)
+
+
 def test_edge_figures_refuse_the_wrong_edge():
     with pytest.raises(characterise.MeasureError, match="short of its rise"):
         kc.edge_figures(TIMES, RAMP, falling(LATE), SUPPLY, 1.2, 0.01, "rise")
@@ -106,21 +180,29 @@ def test_wrong_kit_stops_the_command(tmp_path, monkeypatch, capsys):
 
 
 def test_page_names_its_run_and_a_failed_check():
-    figures = {}
-    for cell in kc.CELLS:
-        figures[cell] = kc.CellFigures(cell, 1.0, {"nmos": 0.74, "pmos": 1.12},
-                                       {(edge, load): 0.1 for edge in kc.EDGES for load in kc.LOADS},
-                                       {(edge, load): 0.1 for edge in kc.EDGES for load in kc.LOADS},
-                                       {(edge, load): 5.0 for edge in kc.EDGES for load in kc.LOADS},
-                                       {"low": 100.0, "high": 90.0}, {"rise": 2.0, "fall": 2.0})
+    figures = {kc.HITMR: figures_of(kc.HITMR, 4.0, 7.0, (0.1019, 7.287)), kc.KIT: figures_of(kc.KIT, 4.0, 8.0)}
+    stated = {kc.HITMR: {(edge, load): 5.5 for edge in kc.EDGES for load in kc.LOADS},
+              kc.KIT: {(edge, load): 6.0 for edge in kc.EDGES for load in kc.LOADS}}
     check = kc.Check("cell_rise", "cell_fall", 0.0966, 0.18, 0.585, 0.492, 1.17)
-    text = kc.document(kc.CORNER, spice.corners()[kc.CORNER], figures, check, "make it",
+    text = kc.document(kc.CORNER, spice.corners()[kc.CORNER], figures, check, stated, "make it",
                        ("abc1234", ["hitmr/kitcompare.py"]))
     assert "``make it`` at commit abc1234, with uncommitted changes to hitmr/kitcompare.py." in text
     assert "     - +100.0%\n     - 0.4920\n     - +0.6780\n     - fail" in text
+    # the headline energy is the full cycle, and the split of each edge sits beside each Liberty's
+    assert "   * - energy, X rise plus fall\n     - 0.0234\n     - fJ\n     - 11.000\n     - 12.000\n     - 0.92" in text
+    assert "energy, X rise\n" not in text
+    assert ("   * - 0.0234\n     - X fall\n     - 7.000\n     - 5.500\n     - 8.000\n     - 6.000" in text)
+    assert ("   * - 0.18\n     - rise plus fall\n     - 11.000\n     - 11.000\n     - 12.000\n     - 12.000"
+            in text)
+    assert f"full cycle of {kc.KIT} differs from its Liberty's by less than 0.1%" in text
+    assert f"and that of {kc.HITMR} from the library's by less than 0.1%" in text
+    assert f"   * - {kc.HITMR}\n     - 1\n     - 0.1019\n     - +1.9%\n     - 7.287\n     - +4.1%" in text
+    assert f"   * - {kc.HITMR}\n     - settled\n     - 0.1000\n     -\n     - 7.000\n     -\n" in text
 
 
-def test_smoke_bench_on_a_made_up_buffer(tmp_path):
+def test_smoke_bench_on_a_made_up_buffer(tmp_path, monkeypatch):
+    # the 100 ns gap alone takes most of the run, and two gaps still number the runs
+    monkeypatch.setattr(kc, "GAPS", (1.0, 10.0))
     corner = spice.corners()[kc.CORNER]
     found = kc.simulate("case_buf_1", BUFFER, corner, runs=tmp_path)
     for edge in kc.EDGES:
@@ -130,3 +212,8 @@ def test_smoke_bench_on_a_made_up_buffer(tmp_path):
         assert 0.5 < found.capacitance[edge] < 10
     assert all(0 < found.leakage[state] < 1e4 for state in kc.STATES)
     assert found.widths == {"nmos": 0.6, "pmos": 0.9}
+    # a plain buffer has no slow node, so its fall does not depend on the time since the rise
+    for gap in kc.GAPS:
+        delay, energy = found.recovery[gap]
+        assert delay == pytest.approx(found.delay["fall", kc.LOADS[0]], rel=1e-3)
+        assert energy == pytest.approx(found.energy["fall", kc.LOADS[0]], rel=1e-3)

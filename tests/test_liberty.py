@@ -20,6 +20,8 @@ def test_point_by_index_values():
     assert liberty.lookup(rise, 0.2, 0.05, "case") == 0.25
     assert liberty.lookup(rise, 0.4, 0.01, "case") == 0.41
     assert liberty.lookup(case_table(name="cell_fall"), 0.2, 0.05, "case") == 0.19
+    assert liberty.lookup(case_table(name="rise_power"), 0.2, 0.05, "case") == 1.25
+    assert liberty.lookup(case_table(name="fall_power"), 0.4, 0.01, "case") == 2.41
 
 
 def test_missing_parts():
@@ -33,6 +35,10 @@ def test_missing_parts():
         case_table(cell="case_bare_1")
     with pytest.raises(liberty.LibertyError, match="not input transition by output load"):
         case_table(cell="case_swapped_1")
+    with pytest.raises(liberty.LibertyError, match="no power_lut_template delay_3x4"):
+        case_table(cell="case_swapped_1", name="rise_power")
+    with pytest.raises(liberty.LibertyError, match="0 internal_power groups related to A"):
+        case_table(cell="case_bare_1", name="rise_power")
     with pytest.raises(liberty.LibertyError, match="0.3 is not a point of index_1"):
         liberty.lookup(case_table(), 0.3, 0.05, "case")
     with pytest.raises(liberty.LibertyError, match="0.03 is not a point of index_2"):

@@ -1,8 +1,16 @@
 /* made-up cells for the reader's tests { */
 library (case_typ) {
   time_unit : "1ns";
+  voltage_unit : "1V";
+  capacitive_load_unit (1,pf);
   lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.2, 0.4");
+    index_2 ("0.01, 0.02, 0.05, 0.1");
+  }
+  power_lut_template (power_3x4) {
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.2, 0.4");
     index_2 ("0.01, 0.02, 0.05, 0.1");
@@ -52,6 +60,19 @@ library (case_typ) {
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_3x4) {
+          index_1 ("0.1, 0.2, 0.4");
+          index_2 ("0.01, 0.02, 0.05, 0.1");
+          values ("1.11, 1.12, 1.15, 1.20", "1.21, 1.22, 1.25, 1.30", "1.41, 1.42, 1.45, 1.50");
+        }
+        fall_power (power_3x4) {
+          index_1 ("0.1, 0.2, 0.4");
+          index_2 ("0.01, 0.02, 0.05, 0.1");
+          values ("2.11, 2.12, 2.15, 2.20", "2.21, 2.22, 2.25, 2.30", "2.41, 2.42, 2.45, 2.50");
+        }
+      }
     }
   }
   cell (case_close_1) {
@@ -85,6 +106,14 @@ library (case_typ) {
   }
   cell (case_swapped_1) {
     pin (X) {
+      internal_power () {
+        related_pin : "A";
+        rise_power (delay_3x4) {
+          index_1 ("0.1, 0.2, 0.4");
+          index_2 ("0.01, 0.02, 0.05, 0.1");
+          values ("1.11, 1.12, 1.15, 1.20", "1.21, 1.22, 1.25, 1.30", "1.41, 1.42, 1.45, 1.50");
+        }
+      }
       timing () {
         related_pin : "A";
         cell_rise (swapped_3x4) {
