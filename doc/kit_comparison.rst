@@ -25,7 +25,7 @@ Both cells are simulated at typ_1p20V_25C (tt, 1.2 V, 25 C) with the kit's model
    * - transition
      - output from 20% to 80% of VDD
    * - energy
-     - energy drawn from VDD over the run, less the leakage over the same time and, on a rising output, less the load's C VDD^2
+     - energy drawn from VDD over the run of one edge, less the leakage over the same time and, on a rising output, less the load's C VDD^2, and the sum over a rise and a fall
    * - leakage
      - power from every source with A held low or high, and the mean of the two states
    * - input capacitance
@@ -135,55 +135,19 @@ The ratio is the hitmr_stbuf_1 figure over the sg13g2_buf_1 figure. A load is gi
      - 0.5733
      - 0.5436
      - 1.05
-   * - energy, X rise
-     - 0.0234
-     - fJ
-     - 9.307
-     - 3.937
-     - 2.36
-   * - energy, X fall
-     - 0.0234
-     - fJ
-     - 17.050
-     - 7.670
-     - 2.22
-   * - energy, rise and fall
+   * - energy, X rise plus fall
      - 0.0234
      - fJ
      - 26.357
      - 11.606
      - 2.27
-   * - energy, X rise
-     - 0.0648
-     - fJ
-     - 9.513
-     - 4.052
-     - 2.35
-   * - energy, X fall
-     - 0.0648
-     - fJ
-     - 17.266
-     - 7.766
-     - 2.22
-   * - energy, rise and fall
+   * - energy, X rise plus fall
      - 0.0648
      - fJ
      - 26.778
      - 11.818
      - 2.27
-   * - energy, X rise
-     - 0.18
-     - fJ
-     - 9.618
-     - 4.101
-     - 2.35
-   * - energy, X fall
-     - 0.18
-     - fJ
-     - 17.384
-     - 7.808
-     - 2.23
-   * - energy, rise and fall
+   * - energy, X rise plus fall
      - 0.18
      - fJ
      - 27.002
@@ -226,6 +190,142 @@ The ratio is the hitmr_stbuf_1 figure over the sg13g2_buf_1 figure. A load is gi
      - 2.639
      - 2.03
 
+Energy
+------
+
+The energy of a full cycle of X, one rise and one fall, is the figure to compare, because the two Liberty files split it between the edges differently. The kit's Liberty gives each edge about half of the energy of a full cycle, while the library's Liberty gives each edge the supply energy drawn during that edge, as this bench does. The table sets the simulated energies at 0.0966 ns beside each cell's Liberty at typ_1p20V_25C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load (pF)
+     - energy
+     - hitmr_stbuf_1 (fJ)
+     - hitmr_stbuf_1 Liberty (fJ)
+     - sg13g2_buf_1 (fJ)
+     - sg13g2_buf_1 Liberty (fJ)
+   * - 0.0234
+     - X rise
+     - 9.307
+     - 9.308
+     - 3.937
+     - 5.779
+   * - 0.0234
+     - X fall
+     - 17.050
+     - 17.048
+     - 7.670
+     - 5.785
+   * - 0.0234
+     - rise plus fall
+     - 26.357
+     - 26.356
+     - 11.606
+     - 11.565
+   * - 0.0648
+     - X rise
+     - 9.513
+     - 9.515
+     - 4.052
+     - 5.885
+   * - 0.0648
+     - X fall
+     - 17.266
+     - 17.264
+     - 7.766
+     - 5.840
+   * - 0.0648
+     - rise plus fall
+     - 26.778
+     - 26.779
+     - 11.818
+     - 11.725
+   * - 0.18
+     - X rise
+     - 9.618
+     - 9.620
+     - 4.101
+     - 5.513
+   * - 0.18
+     - X fall
+     - 17.384
+     - 17.383
+     - 7.808
+     - 5.816
+   * - 0.18
+     - rise plus fall
+     - 27.002
+     - 27.003
+     - 11.909
+     - 11.329
+
+Over the three loads the simulated full cycle of sg13g2_buf_1 differs from its Liberty's by +0.4% to +5.1%, and that of hitmr_stbuf_1 from the library's by less than 0.1%.
+
+Fall soon after a rise
+----------------------
+
+The fall of X in hitmr_stbuf_1 depends on how long ago the last rise was. After a rise M6 discharges node p1 from VDD, and slowly once p1 nears the threshold voltage of M6, so a fall soon after a rise starts with p1 higher than in the settled state. The Liberty's tables and the falls above start from the settled state, the operating point with A held high. In the runs below A rises as in the bench and falls again the given time after the start of the rise, at 0.0966 ns and 0.0234 pF. Each run is saved from 0.1 ns before the fall for as long as the settled fall run, and the leakage taken off its energy is that of the settled state with A high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - time since the rise (ns)
+     - delay, X fall (ns)
+     - change
+     - energy, X fall (fJ)
+     - change
+   * - hitmr_stbuf_1
+     - 1
+     - 0.2747
+     - +1.9%
+     - 17.738
+     - +4.0%
+   * - hitmr_stbuf_1
+     - 10
+     - 0.2729
+     - +1.2%
+     - 17.478
+     - +2.5%
+   * - hitmr_stbuf_1
+     - 100
+     - 0.2715
+     - +0.7%
+     - 17.285
+     - +1.4%
+   * - hitmr_stbuf_1
+     - settled
+     - 0.2697
+     -
+     - 17.050
+     -
+   * - sg13g2_buf_1
+     - 1
+     - 0.1346
+     - +0.0%
+     - 7.670
+     - +0.0%
+   * - sg13g2_buf_1
+     - 10
+     - 0.1346
+     - +0.0%
+     - 7.670
+     - +0.0%
+   * - sg13g2_buf_1
+     - 100
+     - 0.1346
+     - +0.0%
+     - 7.670
+     - +0.0%
+   * - sg13g2_buf_1
+     - settled
+     - 0.1346
+     -
+     - 7.670
+     -
+
+1 ns after a rise the fall delay of hitmr_stbuf_1 is 1.9% above and its energy 4.0% above the settled figures that the Liberty uses. The fall of sg13g2_buf_1 changes by less than 0.1% in delay and energy over the same times.
+
 Liberty check
 -------------
 
@@ -261,4 +361,4 @@ Over the three loads, hitmr_stbuf_1 is slower than sg13g2_buf_1 by 0.087 to 0.09
 Run
 ---
 
-Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.kitcompare`` at commit 09811a9. The command extracts both netlists on every run, and the runs are kept in build/kitcompare/CELL.
+Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.kitcompare`` at commit 6bc9109. The command extracts both netlists on every run, and the runs are kept in build/kitcompare/CELL.
