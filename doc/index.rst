@@ -8,24 +8,68 @@ hitmr cells are double height (7.56 um) and fit the 3.78 um rows of sg13g2_stdce
 
 Cell widths are multiples of 0.48 um. Every cell uses the library's own site hitmr_dbl (0.48 by 7.56 um, symmetry X and Y), which is defined in lef/hitmr.lef. A block must lay rows of this site only where the lower rail is VSS.
 
-Devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um at 1.2 V. Nets that join the two halves cross the VDD rail in GatPoly, as one gate line through both halves with the well tie cut around it. No metal above Metal1 lies within 0.43 um of a rail centre, because the block's power grid drops via stacks onto the rails. Pins are Metal1 bars in a channel, each long enough for two Via1 sites on the 0.48 um grid with the track above it kept clear. Metal2 inside a cell runs vertically over diffusion contact columns (x = 0.26 + 0.68 k um), not on the block's Metal2 track grid; it lies inside the pin of its net or in OBS in the LEF.
+Devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um at 1.2 V. Nets that join the two halves cross the VDD rail in GatPoly, as a gate line through both halves or a poly jumper, with the well tie cut around it. No metal above Metal1 lies within 0.43 um of a rail centre, because the block's power grid drops via stacks onto the rails. Every signal pin offers at least two Via1 sites on the block's 0.48 um Metal2 grid, each drawn as a Via1 landing on the pin's Metal1 with its neighbours and its Metal2 column kept clear. Metal2 inside a cell runs vertically on the same grid and lies inside the pin of its net or in OBS in the LEF.
 
 Generator
 ---------
 
-``make cell CELL=NAME`` runs the generator on one cell description in hitmr/cells, one step a module:
+``make cell CELL=NAME`` runs the generator on one cell description in hitmr/cells. The generator is the package hitmr.layout, one module a step. A small cell (a buffer or a voter) is one block, and every block spans both halves of the cell.
 
-1. hitmr.circuits reads the description and checks it: every device has its terminals, every net is declared, every width is positive and on the 10 nm grid, and the kit is ihp-sg13g2 (hitmr.tech).
-2. hitmr.tech holds the template's numbers, each rule with its section of the SG13G2 Layout Rules, and the number of Metal1 tracks that a half's channel holds between its tallest NMOS and PMOS.
-3. hitmr.place orders the fingers with CP-SAT: the half, column and orientation of every finger, diffusion shared only on one net, a gate line through both halves for every net that reaches both, and in each half no more segments over a column than its tracks (the density constraint). It minimises the sum of the width (1000 for each position of 0.34 um), 2500 for every diffusion stub that would have to cross another net's segment, and the segments' spans in positions.
-4. hitmr.place.assign_tracks, a second CP-SAT model on the fixed placement, gives each net's segment its track.
-5. hitmr.route routes each half with z3 over the Metal1 tracks and Metal2 columns, with the spacing of Via1 landings and gate pads written into the constraints. It first allows no more metal than the straight routes of the track assignment, then a fixed series of larger budgets, and last none.
-6. hitmr.draw draws the layout with klayout.db into build/gds/CELL.gds, and hitmr.abstract writes the LEF from the drawn shapes.
+.. list-table::
+   :header-rows: 1
 
-Every solver call has one worker, a fixed seed and a limit by count (CP-SAT deterministic time, z3 rlimit); an undecided call stops the cell with its name and step. The generator tries a fixed list of foldings (as described, then the widest device of each kind in two fingers, then the two widest), and for each up to four placements, each excluding those before; there is no other router. hitmr_stbuf_1 is routed with its output inverter in two fingers.
+   * - step
+     - module
+     - tool
+     - result
+   * - technology
+     - hitmr.layout.tech
+     - Python
+     - every rule with its section of the SG13G2 Layout Rules, the row limits, the column and track grid
+   * - placement
+     - hitmr.layout.place
+     - CP-SAT
+     - the half, gate column and orientation of every finger, and the column of every rail crossing
+   * - tracks
+     - hitmr.layout.tracks
+     - CP-SAT
+     - the fixed shapes of the placed block, the state of every Metal1 node, and a window for every net
+   * - routing
+     - hitmr.layout.route
+     - z3
+     - Metal1, Via1 and Metal2 of every net of the block
+   * - assembly
+     - hitmr.layout.assemble
+     - Python
+     - the width search, the placements in turn, and the drawing of the first one that routes
+   * - drawing
+     - hitmr.layout.draw, hitmr.layout.abstract
+     - klayout.db
+     - build/gds/CELL.gds and the cell's LEF macro
+
+Grid
+~~~~
+
+Source, gate and drain each own a column of a 0.34 um grid (x = 0.26 + 0.34 j um), so neighbouring devices share a diffusion column. Each half holds nine horizontal Metal1 tracks at the same pitch, from 0.52 um above its VSS rail (M1.e from the 0.44 um rail) to 3.24 um. Metal1 runs over the diffusion rows as well as between them. Every node of the grid is free, owned by a contact stripe, or held to the net of a stripe within M1.b of it, and the free tracks at every column follow from the drawn devices. NMOS fingers are at most 0.84 um and PMOS fingers 1.20 um wide, so that a gate contact still fits between the rows, and wider devices are folded into equal fingers. A signal junction carries one contact at its rail side, and a supply junction up to two. Metal2 runs vertically on the block's 0.48 um grid and meets Metal1 through a Via1 whose landing lies on a Metal1 wire between two columns. Via1 and Metal2 are kept to tracks 1 to 7, so that no metal above Metal1 comes within 0.43 um of a rail centre.
+
+Placement
+~~~~~~~~~
+
+One CP-SAT model places both halves of a block at a given width. An NMOS and a PMOS finger share a gate column only when they share a gate net. Neighbouring fingers of a row share their diffusion column only on one net, and an empty gate column breaks the diffusion. A net with terminals in both halves crosses the VDD rail in GatPoly at a column that every device of that column gates with the net, either as a gate line through both halves or as a jumper into an empty column, and the well tie is cut around it. A supply junction on the row away from its rail (VDD of M3 and VSS of M6 in the Schmitt trigger) must not lie at the block's end column or under the other supply, the other row of its column holds the same supply or no diffusion, and no signal net crosses its column. At every diffusion column of a half, the signal nets whose terminals lie on both sides must fit the free tracks. The objective is the sum of the nets' spans in each half, 2 for each rail crossing, 8 for each half in which a crossing is a jumper, and 20 for each far-row supply junction without the same supply in the other row. Up to five distinct placements are found at a width, each excluding those before.
+
+Track assignment and routing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The track step gives each net a window in each half: the columns between its terminals (widened for a port until two Via1 sites on the 0.48 um grid fit) and one or two trunk tracks, chosen by CP-SAT with no two trunks on one track over the same columns. Ports are placed on tracks with at least two free Via1 sites, and a trunk that lies between another net's stripe and that net's own trunk costs 20. z3 then routes the block over a grid of Metal1 nodes, Via1 landings and Metal2 nodes. Every node holds one net at most, every spacing conflict (a gate contact's Metal1 end, a Via1 landing beside a wire, two Via1 one track apart) is an exclusion, and every port has Via1 sites at two Metal2 columns with their neighbours kept clear and their Metal2 column left empty. Connection is proved by levels: every piece of a net except its root has a neighbour of the same net with a lower level. The first call keeps horizontal wires to the windows' tracks and the tracks beside them, and a second call, made only if the first is not satisfied, allows them anywhere over the windows' columns. The routing found is pruned to a spanning tree of each net, and two more calls bound the Via1 and Metal2 count and then the Metal1 edges below those of the pruned routing.
+
+A placement whose track step or routing is unsatisfiable, or whose drawing fails its own area and notch checks, is followed by the next placement; a width whose placements all fail is widened by one site. Every solver call has one worker, a fixed seed and a limit by count (CP-SAT deterministic time, z3 rlimit). An undecided call stops the cell with its name and step, and no layout is written. The same description gives the same GDS byte for byte.
+
+The widths, solver counts and CPU times of every cell and of the generator's test circuits are on the Generator page.
 
 Cells
 -----
+
+hitmr_nmaj3_1 is the ten-transistor mirror majority gate: the NMOS network (A and B in series) in parallel with (C in series with A or B) pulls Y low, and the PMOS network of the same form pulls it high. A and B each drive two NMOS and two PMOS gates and C one of each. hitmr_maj3_1 is the same gate with an output inverter from its inner net Y1 to X.
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +89,11 @@ Cells
    * - hitmr_maj3_1
      - X = A&B | B&C | C&A
      - A, B, C, X, VDD, VSS
-     - not built
+     - layout and views; Liberty, the vote bench and the block to come
    * - hitmr_nmaj3_1
      - Y = !(A&B | B&C | C&A)
      - A, B, C, Y, VDD, VSS
-     - not built
+     - layout and views; Liberty, the vote bench and the block to come
    * - hitmr_tmrdfpq_1
      - three flip-flops on rising CLK, voted Q
      - CLK, D, Q, VDD, VSS

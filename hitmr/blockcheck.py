@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from hitmr import tech
+from hitmr.layout import tech
 
 PREFIX = "hitmr_"
 ORIENTATIONS = {"N", "FS"}

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from hitmr import tech
+from hitmr.layout import tech
 
 ABOVE_METAL1 = ("Via1", "Metal2")
 RAIL_CENTRES = (0, tech.ROW, tech.HEIGHT)

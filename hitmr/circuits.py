@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hitmr import tech
+from hitmr.layout import tech
 
 CELL_FOLDER = Path(__file__).parent / "cells"
 SUPPLIES = ("VDD", "VSS")

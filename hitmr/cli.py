@@ -2,9 +2,11 @@ import argparse
 import json
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
-from hitmr import abstract, characterise, circuits, generate, kitcompare, liberty, spice
+from hitmr import characterise, circuits, kitcompare, liberty, spice
+from hitmr.layout import abstract, assemble, tech
 
 BUILD = Path("build")
 # views that make library writes into build/, and make views copies into the repository
@@ -39,11 +41,11 @@ def typical_delays():
 def layout(names, one_cell):
     made = []
     for name in names:
-        circuit, drawing, stats = generate.generate(name, BUILD)
+        circuit, drawing, stats = assemble.generate(name, BUILD)
         made.append((circuit, drawing))
         write(BUILD / "gds" / f"{name}.stats.json", json.dumps(stats, indent=1, sort_keys=True) + "\n")
-        print(f"{name}: {stats['width_um']} um wide, folding {stats['folding']}, "
-              f"{stats['placements']} placements, {stats['routings']} routings, {stats['cpu_seconds']} s")
+        print(f"{name}: {stats['sites']} sites ({stats['width_um']} um), {stats['placements']} placements, "
+              f"{stats['routings']} routings, {stats['z3_checks']} z3 checks, {stats['cpu_seconds']} s")
     lef = Path(VIEWS["lef/hitmr.lef"])
     if one_cell:
         text = lef.read_text() if lef.is_file() else Path("lef/hitmr.lef").read_text()
@@ -65,6 +67,13 @@ def characterise_library(names):
     write_netlists(circuits.cell_names(), typical_delays())
 
 
+def area_goals(path="signoff/hitmr.limits.toml"):
+    """Each cell's area bound from the specification's goals: the area of its kit composition."""
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    return {goal["figure"]: goal["max"] for goal in data.get("goal", []) if "max" in goal}
+
+
 def summary(names):
     """Each cell beside its nearest kit cell: area, and delay at the Verilog model's grid point."""
     slew = characterise.SLEWS[liberty.SPECIFY_POINT[0]]
@@ -73,13 +82,18 @@ def summary(names):
     own_lib = (BUILD / "lib" / f"{lib_name(TYPICAL)}.lib").read_text()
     kit_lef = kitcompare.kit_file("lef", "sg13g2_stdcell.lef").read_text()
     kit_lib = kitcompare.kit_file("lib", f"sg13g2_stdcell_{TYPICAL}.lib").read_text()
+    goals = area_goals()
     print(f"{TYPICAL}, input transition {slew} ns, load {load} pF")
     for name in names:
         circuit = circuits.load(name)
         kit = circuit.kit_cell
         own_area = kitcompare.area(own_lef, name, "the library's LEF")
         kit_area = kitcompare.area(kit_lef, kit, "the kit's LEF")
-        print(f"{name}: {own_area:g} um2 beside {kit}: {kit_area:g} um2")
+        goal = goals.get(f"{name}.area_um2")
+        sites = round(own_area / (tech.SITE_WIDTH * tech.HEIGHT * 1e-6))
+        print(f"{name}: {own_area:g} um2 ({sites} sites, {own_area / len(circuit.devices):.2f} um2 a device) "
+              f"beside {kit}: {kit_area:g} um2; area goal (kit composition) "
+              + (f"{goal:g} um2, {own_area - goal:+.2f} um2" if goal is not None else "none"))
         for output in circuit.outputs:
             for related in circuit.inputs:
                 figures = []
@@ -138,7 +152,7 @@ def main(argv=None):
             summary(circuits.cell_names())
         else:
             copy_views()
-    except (generate.GenerationError, circuits.CircuitError, characterise.MeasureError, spice.SpiceError,
+    except (assemble.GenerationError, circuits.CircuitError, characterise.MeasureError, spice.SpiceError,
             liberty.LibertyError, kitcompare.CompareError, FileNotFoundError, ValueError) as error:
         print(f"hitmr: {error}", file=sys.stderr)
         return 1

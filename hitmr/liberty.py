@@ -5,7 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from hitmr import characterise, tech
+from hitmr import characterise
+from hitmr.layout import tech
 
 HEADER = "/* hitmr Liberty, written by hitmr.liberty from ngspice runs of the extracted netlists */"
 DELAY_TEMPLATE = "hitmr_delay_7x7"

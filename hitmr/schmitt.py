@@ -4,7 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from hitmr import characterise, circuits, pages, spice, tech
+from hitmr import characterise, circuits, pages, spice
+from hitmr.layout import tech
 
 CELL = "hitmr_stbuf_1"
 PORTS = ["X", "A", "VDD", "VSS"]

@@ -14,10 +14,11 @@ def at_root(monkeypatch):
 @pytest.fixture(scope="session")
 def generated(tmp_path_factory):
     """Every cell of the library generated once into a temporary build folder."""
-    from hitmr import circuits, generate
+    from hitmr import circuits
+    from hitmr.layout import assemble
     build = tmp_path_factory.mktemp("build")
     cells = {}
     for name in circuits.cell_names():
-        circuit, drawing, stats = generate.generate(name, build)
+        circuit, drawing, stats = assemble.generate(name, build)
         cells[name] = (build / "gds" / f"{name}.gds", drawing, stats)
     return cells

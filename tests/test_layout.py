@@ -3,12 +3,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hitmr import abstract, checks, circuits, generate, liberty, tech
+from hitmr import checks, circuits, liberty
+from hitmr.layout import abstract, assemble, tech
 
 
 def test_generation_is_repeatable(generated, tmp_path):
     path, _, _ = generated["hitmr_stbuf_1"]
-    generate.generate("hitmr_stbuf_1", tmp_path)
+    assemble.generate("hitmr_stbuf_1", tmp_path)
     assert (tmp_path / "gds" / "hitmr_stbuf_1.gds").read_bytes() == path.read_bytes()
 
 

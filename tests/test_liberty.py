@@ -3,7 +3,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hitmr import liberty, tech
+from hitmr import liberty
+from hitmr.layout import tech
 
 LIBRARY = Path("tests/cases/liberty_library.lib")
 # the index and the first row of case_buf_1's cell_rise related to A

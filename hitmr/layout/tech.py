@@ -63,6 +63,8 @@ RULES = {rule.name: rule for rule in [
     Rule("M1.c1", 50, layout_rules("5.16 Metal1")),
     Rule("M1.d", 90000, layout_rules("5.16 Metal1")),
     Rule("M1.e", 220, layout_rules("5.16 Metal1")),
+    Rule("Act.c", 230, layout_rules("5.5 Activ")),
+    Rule("pSD.k", 250000, layout_rules("5.10 pSD")),
     Rule("M2.a", 200, layout_rules("5.17 Metal(n=2-5)")),
     Rule("M2.b", 210, layout_rules("5.17 Metal(n=2-5)")),
     Rule("M2.c", 5, layout_rules("5.17 Metal(n=2-5)")),
@@ -107,15 +109,14 @@ RAIL_WIDTH = 440
 TIE_HEIGHT = 2 * rule("Cnt.c") + rule("Cnt.a")
 TIE_PITCH = 480
 
-# the kit's NWell starts 1.75 um above its VSS rail (sg13g2_stdcell layout), and ours
-# reaches 0.24 um into a neighbour as the kit's does, so both must keep NW.d to the other's NMOS
-KIT_NWELL_BOTTOM = 1750
+# the kit's NWell and PMOS implant start 1.75 and 1.76 um above its VSS rail (sg13g2_stdcell
+# layout); ours start there too, so that wells and implants of neighbours line up
+NWELL_BOTTOM = 1750
+PMOS_IMPLANT_BOTTOM = 1760
 NWELL_OVERHANG = 240
-# the kit's cells draw pSD 0.07 um past their sides, so that neighbours' implants merge
 IMPLANT_OVERHANG = 70
 
-# x grid: a contact column and a gate column are one Metal1 pitch apart, so that
-# neighbouring columns can carry wires of different nets
+# x grid: source, gate and drain each own a column, one Metal1 pitch apart
 STEP = 340
 CONTACT_REACH = rule("Cnt.a") // 2 + rule("Cnt.c")
 assert STEP >= rule("Cnt.a") // 2 + rule("Cnt.f") + GATE_LENGTH // 2
@@ -123,13 +124,44 @@ assert STEP - CONTACT_REACH - GATE_LENGTH // 2 >= rule("Gat.d")
 assert 2 * STEP - 2 * CONTACT_REACH >= rule("Act.b")
 EDGE = 260
 assert EDGE - CONTACT_REACH >= (rule("Act.b") + 1) // 2
-
-# metal tracks
 M1_PITCH = rule("M1.a") + rule("M1.b")
 assert STEP == M1_PITCH
+
+# y grid of a half, measured from its VSS rail: horizontal Metal1 tracks at the same pitch,
+# the first and last kept M1.e from the 0.44 um rails
+TRACK_PITCH = M1_PITCH
+FIRST_TRACK = RAIL_WIDTH // 2 + rule("M1.e") + rule("M1.a") // 2
+TRACKS = (ROW - RAIL_WIDTH // 2 - rule("M1.e") - rule("M1.a") // 2 - FIRST_TRACK) // TRACK_PITCH + 1
+
+# Metal2 and Via1 of the block's router stay 0.43 um from every rail centre
 M2_PITCH = 480
 M2_OFFSET = 0
 RAIL_KEEPOUT = 430
+VIA_REACH = rule("V1.a") // 2 + rule("V1.c1")
+
+
+def track_y(track):
+    return FIRST_TRACK + track * TRACK_PITCH
+
+
+def x_of(column):
+    return EDGE + column * STEP
+
+
+def columns_for(sites):
+    """Columns of a block that is this many sites wide (an odd count, diffusion at both ends)."""
+    count = (sites * SITE_WIDTH - 2 * EDGE) // STEP + 1
+    return count if count % 2 else count - 1
+
+
+def sites_for(columns):
+    return -(-(x_of(columns - 1) + EDGE) // SITE_WIDTH)
+
+
+def pin_tracks():
+    """Tracks where a Via1 landing keeps the rail keep-out."""
+    reach = VIA_REACH + rule("M2.c1") - rule("V1.c1")
+    return [t for t in range(TRACKS) if track_y(t) - reach >= RAIL_KEEPOUT and track_y(t) + reach <= ROW - RAIL_KEEPOUT]
 
 
 def tie_top():
@@ -150,38 +182,47 @@ def pmos_top():
     return min(by_implant, by_endcap)
 
 
-def channel_margin():
-    # a track's gate contact keeps Cnt.e from Activ, and its poly pad Gat.d
-    by_contact = rule("Cnt.e") + rule("Cnt.a") // 2
-    by_pad = rule("Gat.d") + rule("Cnt.d") + rule("Cnt.a") // 2
-    return max(by_contact, by_pad)
+def nmos_limit():
+    return min(NWELL_BOTTOM - rule("NW.d"), PMOS_IMPLANT_BOTTOM - rule("pSD.j"))
 
 
-def min_channel():
-    # the NWell edge and the PMOS pSD edge both lie between the rows
-    return max(rule("NW.c") + rule("NW.d"), rule("pSD.i") + rule("pSD.j"))
+def pmos_limit():
+    return max(NWELL_BOTTOM + rule("NW.c"), PMOS_IMPLANT_BOTTOM + rule("pSD.i"))
 
 
-def max_nmos():
-    return KIT_NWELL_BOTTOM - rule("NW.d") - nmos_bottom()
+# widest fingers that still leave a gate contact track between the rows
+PAD_CLEARANCE = max(rule("Gat.d") + rule("Cnt.a") // 2 + rule("Cnt.d"), rule("Cnt.e") + rule("Cnt.a") // 2)
 
 
-def max_pmos():
-    return pmos_top() - (KIT_NWELL_BOTTOM + rule("NW.c"))
+def max_finger(kind):
+    between = [track_y(t) for t in range(TRACKS)]
+    if kind == "nmos":
+        tops = [y - PAD_CLEARANCE for y in between if y + PAD_CLEARANCE <= pmos_limit()]
+        return min(nmos_limit(), max(tops)) - nmos_bottom()
+    bottoms = [y + PAD_CLEARANCE for y in between if y - PAD_CLEARANCE >= nmos_limit()]
+    return pmos_top() - max(pmos_limit(), min(bottoms))
 
 
-def tracks(nmos_width, pmos_width):
-    """Metal1 tracks in a half's channel between its tallest NMOS and PMOS."""
-    if nmos_width > max_nmos() or pmos_width > max_pmos():
-        raise TechError(f"device of {nmos_width} or {pmos_width} nm is taller than a row allows; fold it")
-    channel = (pmos_top() - pmos_width) - (nmos_bottom() + nmos_width)
-    if channel < min_channel():
-        raise TechError(f"channel of {channel} nm is below {min_channel()} nm")
-    usable = channel - 2 * channel_margin()
-    if usable < 0:
-        return 0
-    return usable // M1_PITCH + 1
+def row_span(kind, width):
+    if kind == "nmos":
+        return nmos_bottom(), nmos_bottom() + width
+    return pmos_top() - width, pmos_top()
 
 
-def track_y(nmos_width, index):
-    return nmos_bottom() + nmos_width + channel_margin() + index * M1_PITCH
+# A signal junction gets one contact, at its rail side, so that the tracks over the rest of the
+# row stay free; a supply junction, whose stripe runs to the rail anyway, gets up to two.
+SIGNAL_CONTACTS = 1
+SUPPLY_CONTACTS = 2
+
+
+def contact_rows(kind, width, most=SUPPLY_CONTACTS):
+    """Contact centres in a junction of this width, from the rail side."""
+    reach = rule("Cnt.a") // 2 + rule("Cnt.c")
+    pitch = rule("Cnt.a") + rule("Cnt.b")
+    count = min(most, (width - 2 * reach) // pitch + 1)
+    if width < 2 * reach or count < 1:
+        raise TechError(f"a junction of {width} nm holds no contact")
+    low, high = row_span(kind, width)
+    if kind == "nmos":
+        return [low + reach + i * pitch for i in range(count)]
+    return [high - reach - i * pitch for i in range(count)][::-1]

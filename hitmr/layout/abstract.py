@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from hitmr import tech
+from hitmr.layout import tech
 from hitmr.circuits import SUPPLIES
 
 SITE = "hitmr_dbl"

@@ -1,0 +1,402 @@
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from hitmr.circuits import SUPPLIES
+from hitmr.layout import tech
+
+SEED = 1
+PLACE_LIMIT = 20.0
+PLACEMENTS = 5
+CROSSING_COST = 2
+JUMPER_COST = 8
+ALIGN_COST = 20
+KINDS = ("nmos", "pmos")
+# supply junctions on the row away from their rail
+FAR_RAIL = {("VDD", "nmos"), ("VSS", "pmos")}
+
+
+class PlacementError(RuntimeError):
+    pass
+
+
+class Infeasible(PlacementError):
+    """No placement exists at this width and track count."""
+
+
+class Undecided(PlacementError):
+    """CP-SAT stopped at its limit without an answer."""
+
+
+@dataclass(frozen=True)
+class Unit:
+    device: str
+    finger: int
+    kind: str
+    gate: str
+    left: str
+    right: str
+    width: int
+
+
+@dataclass(frozen=True)
+class Placed:
+    unit: Unit
+    half: int
+    slot: int
+    flipped: bool
+
+    @property
+    def terminals(self):
+        if self.flipped:
+            return self.unit.right, self.unit.left
+        return self.unit.left, self.unit.right
+
+
+@dataclass
+class Placement:
+    cell: str
+    columns: int
+    placed: list
+    crossings: dict
+    stats: dict = field(default_factory=dict)
+
+    @property
+    def slots(self):
+        return self.columns // 2
+
+    def at(self, half, slot, kind):
+        for p in self.placed:
+            if p.half == half and p.slot == slot and p.unit.kind == kind:
+                return p
+        return None
+
+    def gate(self, half, slot):
+        """The net of the poly line in this column, from its devices or a crossing."""
+        for kind in KINDS:
+            p = self.at(half, slot, kind)
+            if p is not None:
+                return p.unit.gate
+        for net, crossing in self.crossings.items():
+            if crossing == slot:
+                return net
+        return None
+
+    def junctions(self, half, kind):
+        """Diffusion columns of one row: column to (net, widest unit, units that meet there)."""
+        result = {}
+        for p in sorted(self.placed, key=lambda p: p.slot):
+            if p.half != half or p.unit.kind != kind:
+                continue
+            for column, net in zip((2 * p.slot, 2 * p.slot + 2), p.terminals):
+                if column in result:
+                    other, width, units = result[column]
+                    if other != net:
+                        raise PlacementError(f"{self.cell}: {other} and {net} meet at column {column}")
+                    result[column] = (net, max(width, p.unit.width), units + [p])
+                else:
+                    result[column] = (net, p.unit.width, [p])
+        return result
+
+    @property
+    def signature(self):
+        return tuple(sorted((p.unit.device, p.unit.finger, p.half, p.slot, p.flipped) for p in self.placed))
+
+
+def units(circuit):
+    result = []
+    for device in circuit.devices:
+        for finger in range(device.fingers):
+            ends = (device.source, device.drain) if finger % 2 == 0 else (device.drain, device.source)
+            result.append(Unit(device.name, finger, device.kind, device.gate, ends[0], ends[1], device.finger_width))
+    return result
+
+
+def fold(circuit):
+    """Devices wider than a row allows are split into the fewest equal fingers on the grid."""
+    import dataclasses
+    devices = []
+    for device in circuit.devices:
+        limit = tech.max_finger(device.kind)
+        fingers = device.fingers
+        while (device.width // fingers > limit or device.width % fingers
+               or (device.width // fingers) % tech.WIDTH_GRID):
+            fingers += 1
+            if device.width // fingers < tech.MIN_FINGER:
+                raise PlacementError(f"{circuit.name}: {device.name} cannot be folded into rows")
+        devices.append(dataclasses.replace(device, fingers=fingers))
+    return dataclasses.replace(circuit, devices=devices)
+
+
+def signal_nets(circuit):
+    return [n for n in circuit.all_nets if n not in SUPPLIES]
+
+
+def default_tracks(circuit):
+    """Free tracks at a contacted diffusion column between the tallest NMOS and PMOS junctions."""
+    tallest = {kind: max((d.finger_width for d in circuit.devices if d.kind == kind), default=0) for kind in KINDS}
+    stripes = []
+    for kind, width in tallest.items():
+        if width:
+            rows = tech.contact_rows(kind, width, tech.SIGNAL_CONTACTS)
+            end = tech.rule("Cnt.a") // 2 + tech.rule("M1.c1")
+            stripes.append((rows[0] - end, rows[-1] + end))
+    half = tech.rule("M1.a") // 2
+    space = tech.rule("M1.b")
+    return sum(1 for t in range(tech.TRACKS)
+               if all(tech.track_y(t) - half - space >= top or tech.track_y(t) + half + space <= bottom
+                      for bottom, top in stripes))
+
+
+class Model:
+    def __init__(self, circuit, columns, tracks, port_halves):
+        self.circuit = circuit
+        self.columns = columns
+        self.slots = columns // 2
+        self.tracks = tracks
+        self.units = units(circuit)
+        self.port_halves = port_halves or {}
+        self.model = cp_model.CpModel()
+        self.nets = signal_nets(circuit)
+        m = self.model
+        self.x = {(u, h, s): m.NewBoolVar(f"x{u}_{h}_{s}")
+                  for u in range(len(self.units)) for h in (0, 1) for s in range(self.slots)}
+        self.flip = [m.NewBoolVar(f"f{u}") for u in range(len(self.units))]
+        self.term = {}
+        self.near_rail = {}
+        self.cross = {(n, s): m.NewBoolVar(f"c_{n}_{s}") for n in self.nets for s in range(self.slots)}
+        self.slots_rule()
+        self.sharing_rule()
+        self.terminals_rule()
+        self.crossing_rule(port_halves or {})
+        self.density_rule()
+        self.objective()
+
+    def slots_rule(self):
+        m, x = self.model, self.x
+        for u in range(len(self.units)):
+            m.AddExactlyOne(x[(u, h, s)] for h in (0, 1) for s in range(self.slots))
+        for h in (0, 1):
+            for s in range(self.slots):
+                for kind in KINDS:
+                    m.AddAtMostOne(x[(u, h, s)] for u, unit in enumerate(self.units) if unit.kind == kind)
+                for u, a in enumerate(self.units):
+                    for v, b in enumerate(self.units):
+                        if a.kind == "nmos" and b.kind == "pmos" and a.gate != b.gate:
+                            m.AddBoolOr([x[(u, h, s)].Not(), x[(v, h, s)].Not()])
+        # the two halves are mirror images, so the first unit takes the lower one unless the
+        # assembly has fixed the halves of the ports
+        if not self.port_halves:
+            m.Add(sum(x[(0, 0, s)] for s in range(self.slots)) == 1)
+
+    def ends(self, u, flipped):
+        unit = self.units[u]
+        return (unit.right, unit.left) if flipped else (unit.left, unit.right)
+
+    def sharing_rule(self):
+        m, x = self.model, self.x
+        for h in (0, 1):
+            for s in range(self.slots - 1):
+                for u, a in enumerate(self.units):
+                    for v, b in enumerate(self.units):
+                        if u == v or a.kind != b.kind:
+                            continue
+                        for fu in (False, True):
+                            for fv in (False, True):
+                                if self.ends(u, fu)[1] == self.ends(v, fv)[0]:
+                                    continue
+                                m.AddBoolOr([x[(u, h, s)].Not(), x[(v, h, s + 1)].Not(),
+                                             self.flip[u] if not fu else self.flip[u].Not(),
+                                             self.flip[v] if not fv else self.flip[v].Not()])
+
+    def terminal(self, net, h, column):
+        key = (net, h, column)
+        if key not in self.term:
+            self.term[key] = self.model.NewBoolVar(f"t_{net}_{h}_{column}")
+        return self.term[key]
+
+    def supply(self, net, h, column):
+        """A supply junction on the row beside its own rail."""
+        key = (net, h, column)
+        if key not in self.near_rail:
+            self.near_rail[key] = self.model.NewBoolVar(f"r_{net}_{h}_{column}")
+        return self.near_rail[key]
+
+    def terminals_rule(self):
+        m, x = self.model, self.x
+        for u, unit in enumerate(self.units):
+            for h in (0, 1):
+                for s in range(self.slots):
+                    here = x[(u, h, s)]
+                    if unit.gate in self.nets:
+                        m.AddImplication(here, self.terminal(unit.gate, h, 2 * s + 1))
+                    for fu in (False, True):
+                        for column, net in zip((2 * s, 2 * s + 2), self.ends(u, fu)):
+                            literal = None
+                            if net in self.nets or (net, unit.kind) in FAR_RAIL:
+                                literal = self.terminal(net, h, column)
+                            elif net in SUPPLIES:
+                                literal = self.supply(net, h, column)
+                            if literal is not None:
+                                m.AddBoolOr([here.Not(), self.flip[u] if not fu else self.flip[u].Not(), literal])
+        # a VDD junction in the NMOS row and a VSS junction in the PMOS row of one column would
+        # have to cross each other on their way to the rails
+        for h in (0, 1):
+            for c in range(0, self.columns, 2):
+                if ("VDD", h, c) in self.term and ("VSS", h, c) in self.term:
+                    m.AddBoolOr([self.term[("VDD", h, c)].Not(), self.term[("VSS", h, c)].Not()])
+        # and the other row of its column holds the same supply or no diffusion, so that it can
+        # run straight to its rail
+        for u, unit in enumerate(self.units):
+            for h in (0, 1):
+                for s in range(self.slots):
+                    for fu in (False, True):
+                        for column, net in zip((2 * s, 2 * s + 2), self.ends(u, fu)):
+                            for supply, far in FAR_RAIL:
+                                key = (supply, h, column)
+                                if far == unit.kind or net == supply or key not in self.term:
+                                    continue
+                                m.AddBoolOr([self.term[key].Not(), x[(u, h, s)].Not(),
+                                             self.flip[u] if not fu else self.flip[u].Not()])
+        # nor can one leave the block's end column, whose only way out is the next gate column
+        for key in [key for key in self.term if key[0] in SUPPLIES and key[2] in (0, self.columns - 1)]:
+            m.Add(self.term[key] == 0)
+
+    def present(self, net, h):
+        flag = self.model.NewBoolVar(f"p_{net}_{h}")
+        for (n, half, _), literal in list(self.term.items()):
+            if n == net and half == h:
+                self.model.AddImplication(literal, flag)
+        return flag
+
+    def crossing_rule(self, port_halves):
+        m, x = self.model, self.x
+        for net in self.nets:
+            lower, upper = self.present(net, 0), self.present(net, 1)
+            need = m.NewBoolVar(f"need_{net}")
+            m.AddBoolOr([lower.Not(), upper.Not(), need])
+            m.Add(sum(self.cross[(net, s)] for s in range(self.slots)) >= 1).OnlyEnforceIf(need)
+            for s in range(self.slots):
+                crossing = self.cross[(net, s)]
+                for h in (0, 1):
+                    m.AddImplication(crossing, self.terminal(net, h, 2 * s + 1))
+                    for u, unit in enumerate(self.units):
+                        if unit.gate != net:
+                            m.AddImplication(crossing, x[(u, h, s)].Not())
+            if net in port_halves:
+                touching = [u for u, unit in enumerate(self.units) if net in (unit.gate, unit.left, unit.right)]
+                m.AddBoolOr([x[(u, port_halves[net], s)] for u in touching for s in range(self.slots)])
+        for s in range(self.slots):
+            m.AddAtMostOne(self.cross[(n, s)] for n in self.nets)
+
+    def density_rule(self):
+        m = self.model
+        self.cuts = {}
+        for h in (0, 1):
+            for d in range(2, self.columns - 2, 2):
+                crossing = []
+                for net in self.nets:
+                    left = [lit for (n, half, c), lit in self.term.items() if n == net and half == h and c < d]
+                    right = [lit for (n, half, c), lit in self.term.items() if n == net and half == h and c > d]
+                    if not left or not right:
+                        continue
+                    has_left, has_right = m.NewBoolVar(""), m.NewBoolVar("")
+                    for lit in left:
+                        m.AddImplication(lit, has_left)
+                    for lit in right:
+                        m.AddImplication(lit, has_right)
+                    cut = m.NewBoolVar(f"cut_{net}_{h}_{d}")
+                    m.AddBoolOr([has_left.Not(), has_right.Not(), cut])
+                    crossing.append(cut)
+                if crossing:
+                    m.Add(sum(crossing) <= self.tracks)
+                    self.cuts[(h, d)] = crossing
+                    # a supply running from the far row to its rail walls off its column
+                    for supply in SUPPLIES:
+                        if (supply, h, d) in self.term:
+                            m.Add(sum(crossing) == 0).OnlyEnforceIf(self.term[(supply, h, d)])
+
+    def objective(self):
+        m = self.model
+        spans = []
+        for net in self.nets:
+            for h in (0, 1):
+                literals = [(c, lit) for (n, half, c), lit in self.term.items() if n == net and half == h]
+                if not literals:
+                    continue
+                low = m.NewIntVar(0, self.columns, f"lo_{net}_{h}")
+                high = m.NewIntVar(0, self.columns, f"hi_{net}_{h}")
+                for c, lit in literals:
+                    m.Add(high >= c).OnlyEnforceIf(lit)
+                    m.Add(low <= c).OnlyEnforceIf(lit)
+                span = m.NewIntVar(0, self.columns, f"span_{net}_{h}")
+                m.Add(span >= high - low)
+                spans.append(span)
+        # a crossing through a column with no gate of its net in one half is a jumper there,
+        # whose contacts and wiring cost more than a gate line that runs on
+        jumpers = []
+        for (net, s), crossing in self.cross.items():
+            for h in (0, 1):
+                gates = [self.x[(u, h, s)] for u, unit in enumerate(self.units) if unit.gate == net]
+                jumper = m.NewBoolVar(f"j_{net}_{s}_{h}")
+                m.Add(jumper >= crossing - sum(gates))
+                jumpers.append(jumper)
+        # a supply junction on the far row joins its rail most easily through the near row's
+        # junction of the same supply in its own column
+        unaligned = []
+        for (net, h, c), literal in self.term.items():
+            if net in SUPPLIES:
+                alone = m.NewBoolVar(f"a_{net}_{h}_{c}")
+                partner = self.near_rail.get((net, h, c))
+                m.AddBoolOr([literal.Not(), alone] + ([partner] if partner is not None else []))
+                unaligned.append(alone)
+        m.Minimize(sum(spans) + CROSSING_COST * sum(self.cross.values()) + JUMPER_COST * sum(jumpers)
+                   + ALIGN_COST * sum(unaligned))
+
+    def exclude(self, signature):
+        literals = []
+        index = {(unit.device, unit.finger): u for u, unit in enumerate(self.units)}
+        for device, finger, h, s, _ in signature:
+            literals.append(self.x[(index[(device, finger)], h, s)].Not())
+        self.model.AddBoolOr(literals)
+
+    def solve(self, limit):
+        engine = cp_model.CpSolver()
+        engine.parameters.num_workers = 1
+        engine.parameters.random_seed = SEED
+        engine.parameters.max_deterministic_time = limit
+        status = engine.Solve(self.model)
+        return engine, status
+
+    def read(self, engine):
+        placed = []
+        for u, unit in enumerate(self.units):
+            for h in (0, 1):
+                for s in range(self.slots):
+                    if engine.Value(self.x[(u, h, s)]):
+                        placed.append(Placed(unit, h, s, bool(engine.Value(self.flip[u]))))
+        crossings = {n: s for (n, s), lit in self.cross.items() if engine.Value(lit)}
+        return placed, crossings
+
+
+def placements(circuit, columns, tracks=None, count=PLACEMENTS, limit=PLACE_LIMIT, port_halves=None):
+    """Up to count distinct placements at this many columns, best first; none if infeasible."""
+    if tracks is None:
+        tracks = default_tracks(circuit)
+    model = Model(circuit, columns, tracks, port_halves)
+    found = []
+    for _ in range(count):
+        engine, status = model.solve(limit)
+        if status == cp_model.INFEASIBLE:
+            break
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            if found:
+                break
+            raise Undecided(f"{circuit.name}: placement at {columns} columns undecided at its limit")
+        placed, crossings = model.read(engine)
+        stats = {"status": engine.StatusName(status), "branches": engine.NumBranches(),
+                 "conflicts": engine.NumConflicts(), "objective": engine.ObjectiveValue(), "tracks": tracks}
+        placement = Placement(circuit.name, columns, placed, crossings, stats)
+        found.append(placement)
+        model.exclude(placement.signature)
+    return found
