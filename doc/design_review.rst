@@ -55,8 +55,8 @@ The plan was reviewed before design work began, and one finding (11) was added f
    * - 9
      - A half's channel holds only a few Metal1 tracks, and widening the cell adds none, so a retry loop that only widens returns the same failing order.
      - medium
-     - The track count is computed from the rules and the tallest device in each row. Placement has a density constraint at each column boundary, and the tallest devices are folded before the cell is widened.
-     - tests/test_tech.py::test_tracks_from_the_rules checks the formula against the arithmetic written out from the rules for four device pairs. It gives 2 tracks for a 0.74 um NMOS with a 1.12 um PMOS and 5 tracks for 0.37 um and 0.56 um fingers. The review's figure of 3 tracks did not include pSD.i and pSD.j of the SG13G2 Layout Rules, which keep each row 0.30 um from the tie implant and from the other row's implant. tests/test_place.py::test_density_one_below_fails and test_density_at_limit_succeeds place hitmr_stbuf_1 with 2 tracks a half (infeasible) and 3 (solved). The generator folds the widest devices before it tries other placements, and it never widens a cell without a new order (hitmr.generate). hitmr_stbuf_1 is routed with its output inverter in two fingers. The drawn checks on hitmr_tmrdfpq_1 are open until that cell is built.
+     - The track count is computed from the rules and the drawn devices. Placement has a density constraint at each column boundary, and the tallest devices are folded before the cell is widened.
+     - In the second form of the generator Metal1 also runs over the rows, and each half has nine tracks (tests/test_generator.py::test_track_grid_from_the_rules). The free tracks at a contacted column follow from the drawn stripes: five between kit-sized rows (test_free_tracks_at_a_contacted_column). test_density_one_track_below_the_need_fails and test_density_at_the_need_succeeds place the mirror majority gate at 7 sites with 0 tracks a cut (infeasible) and 1 (solved). Devices wider than a row allows are folded before placement (hitmr.layout.place.fold), and a width is widened only after five placements fail. The drawn checks on hitmr_tmrdfpq_1 are open until that cell is built.
    * - 10
      - The sizing loop cannot finish one pattern-search step of a TMR flip-flop with 80 free widths.
      - medium
@@ -67,6 +67,46 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - high
      - The library's LEF defines its own double site, and every cell uses it. The block names the site in ADDITIONAL_SITES, and library.abuts names the kit cells for the abutment check.
      - lef/hitmr.lef defines the site hitmr_dbl and every cell uses it (tests/test_layout.py::test_abstract_uses_the_double_site). In the CI run of commit c9c9e9a, the lef check passed and the abutment check laid hitmr_stbuf_1 beside sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1 without a violation. The block names hitmr_dbl in ADDITIONAL_SITES, and ``make block`` checks with hitmr.blockcheck and flow/block/check_rows.tcl that all nine hitmr instances sit on hitmr_dbl rows that start on VSS rails. The routed check passes on both placements in every CI run.
+
+Second round: the generator's second form
+-----------------------------------------
+
+The first form of the generator could not lay out a ten-transistor voter, so the plan's generator was rewritten and reviewed again. Findings 12 to 16 come from that round. Rows 12, 14 and 15 are covered by the generator of this library. Rows 13 and 16 concern the TMR flip-flops, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - number
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - The rail crossings were counted by a split step while each half was placed alone, and no step chose or drew the crossing column. For hitmr_maj3_1 the halves' placements line up both shared inputs in only 2 of 8 combinations, and hitmr_stbuf_1 ended at 7 sites.
+     - high
+     - One CP-SAT model places both halves of a block, with each rail crossing as a column variable (a gate line through both halves or a poly jumper clear of both PMOS rows and of the well tie). The crossings' poly and contacts are fixed shapes for routing.
+     - hitmr.layout.place places both halves in one model and draws each crossing. hitmr_nmaj3_1 (7 sites), hitmr_maj3_1 (9 sites) and hitmr_stbuf_1 (9 sites) pass drc and lvs in ``signoff run signoff/hitmr.toml`` (Generator page). The 6-site targets are not met: hitmr_stbuf_1, hitmr_maj3_1 and the Schmitt test circuits are listed in signoff/pending with their widths.
+   * - 13
+     - A flip-flop copy was one block of 26 to 40 devices, four times the gate that the first form could not route.
+     - high
+     - A copy is built from blocks of at most about twelve transistors a half (core, mux, feedback voter, Schmitt trigger), assembled once and placed three times.
+     - Open. The flip-flop core of 24 devices is among the generator's test circuits and is not placed yet: CP-SAT stops at its limit (generator:case_dff_core_min and generator:case_dff_core_kit in signoff/pending). The copy's split into blocks comes with hitmr_tmrdfpq_1.
+   * - 14
+     - The cell's top-level nets had no tracks through the copies. At the kit's pitch a half has six Metal1 tracks, kit-sized devices leave one outside both rows, and straps cut the rest.
+     - high
+     - Free tracks are computed from the rules and the drawn devices. Top-level nets run on horizontal Metal3, 0.43 um from rail centres, and drop to ports on columns that the blocks keep free.
+     - hitmr.layout.tracks computes the state of every Metal1 node from the drawn stripes, and tests/test_generator.py::test_track_grid_from_the_rules and test_free_tracks_at_a_contacted_column cover the count. Metal3 and the top-level routing come with the assembly of hitmr_tmredfpq_1, which is not built yet.
+   * - 15
+     - Top-level nets cannot change halves, but each block chose its halves alone, so a copy output could end in the wrong half for the voter.
+     - high
+     - The assembly fixes the half of every top-level net first and passes it to each block's placement as the half of its ports.
+     - hitmr.layout.place takes the halves of the ports as an input, and tests/test_generator.py::test_port_half_is_an_input_to_placement places a NAND2 with its input A fixed to each half in turn. The assembly test that every top-level net has all its terminals in one half is open until a cell of more than one block is built.
+   * - 16
+     - CLK to Q with one copy held at its old value is slower than the Liberty's all-switching tables, which signoff's arcs check re-simulates, so it has no home there.
+     - medium
+     - The project's bench measures the held-copy CLK to Q at every corner, and lib/hitmr_derate.sdc carries a late cell-delay derate for each TMR flip-flop.
+     - Open. The bench and the derate file come with hitmr_tmrdfpq_1 (case:copy_late_clk_to_q in signoff/pending).
 
 Cases from the second review
 ----------------------------

@@ -74,6 +74,14 @@ def area_goals(path="signoff/hitmr.limits.toml"):
     return {goal["figure"]: goal["max"] for goal in data.get("goal", []) if "max" in goal}
 
 
+def kit_arc(text, cell, output, related):
+    try:
+        liberty.read_table(text, cell, output, related, "cell_rise", "the kit's Liberty")
+    except liberty.LibertyError:
+        return False
+    return True
+
+
 def summary(names):
     """Each cell beside its nearest kit cell: area, and delay at the Verilog model's grid point."""
     slew = characterise.SLEWS[liberty.SPECIFY_POINT[0]]
@@ -96,6 +104,9 @@ def summary(names):
               + (f"{goal:g} um2, {own_area - goal:+.2f} um2" if goal is not None else "none"))
         for output in circuit.outputs:
             for related in circuit.inputs:
+                if not kit_arc(kit_lib, kit, output, related):
+                    print(f"  {related} to {output}: {kit} has no such arc (its pins are named otherwise)")
+                    continue
                 figures = []
                 for cell, text, source in ((name, own_lib, "the library's Liberty"), (kit, kit_lib, "the kit's Liberty")):
                     for table_name in ("cell_rise", "cell_fall"):

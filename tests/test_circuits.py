@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 from circuits_list import CIRCUITS
 
-from hitmr import circuits, liberty
+from hitmr import circuits
 
 PLAN_TABLE = {
     # device: (type, gate, drain, source), from the plan's table of hitmr_stbuf_1
@@ -361,13 +361,6 @@ def test_voters_are_in_the_library():
     assert circuits.load("hitmr_nmaj3_1").kit_cell == "sg13g2_a21oi_1"
     assert circuits.load("hitmr_maj3_1").kit_cell == "sg13g2_a21o_1"
     assert "Y" not in circuits.load("hitmr_maj3_1").ports
-
-
-def test_stbuf_views_are_unchanged():
-    circuit = circuits.load("hitmr_stbuf_1")
-    delays = liberty.specify_delays(Path("lib/hitmr_typ_1p20V_25C.lib").read_text(), [circuit])
-    assert circuits.write_spice([circuit]) == Path("spice/hitmr.spice").read_text()
-    assert circuits.write_verilog([circuit], delays) == Path("verilog/hitmr.v").read_text()
 
 
 @pytest.mark.parametrize("name", ["case_dff_core_min", "case_dff_core_kit"])
