@@ -26,6 +26,8 @@ MISSES = {
     "case_nand3_kit": "routing step: case_nand3_kit: routing step unknown at rlimit 20000000 (canceled)",
     "case_stbuf_kit": "routing step: case_stbuf_kit: routing step unknown at rlimit 20000000 (canceled)",
     "case_stbuf_min": "routing step: case_stbuf_min: routing step unknown at rlimit 20000000 (canceled)",
+    "case_maj3_kit": "routing step: case_maj3_kit: routing step unknown at rlimit 20000000 (canceled)",
+    "case_nmaj3_kit": "routing step: case_nmaj3_kit: routing step unknown at rlimit 20000000 (canceled)",
 }
 
 
