@@ -15,6 +15,7 @@ VALUES = Path("build/signoff/hitmr/spec/values.csv")
 DOC = Path("doc/montecarlo.rst")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"(\S+) sample (\d+)")
+SECTION = re.compile(r"^(.+)\n-+\n", re.M)
 TARGET = re.compile(r"yield ([0-9.]+)% at ([0-9.]+)% confidence")
 LABELS = {"width_pct": "width", "vih_pct": "VIH", "vil_pct": "VIL"}
 
@@ -352,6 +353,18 @@ def write_doc(spec, found, values_path, command, commit):
     return "\n".join(text) + "\n"
 
 
+def kept_sections(old, new):
+    """The sections of old that the report does not write, in their order."""
+    titles = set(SECTION.findall(new))
+    starts = [match.start() for match in SECTION.finditer(old)] + [len(old)]
+    kept = []
+    for start, end in zip(starts, starts[1:]):
+        title = SECTION.match(old, start).group(1)
+        if title not in titles and not title.startswith("Samples of "):
+            kept.append(old[start:end].rstrip("\n") + "\n")
+    return kept
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m hitmr.montecarlo",
@@ -364,6 +377,9 @@ def main(argv=None):
         found = read_values(args.values, spec)
         command, commit = run_line(argv)
         text = write_doc(spec, found, args.values, command, commit)
+        # sections that the report does not write, such as the record of a bench's settings, stay at the end
+        if args.doc.exists():
+            text = "\n".join([text, *kept_sections(args.doc.read_text(), text)])
         args.doc.write_text(text)
     except (MonteCarloError, pages.PageError, OSError) as error:
         print(f"hitmr.montecarlo: {error}", file=sys.stderr)

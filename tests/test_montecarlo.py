@@ -108,3 +108,16 @@ def test_rows_of_one_cell_with_different_seeds_fail(tmp_path, capsys):
                                              "stbuf_1_vil_mismatch,typ_1p20V_25C sample 201,"))
     assert montecarlo.main(["--values", str(path), "--doc", str(tmp_path / "montecarlo.rst")]) == 1
     assert "stbuf_1_vil_mismatch of hitmr_stbuf_1 have different seeds" in capsys.readouterr().err
+
+
+def test_sections_the_report_does_not_write_are_kept(tmp_path, capsys):
+    path = values(tmp_path)
+    doc = tmp_path / "montecarlo.rst"
+    assert montecarlo.main(["--values", str(path), "--doc", str(doc)]) == 0
+    written = doc.read_text()
+    doc.write_text(written.replace("Run\n---\n", "Bench settings\n--------------\n\nThe bench runs with gear.\n\n"
+                                   "Samples of hitmr_old_1\n----------------------\n\nNone.\n\nRun\n---\n"))
+    assert montecarlo.main(["--values", str(path), "--doc", str(doc)]) == 0
+    assert doc.read_text() == written + "\nBench settings\n--------------\n\nThe bench runs with gear.\n"
+    assert montecarlo.main(["--values", str(path), "--doc", str(doc)]) == 0
+    assert doc.read_text().count("Bench settings") == 1
