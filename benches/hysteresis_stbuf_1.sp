@@ -8,9 +8,10 @@ va a 0 pwl(0 0 {tramp} {vdd} {2 * tramp} 0)
 xdut x a vdd vss hitmr_stbuf_1
 cload x 0 2f
 
-* a tight reltol carries the regenerative snap of y1; at the default some mismatch samples
-* stop with a time step too small
-.option reltol=1e-4
+* reltol=1e-4 and trtol=0.01 hold each step through the regenerative snap of y1 to tens of mV,
+* because with longer steps a Newton iterate can run off to a NaN in the PSP junction model and
+* the run stops with a time step too small
+.option reltol=1e-4 trtol=0.01
 .tran 20n {2 * tramp} 0 20n
 
 .control
