@@ -26,9 +26,9 @@ Run
    * - command
      - ``PYTHONPATH=. .venv/bin/python -m hitmr.montecarlo``
    * - commit
-     - 09811a9
+     - 247b403
    * - values file
-     - build/signoff/hitmr/spec/values.csv (SHA-256 a7389851cb58735d...)
+     - build/signoff/hitmr/spec/values.csv (SHA-256 51b1ab84a87d2e95...)
    * - values made by
      - ``signoff run signoff/hitmr.toml``, by the folder's name
    * - corner
@@ -58,8 +58,8 @@ Rows
      - % of VDD
      - 200
      - 200
-     - 27.927 (seed 173)
-     - 32.1719 (seed 26)
+     - 28.1168 (seed 173)
+     - 32.2649 (seed 26)
      - 0
      - 98.51%
      - 98.5% at 95% confidence
@@ -69,8 +69,8 @@ Rows
      - % of VDD
      - 200
      - 200
-     - 63.1693 (seed 173)
-     - 66.9489 (seed 168)
+     - 63.2118 (seed 173)
+     - 67.0703 (seed 70)
      - 0
      - 98.51%
      - 98.5% at 95% confidence
@@ -80,8 +80,8 @@ Rows
      - % of VDD
      - 200
      - 200
-     - 33.7481 (seed 126)
-     - 35.933 (seed 128)
+     - 33.708 (seed 126)
+     - 35.8233 (seed 32)
      - 0
      - 98.51%
      - 98.5% at 95% confidence
@@ -188,204 +188,204 @@ The table gives each sample's values, in % of VDD, joined by seed across the row
 ====  =======  =======  =======
 seed  width    VIH      VIL
 ====  =======  =======  =======
-1     29.8983  65.5458  35.6475
-2     30.0498  65.0693  35.0194
-3     29.8027  64.9693  35.1665
-4     30.5284  64.8692  34.3408
-5     31.1523  66.0736  34.9213
-6     30.1335  64.7862  34.6528
-7     30.1512  65.6175  35.4664
-8     31.7195  66.7568  35.0372
-9     30.7025  66.3693  35.6668
-10    29.413   65.1319  35.7189
-11    31.0101  66.6613  35.6512
-12    29.4423  64.9864  35.5441
-13    29.6904  64.0459  34.3556
-14    29.973   65.7818  35.8088
-15    29.8578  64.0712  34.2134
-16    31.0763  66.1458  35.0694
-17    30.9613  65.9458  34.9844
-18    30.477   64.8092  34.3322
-19    29.779   65.3225  35.5435
-20    30.4892  65.6693  35.1801
-21    29.3443  64.6497  35.3054
-22    31.4142  66.8229  35.4088
-23    29.2017  63.4229  34.2213
-24    29.6265  64.3517  34.7252
-25    30.3217  65.4164  35.0948
-26    32.1719  66.2344  34.0625
-27    29.9245  64.4458  34.5213
-28    30.4128  65.1459  34.7331
-29    31.2245  66.4458  35.2213
-30    30.8659  66.5319  35.666
-31    29.6571  64.6615  35.0045
-32    30.5851  66.413   35.8279
-33    29.6204  64.8458  35.2254
-34    31.1915  65.9458  34.7543
-35    30.5664  65.9301  35.3637
-36    29.9808  64.4458  34.465
-37    30.8279  66.2964  35.4686
-38    31.3978  66.0229  34.6251
-39    30.053   64.8084  34.7555
-40    29.0984  63.5445  34.4461
-41    30.6391  65.9644  35.3253
-42    30.8229  65.2319  34.409
-43    29.3503  64.0458  34.6955
-44    30.3798  64.8277  34.4479
-45    30.5975  66.1568  35.5592
-46    32.1548  66.2199  34.065
-47    30.9142  66.2229  35.3088
-48    30.6801  64.8255  34.1454
-49    30.5918  65.0738  34.482
-50    29.1375  64.2862  35.1488
-51    30.9501  65.8319  34.8818
-52    30.4611  65.5568  35.0956
-53    30.6202  65.7619  35.1417
-54    31.7391  66.2458  34.5067
-55    29.8234  65.4459  35.6225
-56    29.6807  63.6459  33.9652
-57    30.4678  65.9229  35.4551
-58    28.9134  63.8459  34.9325
-59    31.6429  66.43    34.7871
-60    30.7154  66.3229  35.6075
-61    29.9263  64.8693  34.943
-62    30.416   65.5619  35.1458
-63    30.0534  64.3622  34.3088
-64    29.87    64.5258  34.6557
-65    30.3332  64.3693  34.036
-66    30.5216  65.3738  34.8522
-67    30.2421  64.9824  34.7403
-68    31.1806  66.113   34.9324
-69    29.5173  63.9459  34.4286
-70    31.6121  66.9459  35.3338
-71    31.6156  66.0613  34.4457
-72    30.3872  64.896   34.5088
-73    30.0606  65.0906  35.03
-74    30.747   65.441   34.694
-75    31.667   66.8693  35.2023
-76    31.4627  66.0229  34.5602
-77    30.8264  66.3958  35.5694
-78    30.3808  65.6458  35.265
-79    30.5893  65.7319  35.1427
-80    30.6213  66.1764  35.5551
-81    30.0974  64.8644  34.7669
-82    31.5209  66.3908  34.8699
-83    30.4056  65.1319  34.7263
-84    30.9374  64.8693  33.9319
-85    30.4128  65.0459  34.6331
-86    29.8133  64.3459  34.5326
-87    29.1224  64.4464  35.324
-88    30.3013  65.4336  35.1322
-89    30.0138  65.3229  35.3091
-90    30.9153  65.2334  34.3181
-91    31.3368  66.3691  35.0322
-92    30.4939  65.0262  34.5322
-93    30.7167  65.634   34.9172
-94    31.5854  66.2458  34.6604
-95    29.7508  64.9943  35.2434
-96    30.6907  65.4458  34.7551
-97    30.5005  65.5319  35.0315
-98    30.8907  65.1229  34.2322
-99    30.1632  64.8954  34.7322
-100   29.7752  64.4319  34.6567
-101   29.8784  65.2509  35.3725
-102   30.5902  65.3459  34.7557
-103   30.5125  65.1459  34.6334
-104   29.98    64.9923  35.0123
-105   30.0029  65.8351  35.8323
-106   29.0694  64.6184  35.5491
-107   29.8934  64.8693  34.9759
-108   31.3326  65.9693  34.6367
-109   29.2856  65.0177  35.7321
-110   30.7678  65.3229  34.5551
-111   30.4905  64.7506  34.26
-112   30.309   65.5862  35.2772
-113   29.8163  65.5459  35.7296
-114   31.4678  66.2229  34.7551
-115   30.6626  65.43    34.7674
-116   29.9786  64.5319  34.5533
-117   30.08    64.9512  34.8712
-118   31.2134  66.6512  35.4378
-119   30.9431  65.2978  34.3548
-120   30.4808  64.8458  34.365
-121   31.2593  66.0459  34.7866
-122   30.4264  65.5391  35.1127
-123   30.8521  65.3458  34.4937
-124   29.7197  64.3388  34.6191
-125   30.5032  64.9229  34.4198
-126   30.5978  64.3459  33.7481
-127   31.4894  66.1459  34.6566
-128   28.9129  64.8459  35.933
-129   30.142   65.1693  35.0273
-130   30.8697  65.613   34.7433
-131   30.8224  65.3416  34.5192
-132   30.3017  65.2173  34.9156
-133   29.5708  64.4613  34.8905
-134   31.2371  65.713   34.476
-135   28.9355  64.7606  35.8251
-136   30.2508  65.583   35.3321
-137   30.972   65.4693  34.4973
-138   30.1305  65.3319  35.2014
-139   30.3245  65.1458  34.8213
-140   29.0657  64.4175  35.3518
-141   30.0423  64.2458  34.2034
-142   29.8532  63.8182  33.965
-143   30.1538  65.23    35.0762
-144   29.1997  63.6458  34.4461
-145   30.6494  65.1652  34.5158
-146   30.7944  65.7405  34.9461
-147   30.7691  65.0416  34.2725
-148   29.5226  63.9876  34.465
-149   31.2083  66.6613  35.4529
-150   30.534   64.9891  34.4551
-151   31.0711  65.5033  34.4322
-152   30.2677  64.541   34.2733
-153   30.8182  66.2693  35.4511
-154   30.8088  65.436   34.6272
-155   30.2826  65.0886  34.806
-156   30.0495  65.5817  35.5321
-157   29.1982  64.3458  35.1475
-158   30.5167  65.8319  35.3152
-159   31.2884  65.4258  34.1375
-160   30.3417  65.713   35.3713
-161   30.4149  65.2108  34.7959
-162   30.1078  64.5738  34.466
-163   30.0044  65.1229  35.1185
-164   30.4802  65.9663  35.4861
-165   30.7245  66.1458  35.4213
-166   30.4474  64.713   34.2656
-167   30.9754  66.3229  35.3475
-168   31.9459  66.9489  35.003
-169   30.8734  65.5693  34.6958
-170   30.4546  65.5693  35.1147
-171   29.9315  65.1965  35.265
-172   30.2378  64.752   34.5141
-173   27.927   63.1693  35.2423
-174   30.2457  65.5081  35.2625
-175   30.3898  65.2319  34.8422
-176   29.9319  64.8229  34.891
-177   29.6135  64.5458  34.9322
-178   30.712   65.0814  34.3694
-179   30.0552  64.9568  34.9015
-180   29.5849  65.23    35.6451
-181   30.1557  65.0503  34.8947
-182   29.2188  63.9509  34.7321
-183   29.8292  63.7459  33.9167
-184   30.8199  65.7367  34.9168
-185   29.8667  64.1988  34.3321
-186   30.3761  64.6319  34.2558
-187   30.0984  65.6445  35.5461
-188   30.3694  66.0319  35.6626
-189   29.8899  65.0738  35.1839
-190   30.2307  65.1458  34.9151
-191   31.1559  66.4855  35.3296
-192   30.5907  66.0229  35.4322
-193   30.5142  65.2229  34.7088
-194   30.0653  65.3643  35.299
-195   29.1438  64.6486  35.5048
-196   30.8116  66.2028  35.3912
-197   29.9831  63.8459  33.8628
-198   30.6791  65.3199  34.6408
-199   30.3398  65.73    35.3902
-200   30.947   66.713   35.766
+1     30.0511  65.6661  35.615
+2     30.1631  65.1257  34.9626
+3     29.8689  65.0251  35.1562
+4     30.6145  64.8818  34.2673
+5     31.2275  66.0999  34.8724
+6     30.233   64.819   34.586
+7     30.2282  65.6483  35.4201
+8     31.7833  66.7929  35.0096
+9     30.8523  66.423   35.5707
+10    29.558   65.1907  35.6327
+11    31.1471  66.6897  35.5426
+12    29.6067  65.023   35.4163
+13    29.8627  64.1441  34.2814
+14    30.0364  65.7896  35.7532
+15    29.885   64.0834  34.1984
+16    31.2592  66.2984  35.0393
+17    31.0727  66.0501  34.9774
+18    30.5809  64.8215  34.2406
+19    29.8188  65.3455  35.5268
+20    30.5742  65.7216  35.1475
+21    29.5386  64.7688  35.2303
+22    31.5634  66.8795  35.3161
+23    29.3064  63.4929  34.1865
+24    29.6818  64.3734  34.6916
+25    30.376   65.438   35.062
+26    32.2649  66.2523  33.9874
+27    30.0484  64.5168  34.4684
+28    30.6509  65.2524  34.6015
+29    31.3576  66.5409  35.1833
+30    30.9718  66.5858  35.614
+31    29.7022  64.6722  34.9699
+32    30.638   66.4613  35.8233
+33    29.7345  64.9305  35.196
+34    31.2773  66.0212  34.7439
+35    30.6415  65.9617  35.3202
+36    30.1032  64.5276  34.4244
+37    30.8824  66.3018  35.4195
+38    31.4634  66.0697  34.6063
+39    30.1308  64.8399  34.7092
+40    29.1635  63.5632  34.3996
+41    30.7295  66.0039  35.2744
+42    30.8919  65.2748  34.3829
+43    29.4629  64.1478  34.6849
+44    30.5341  64.8545  34.3204
+45    30.6546  66.191   35.5364
+46    32.2048  66.2268  34.022
+47    31.0388  66.269   35.2301
+48    30.833   64.8678  34.0349
+49    30.6696  65.1062  34.4365
+50    29.2687  64.32    35.0513
+51    31.0168  65.8847  34.8678
+52    30.5135  65.5915  35.078
+53    30.6368  65.766   35.1292
+54    31.8183  66.3142  34.4959
+55    29.9582  65.5387  35.5805
+56    29.8165  63.7348  33.9183
+57    30.6228  65.9967  35.3739
+58    29.0747  63.9241  34.8493
+59    31.717   66.4503  34.7333
+60    30.7931  66.3861  35.593
+61    30.0841  64.9064  34.8223
+62    30.4602  65.5721  35.1119
+63    30.1135  64.3711  34.2576
+64    29.8929  64.5366  34.6437
+65    30.4403  64.4471  34.0068
+66    30.6579  65.4127  34.7548
+67    30.3106  64.9902  34.6796
+68    31.2595  66.1542  34.8947
+69    29.7247  64.0057  34.281
+70    31.8409  67.0703  35.2293
+71    31.6658  66.0927  34.4269
+72    30.4875  64.908   34.4205
+73    30.0873  65.1087  35.0213
+74    30.7903  65.4671  34.6768
+75    31.7847  66.9398  35.1551
+76    31.5961  66.0959  34.4998
+77    30.8667  66.4023  35.5356
+78    30.5076  65.7182  35.2106
+79    30.7699  65.785   35.0152
+80    30.682   66.1832  35.5013
+81    30.1846  64.8986  34.714
+82    31.5686  66.4126  34.844
+83    30.4687  65.1905  34.7219
+84    31.0642  64.9482  33.884
+85    30.6611  65.176   34.5149
+86    30.0461  64.4571  34.411
+87    29.1996  64.4972  35.2976
+88    30.4772  65.4927  35.0155
+89    30.0956  65.3846  35.289
+90    30.9971  65.2565  34.2594
+91    31.4546  66.3845  34.9298
+92    30.6306  65.0302  34.3995
+93    30.798   65.6811  34.883
+94    31.6865  66.319   34.6325
+95    29.7723  65.0048  35.2325
+96    30.8234  65.5211  34.6977
+97    30.579   65.5765  34.9975
+98    31.0656  65.1994  34.1337
+99    30.2537  64.9079  34.6543
+100   29.8378  64.4702  34.6324
+101   29.9784  65.3238  35.3453
+102   30.8087  65.4784  34.6697
+103   30.615   65.2362  34.6212
+104   30.0612  65.0068  34.9456
+105   30.1243  65.8386  35.7142
+106   29.1227  64.6249  35.5021
+107   29.9973  64.9143  34.917
+108   31.4324  66.0333  34.6009
+109   29.3925  65.0218  35.6294
+110   30.8699  65.3734  34.5035
+111   30.5999  64.8317  34.2318
+112   30.3885  65.6358  35.2473
+113   29.9705  65.6746  35.7041
+114   31.6249  66.2993  34.6744
+115   30.7276  65.4491  34.7215
+116   30.0665  64.5671  34.5006
+117   30.1143  64.957   34.8427
+118   31.2535  66.6598  35.4063
+119   31.0746  65.3336  34.259
+120   30.6286  64.9618  34.3332
+121   31.3878  66.16    34.7722
+122   30.5063  65.573   35.0667
+123   30.9463  65.4325  34.4862
+124   29.759   64.3726  34.6136
+125   30.5833  64.9872  34.4039
+126   30.76    64.4681  33.708
+127   31.6212  66.2155  34.5943
+128   29.1122  64.9244  35.8122
+129   30.2     65.2206  35.0206
+130   31.0553  65.6577  34.6023
+131   30.8754  65.3645  34.4891
+132   30.3352  65.2221  34.8869
+133   29.6037  64.4894  34.8857
+134   31.3197  65.755   34.4353
+135   28.9812  64.7731  35.7919
+136   30.3378  65.5915  35.2537
+137   31.0592  65.5288  34.4696
+138   30.2322  65.3844  35.1522
+139   30.4399  65.219   34.7791
+140   29.2245  64.4617  35.2372
+141   30.1234  64.2968  34.1734
+142   29.8931  63.8221  33.929
+143   30.2584  65.2548  34.9965
+144   29.2973  63.6987  34.4014
+145   30.6782  65.172   34.4938
+146   30.8527  65.7456  34.8929
+147   30.795   65.049   34.254
+148   29.5677  63.9978  34.4301
+149   31.3655  66.6935  35.3279
+150   30.6383  65.0059  34.3676
+151   31.1949  65.5164  34.3215
+152   30.3697  64.5679  34.1982
+153   30.8926  66.3301  35.4375
+154   30.8488  65.4475  34.5986
+155   30.3     65.0963  34.7963
+156   30.169   65.6008  35.4319
+157   29.3432  64.4704  35.1272
+158   30.5662  65.8696  35.3034
+159   31.3354  65.4356  34.1002
+160   30.3975  65.7436  35.3462
+161   30.4658  65.2209  34.7551
+162   30.1814  64.5939  34.4126
+163   30.0839  65.1859  35.102
+164   30.522   65.9884  35.4664
+165   30.9086  66.2884  35.3798
+166   30.5742  64.7548  34.1806
+167   31.0577  66.3683  35.3106
+168   32.0148  66.97    34.9552
+169   30.9481  65.6216  34.6736
+170   30.5284  65.6083  35.0799
+171   30.0039  65.215   35.2111
+172   30.2988  64.7828  34.484
+173   28.1168  63.2118  35.095
+174   30.2805  65.5343  35.2538
+175   30.572   65.2716  34.6996
+176   30.0232  64.8748  34.8516
+177   29.8058  64.6375  34.8317
+178   30.759   65.1026  34.3436
+179   30.1429  64.9922  34.8493
+180   29.6738  65.262   35.5883
+181   30.2717  65.138   34.8663
+182   29.4363  64.0217  34.5854
+183   29.9416  63.8346  33.893
+184   30.8287  65.7404  34.9117
+185   29.9736  64.2071  34.2335
+186   30.4907  64.6949  34.2043
+187   30.1479  65.6528  35.5049
+188   30.4376  66.0893  35.6517
+189   29.9478  65.1199  35.172
+190   30.3404  65.2385  34.8981
+191   31.1996  66.5088  35.3092
+192   30.7847  66.0826  35.298
+193   30.6343  65.2949  34.6606
+194   30.1034  65.3967  35.2934
+195   29.1624  64.6524  35.49
+196   30.8785  66.2166  35.3381
+197   30.06    63.9023  33.8423
+198   30.7227  65.3505  34.6278
+199   30.3992  65.7552  35.356
+200   31.0019  66.7433  35.7414
 ====  =======  =======  =======
