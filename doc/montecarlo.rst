@@ -389,3 +389,191 @@ seed  width    VIH      VIL
 199   30.3992  65.7552  35.356
 200   31.0019  66.7433  35.7414
 ====  =======  =======  =======
+
+Integration settings of the hysteresis bench
+--------------------------------------------
+
+The hysteresis bench ramps A up and down over 20 us each way with a maximum time step of 20 ns, and y1 snaps over at each threshold, in about 0.6 ns at the fast corner. The PSP model of the kit has no voltage limiting between Newton iterations. With the default trtol of 7, ngspice crosses the snap in a few long steps, and in one sample at the fast corner a single step moved y1 by 1.03 V. At such a step a Newton iterate can run off to a very large voltage, where the junction model takes the square root of a small negative number and returns NaN. ngspice starts every shorter retry of the time point from that iterate, so the run stops with a time step too small on node y1.
+
+The bench therefore sets trtol=0.01 next to reltol=1e-4. In the same sample the largest step of y1 falls to 35 mV, and the run takes about 10% more time points. On nine samples at the typical corner the thresholds then agree within 0.002% of VDD with a run at a maximum step of 1 ns and trtol=0.001, while the old settings gave every one of these samples a width 0.04 to 0.15% of VDD narrower than that run. Neither method=gear nor a maximum step of 5 ns prevents the aborts.
+
+The runs below were made from the project's root with a configuration outside the repository, so that signoff/hitmr.toml keeps its two corners. That configuration holds these lines.
+
+.. code-block:: toml
+
+   include = "signoff/hitmr.toml"
+   name = "hitmr"
+
+   [[corner]]
+   name = "fast_1p32V_m40C"
+   process = "ff"
+   vdd = 1.32
+   temp = -40
+
+Each corner was run with ``signoff sim CONFIG hysteresis_stbuf_1 --corner CORNER --samples 300 --seed SEED -j 3``. With --seed S, sample N uses the ngspice seed 10000 S + N. A run is counted as aborted when its log reports a time step too small. The rows between the first and the last two ran the deck of commit baf2608 with only its .option or .tran line changed as shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - commit
+     - seed
+     - samples per corner
+     - aborted at typ_1p20V_25C
+     - aborted at slow_1p08V_125C
+     - aborted at fast_1p32V_m40C
+   * - reltol=1e-4, trtol 7 (old)
+     - baf2608
+     - 9
+     - 300
+     - 0
+     - 2
+     - 3
+   * - reltol=1e-4 method=gear
+     - baf2608
+     - 9
+     - 300
+     - 1
+     - 0
+     - 1
+   * - reltol=1e-4, maximum step 5 ns
+     - baf2608
+     - 9
+     - 300
+     - 2
+     - 0
+     - 2
+   * - reltol=1e-4 trtol=1
+     - baf2608
+     - 9
+     - 300
+     - 1
+     - 0
+     - 4
+   * - reltol=1e-4 xmu=0.4
+     - baf2608
+     - 9
+     - 300
+     - 0
+     - 1
+     - 2
+   * - reltol=1e-4 klu
+     - baf2608
+     - 9
+     - 300
+     - 1
+     - 0
+     - 1
+   * - reltol=1e-4 method=gear klu
+     - baf2608
+     - 9
+     - 300
+     - 1
+     - 2
+     - 2
+   * - reltol=1e-5
+     - baf2608
+     - 9
+     - 300
+     - 3
+     - 1
+     - 4
+   * - reltol=1e-4 trtol=0.1
+     - baf2608
+     - 9
+     - 300
+     - 0
+     - 3
+     - 1
+   * - reltol=1e-4 trtol=0.01 (new)
+     - 247b403
+     - 9
+     - 300
+     - 0
+     - 0
+     - 0
+   * - reltol=1e-4 trtol=0.01 (new)
+     - 247b403
+     - 10
+     - 300
+     - 0
+     - 0
+     - 0
+
+The old settings aborted samples 90020 and 90204 at slow_1p08V_125C and samples 90008, 90106 and 90204 at fast_1p32V_m40C. The new settings give these five samples widths of 29.19 to 30.56% of VDD.
+
+The table compares the figures of seed 9 under the old and the new settings, in % of VDD, over the samples that did not abort. The shift is the mean change of a sample's value. The new settings widen the window by about 0.1% of VDD, which is the error of the old settings at the snap, and leave the spread unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - figure
+     - old mean
+     - old sigma
+     - new mean
+     - new sigma
+     - shift
+   * - typ_1p20V_25C
+     - width
+     - 30.35
+     - 0.65
+     - 30.44
+     - 0.66
+     - +0.10
+   * - typ_1p20V_25C
+     - VIH
+     - 65.26
+     - 0.76
+     - 65.30
+     - 0.77
+     - +0.05
+   * - typ_1p20V_25C
+     - VIL
+     - 34.91
+     - 0.53
+     - 34.86
+     - 0.53
+     - -0.05
+   * - slow_1p08V_125C
+     - width
+     - 29.22
+     - 0.69
+     - 29.36
+     - 0.69
+     - +0.13
+   * - slow_1p08V_125C
+     - VIH
+     - 65.17
+     - 0.84
+     - 65.23
+     - 0.84
+     - +0.06
+   * - slow_1p08V_125C
+     - VIL
+     - 35.94
+     - 0.57
+     - 35.87
+     - 0.56
+     - -0.07
+   * - fast_1p32V_m40C
+     - width
+     - 30.48
+     - 0.69
+     - 30.55
+     - 0.68
+     - +0.07
+   * - fast_1p32V_m40C
+     - VIH
+     - 65.06
+     - 0.74
+     - 65.10
+     - 0.74
+     - +0.04
+   * - fast_1p32V_m40C
+     - VIL
+     - 34.58
+     - 0.51
+     - 34.54
+     - 0.51
+     - -0.04
