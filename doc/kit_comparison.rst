@@ -48,9 +48,9 @@ The ratio is the hitmr_stbuf_1 figure over the sg13g2_buf_1 figure. A load is gi
    * - area
      -
      - um2
-     - 39.9168
+     - 32.6592
      - 7.2576
-     - 5.50
+     - 4.50
    * - output NMOS width
      -
      - um
@@ -66,129 +66,129 @@ The ratio is the hitmr_stbuf_1 figure over the sg13g2_buf_1 figure. A load is gi
    * - delay, X rise
      - 0.0234
      - ns
-     - 0.2329
+     - 0.2276
      - 0.1422
-     - 1.64
+     - 1.60
    * - delay, X rise
      - 0.0648
      - ns
-     - 0.3469
+     - 0.3423
      - 0.2567
-     - 1.35
+     - 1.33
    * - delay, X rise
      - 0.18
      - ns
-     - 0.6614
+     - 0.6596
      - 0.5739
      - 1.15
    * - delay, X fall
      - 0.0234
      - ns
-     - 0.2697
+     - 0.2489
      - 0.1346
-     - 2.00
+     - 1.85
    * - delay, X fall
      - 0.0648
      - ns
-     - 0.3677
+     - 0.3433
      - 0.2259
-     - 1.63
+     - 1.52
    * - delay, X fall
      - 0.18
      - ns
-     - 0.6289
+     - 0.5962
      - 0.4785
-     - 1.31
+     - 1.25
    * - transition, X rise
      - 0.0234
      - ns
-     - 0.1081
+     - 0.1096
      - 0.1034
-     - 1.05
+     - 1.06
    * - transition, X rise
      - 0.0648
      - ns
-     - 0.2686
+     - 0.2730
      - 0.2688
-     - 1.00
+     - 1.02
    * - transition, X rise
      - 0.18
      - ns
-     - 0.7210
+     - 0.7334
      - 0.7291
-     - 0.99
+     - 1.01
    * - transition, X fall
      - 0.0234
      - ns
-     - 0.0982
+     - 0.0936
      - 0.0793
-     - 1.24
+     - 1.18
    * - transition, X fall
      - 0.0648
      - ns
-     - 0.2200
+     - 0.2105
      - 0.2018
-     - 1.09
+     - 1.04
    * - transition, X fall
      - 0.18
      - ns
-     - 0.5733
+     - 0.5500
      - 0.5436
-     - 1.05
+     - 1.01
    * - energy, X rise plus fall
      - 0.0234
      - fJ
-     - 26.357
+     - 24.525
      - 11.606
-     - 2.27
+     - 2.11
    * - energy, X rise plus fall
      - 0.0648
      - fJ
-     - 26.778
+     - 24.954
      - 11.818
-     - 2.27
+     - 2.11
    * - energy, X rise plus fall
      - 0.18
      - fJ
-     - 27.002
+     - 25.215
      - 11.909
-     - 2.27
+     - 2.12
    * - leakage, A low
      -
      - pW
-     - 158.32
+     - 156.97
      - 104.86
-     - 1.51
+     - 1.50
    * - leakage, A high
      -
      - pW
-     - 105.70
+     - 111.05
      - 96.96
-     - 1.09
+     - 1.15
    * - leakage, mean
      -
      - pW
-     - 132.01
+     - 134.01
      - 100.91
-     - 1.31
+     - 1.33
    * - input capacitance, A rise
      -
      - fF
-     - 5.366
+     - 4.626
      - 2.639
-     - 2.03
+     - 1.75
    * - input capacitance, A fall
      -
      - fF
-     - 5.357
+     - 4.630
      - 2.639
-     - 2.03
+     - 1.75
    * - input capacitance, mean
      -
      - fF
-     - 5.362
+     - 4.628
      - 2.639
-     - 2.03
+     - 1.75
 
 Energy
 ------
@@ -206,56 +206,56 @@ The energy of a full cycle of X, one rise and one fall, is the figure to compare
      - sg13g2_buf_1 Liberty (fJ)
    * - 0.0234
      - X rise
-     - 9.307
-     - 9.308
+     - 9.053
+     - 9.053
      - 3.937
      - 5.779
    * - 0.0234
      - X fall
-     - 17.050
-     - 17.048
+     - 15.472
+     - 15.472
      - 7.670
      - 5.785
    * - 0.0234
      - rise plus fall
-     - 26.357
-     - 26.356
+     - 24.525
+     - 24.525
      - 11.606
      - 11.565
    * - 0.0648
      - X rise
-     - 9.513
-     - 9.515
+     - 9.278
+     - 9.279
      - 4.052
      - 5.885
    * - 0.0648
      - X fall
-     - 17.266
-     - 17.264
+     - 15.676
+     - 15.676
      - 7.766
      - 5.840
    * - 0.0648
      - rise plus fall
-     - 26.778
-     - 26.779
+     - 24.954
+     - 24.956
      - 11.818
      - 11.725
    * - 0.18
      - X rise
-     - 9.618
-     - 9.620
+     - 9.413
+     - 9.414
      - 4.101
      - 5.513
    * - 0.18
      - X fall
-     - 17.384
-     - 17.383
+     - 15.802
+     - 15.802
      - 7.808
      - 5.816
    * - 0.18
      - rise plus fall
-     - 27.002
-     - 27.003
+     - 25.215
+     - 25.217
      - 11.909
      - 11.329
 
@@ -277,27 +277,27 @@ The fall of X in hitmr_stbuf_1 depends on how long ago the last rise was. After 
      - change
    * - hitmr_stbuf_1
      - 1
-     - 0.2747
-     - +1.9%
-     - 17.738
-     - +4.0%
+     - 0.2545
+     - +2.2%
+     - 16.148
+     - +4.4%
    * - hitmr_stbuf_1
      - 10
-     - 0.2729
-     - +1.2%
-     - 17.478
-     - +2.5%
+     - 0.2524
+     - +1.4%
+     - 15.883
+     - +2.7%
    * - hitmr_stbuf_1
      - 100
-     - 0.2715
-     - +0.7%
-     - 17.285
-     - +1.4%
+     - 0.2509
+     - +0.8%
+     - 15.699
+     - +1.5%
    * - hitmr_stbuf_1
      - settled
-     - 0.2697
+     - 0.2489
      -
-     - 17.050
+     - 15.472
      -
    * - sg13g2_buf_1
      - 1
@@ -324,7 +324,7 @@ The fall of X in hitmr_stbuf_1 depends on how long ago the last rise was. After 
      - 7.670
      -
 
-1 ns after a rise the fall delay of hitmr_stbuf_1 is 1.9% above and its energy 4.0% above the settled figures that the Liberty uses. The fall of sg13g2_buf_1 changes by less than 0.1% in delay and energy over the same times.
+1 ns after a rise the fall delay of hitmr_stbuf_1 is 2.2% above and its energy 4.4% above the settled figures that the Liberty uses. The fall of sg13g2_buf_1 changes by less than 0.1% in delay and energy over the same times.
 
 Liberty check
 -------------
@@ -356,9 +356,9 @@ The simulated cell_rise of sg13g2_buf_1 (pin X related to A) is compared with th
 Findings
 --------
 
-Over the three loads, hitmr_stbuf_1 is slower than sg13g2_buf_1 by 0.087 to 0.091 ns on a rising X and by 0.135 to 0.150 ns on a falling X. Both cells drive X with output devices of the same widths, and their output transitions differ by a ratio of 0.99 to 1.24. The Schmitt trigger switches when the input passes about 65% of VDD on a rise and 35% on a fall (Schmitt trigger thresholds, section Thresholds), not at 50%. At this bench's slew the input ramp takes 0.024 ns from 50% of VDD to such a threshold, and the delay of hitmr_stbuf_1 includes this time. It grows in proportion to the input slew, which this comparison holds at one value.
+Over the three loads, hitmr_stbuf_1 is slower than sg13g2_buf_1 by 0.085 to 0.086 ns on a rising X and by 0.114 to 0.118 ns on a falling X. Both cells drive X with output devices of the same widths, and their output transitions differ by a ratio of 1.01 to 1.18. The Schmitt trigger switches when the input passes about 65% of VDD on a rise and 35% on a fall (Schmitt trigger thresholds, section Thresholds), not at 50%. At this bench's slew the input ramp takes 0.024 ns from 50% of VDD to such a threshold, and the delay of hitmr_stbuf_1 includes this time. It grows in proportion to the input slew, which this comparison holds at one value.
 
 Run
 ---
 
-Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.kitcompare`` at commit 6bc9109. The command extracts both netlists on every run, and the runs are kept in build/kitcompare/CELL.
+Every figure on this page was made by ``PYTHONPATH=. .venv/bin/python -m hitmr.kitcompare`` at commit 97756be. The command extracts both netlists on every run, and the runs are kept in build/kitcompare/CELL.
