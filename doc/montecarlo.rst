@@ -26,9 +26,9 @@ Run
    * - command
      - ``PYTHONPATH=. .venv/bin/python -m hitmr.montecarlo``
    * - commit
-     - 247b403
+     - ab12a63
    * - values file
-     - build/signoff/hitmr/spec/values.csv (SHA-256 51b1ab84a87d2e95...)
+     - build/signoff/hitmr/spec/values.csv (SHA-256 bfc7842a9e89dd27...)
    * - values made by
      - ``signoff run signoff/hitmr.toml``, by the folder's name
    * - corner
@@ -58,8 +58,8 @@ Rows
      - % of VDD
      - 200
      - 200
-     - 28.1168 (seed 173)
-     - 32.2649 (seed 26)
+     - 28.6982 (seed 40)
+     - 32.2706 (seed 82)
      - 0
      - 98.51%
      - 98.5% at 95% confidence
@@ -69,8 +69,8 @@ Rows
      - % of VDD
      - 200
      - 200
-     - 63.2118 (seed 173)
-     - 67.0703 (seed 70)
+     - 63.2074 (seed 168)
+     - 67.5263 (seed 82)
      - 0
      - 98.51%
      - 98.5% at 95% confidence
@@ -80,8 +80,8 @@ Rows
      - % of VDD
      - 200
      - 200
-     - 33.708 (seed 126)
-     - 35.8233 (seed 32)
+     - 33.4436 (seed 168)
+     - 36.0269 (seed 12)
      - 0
      - 98.51%
      - 98.5% at 95% confidence
@@ -188,206 +188,206 @@ The table gives each sample's values, in % of VDD, joined by seed across the row
 ====  =======  =======  =======
 seed  width    VIH      VIL
 ====  =======  =======  =======
-1     30.0511  65.6661  35.615
-2     30.1631  65.1257  34.9626
-3     29.8689  65.0251  35.1562
-4     30.6145  64.8818  34.2673
-5     31.2275  66.0999  34.8724
-6     30.233   64.819   34.586
-7     30.2282  65.6483  35.4201
-8     31.7833  66.7929  35.0096
-9     30.8523  66.423   35.5707
-10    29.558   65.1907  35.6327
-11    31.1471  66.6897  35.5426
-12    29.6067  65.023   35.4163
-13    29.8627  64.1441  34.2814
-14    30.0364  65.7896  35.7532
-15    29.885   64.0834  34.1984
-16    31.2592  66.2984  35.0393
-17    31.0727  66.0501  34.9774
-18    30.5809  64.8215  34.2406
-19    29.8188  65.3455  35.5268
-20    30.5742  65.7216  35.1475
-21    29.5386  64.7688  35.2303
-22    31.5634  66.8795  35.3161
-23    29.3064  63.4929  34.1865
-24    29.6818  64.3734  34.6916
-25    30.376   65.438   35.062
-26    32.2649  66.2523  33.9874
-27    30.0484  64.5168  34.4684
-28    30.6509  65.2524  34.6015
-29    31.3576  66.5409  35.1833
-30    30.9718  66.5858  35.614
-31    29.7022  64.6722  34.9699
-32    30.638   66.4613  35.8233
-33    29.7345  64.9305  35.196
-34    31.2773  66.0212  34.7439
-35    30.6415  65.9617  35.3202
-36    30.1032  64.5276  34.4244
-37    30.8824  66.3018  35.4195
-38    31.4634  66.0697  34.6063
-39    30.1308  64.8399  34.7092
-40    29.1635  63.5632  34.3996
-41    30.7295  66.0039  35.2744
-42    30.8919  65.2748  34.3829
-43    29.4629  64.1478  34.6849
-44    30.5341  64.8545  34.3204
-45    30.6546  66.191   35.5364
-46    32.2048  66.2268  34.022
-47    31.0388  66.269   35.2301
-48    30.833   64.8678  34.0349
-49    30.6696  65.1062  34.4365
-50    29.2687  64.32    35.0513
-51    31.0168  65.8847  34.8678
-52    30.5135  65.5915  35.078
-53    30.6368  65.766   35.1292
-54    31.8183  66.3142  34.4959
-55    29.9582  65.5387  35.5805
-56    29.8165  63.7348  33.9183
-57    30.6228  65.9967  35.3739
-58    29.0747  63.9241  34.8493
-59    31.717   66.4503  34.7333
-60    30.7931  66.3861  35.593
-61    30.0841  64.9064  34.8223
-62    30.4602  65.5721  35.1119
-63    30.1135  64.3711  34.2576
-64    29.8929  64.5366  34.6437
-65    30.4403  64.4471  34.0068
-66    30.6579  65.4127  34.7548
-67    30.3106  64.9902  34.6796
-68    31.2595  66.1542  34.8947
-69    29.7247  64.0057  34.281
-70    31.8409  67.0703  35.2293
-71    31.6658  66.0927  34.4269
-72    30.4875  64.908   34.4205
-73    30.0873  65.1087  35.0213
-74    30.7903  65.4671  34.6768
-75    31.7847  66.9398  35.1551
-76    31.5961  66.0959  34.4998
-77    30.8667  66.4023  35.5356
-78    30.5076  65.7182  35.2106
-79    30.7699  65.785   35.0152
-80    30.682   66.1832  35.5013
-81    30.1846  64.8986  34.714
-82    31.5686  66.4126  34.844
-83    30.4687  65.1905  34.7219
-84    31.0642  64.9482  33.884
-85    30.6611  65.176   34.5149
-86    30.0461  64.4571  34.411
-87    29.1996  64.4972  35.2976
-88    30.4772  65.4927  35.0155
-89    30.0956  65.3846  35.289
-90    30.9971  65.2565  34.2594
-91    31.4546  66.3845  34.9298
-92    30.6306  65.0302  34.3995
-93    30.798   65.6811  34.883
-94    31.6865  66.319   34.6325
-95    29.7723  65.0048  35.2325
-96    30.8234  65.5211  34.6977
-97    30.579   65.5765  34.9975
-98    31.0656  65.1994  34.1337
-99    30.2537  64.9079  34.6543
-100   29.8378  64.4702  34.6324
-101   29.9784  65.3238  35.3453
-102   30.8087  65.4784  34.6697
-103   30.615   65.2362  34.6212
-104   30.0612  65.0068  34.9456
-105   30.1243  65.8386  35.7142
-106   29.1227  64.6249  35.5021
-107   29.9973  64.9143  34.917
-108   31.4324  66.0333  34.6009
-109   29.3925  65.0218  35.6294
-110   30.8699  65.3734  34.5035
-111   30.5999  64.8317  34.2318
-112   30.3885  65.6358  35.2473
-113   29.9705  65.6746  35.7041
-114   31.6249  66.2993  34.6744
-115   30.7276  65.4491  34.7215
-116   30.0665  64.5671  34.5006
-117   30.1143  64.957   34.8427
-118   31.2535  66.6598  35.4063
-119   31.0746  65.3336  34.259
-120   30.6286  64.9618  34.3332
-121   31.3878  66.16    34.7722
-122   30.5063  65.573   35.0667
-123   30.9463  65.4325  34.4862
-124   29.759   64.3726  34.6136
-125   30.5833  64.9872  34.4039
-126   30.76    64.4681  33.708
-127   31.6212  66.2155  34.5943
-128   29.1122  64.9244  35.8122
-129   30.2     65.2206  35.0206
-130   31.0553  65.6577  34.6023
-131   30.8754  65.3645  34.4891
-132   30.3352  65.2221  34.8869
-133   29.6037  64.4894  34.8857
-134   31.3197  65.755   34.4353
-135   28.9812  64.7731  35.7919
-136   30.3378  65.5915  35.2537
-137   31.0592  65.5288  34.4696
-138   30.2322  65.3844  35.1522
-139   30.4399  65.219   34.7791
-140   29.2245  64.4617  35.2372
-141   30.1234  64.2968  34.1734
-142   29.8931  63.8221  33.929
-143   30.2584  65.2548  34.9965
-144   29.2973  63.6987  34.4014
-145   30.6782  65.172   34.4938
-146   30.8527  65.7456  34.8929
-147   30.795   65.049   34.254
-148   29.5677  63.9978  34.4301
-149   31.3655  66.6935  35.3279
-150   30.6383  65.0059  34.3676
-151   31.1949  65.5164  34.3215
-152   30.3697  64.5679  34.1982
-153   30.8926  66.3301  35.4375
-154   30.8488  65.4475  34.5986
-155   30.3     65.0963  34.7963
-156   30.169   65.6008  35.4319
-157   29.3432  64.4704  35.1272
-158   30.5662  65.8696  35.3034
-159   31.3354  65.4356  34.1002
-160   30.3975  65.7436  35.3462
-161   30.4658  65.2209  34.7551
-162   30.1814  64.5939  34.4126
-163   30.0839  65.1859  35.102
-164   30.522   65.9884  35.4664
-165   30.9086  66.2884  35.3798
-166   30.5742  64.7548  34.1806
-167   31.0577  66.3683  35.3106
-168   32.0148  66.97    34.9552
-169   30.9481  65.6216  34.6736
-170   30.5284  65.6083  35.0799
-171   30.0039  65.215   35.2111
-172   30.2988  64.7828  34.484
-173   28.1168  63.2118  35.095
-174   30.2805  65.5343  35.2538
-175   30.572   65.2716  34.6996
-176   30.0232  64.8748  34.8516
-177   29.8058  64.6375  34.8317
-178   30.759   65.1026  34.3436
-179   30.1429  64.9922  34.8493
-180   29.6738  65.262   35.5883
-181   30.2717  65.138   34.8663
-182   29.4363  64.0217  34.5854
-183   29.9416  63.8346  33.893
-184   30.8287  65.7404  34.9117
-185   29.9736  64.2071  34.2335
-186   30.4907  64.6949  34.2043
-187   30.1479  65.6528  35.5049
-188   30.4376  66.0893  35.6517
-189   29.9478  65.1199  35.172
-190   30.3404  65.2385  34.8981
-191   31.1996  66.5088  35.3092
-192   30.7847  66.0826  35.298
-193   30.6343  65.2949  34.6606
-194   30.1034  65.3967  35.2934
-195   29.1624  64.6524  35.49
-196   30.8785  66.2166  35.3381
-197   30.06    63.9023  33.8423
-198   30.7227  65.3505  34.6278
-199   30.3992  65.7552  35.356
-200   31.0019  66.7433  35.7414
+1     29.8025  64.3999  34.5974
+2     30.6145  65.2926  34.6781
+3     30.4415  65.6499  35.2084
+4     30.0668  64.9679  34.901
+5     30.2043  65.1775  34.9732
+6     30.4283  65.6815  35.2532
+7     29.9918  64.7962  34.8044
+8     31.7341  66.7289  34.9948
+9     31.5019  66.1863  34.6844
+10    30.2807  63.9857  33.705
+11    29.8197  65.1897  35.37
+12    31.3475  67.3744  36.0269
+13    29.1049  64.3431  35.2382
+14    30.9481  65.3374  34.3893
+15    29.6989  63.7715  34.0726
+16    30.8166  65.5197  34.7031
+17    30.1753  65.0299  34.8547
+18    31.009   65.3447  34.3357
+19    30.1848  65.2982  35.1133
+20    30.5122  65.1799  34.6676
+21    29.9742  65.6759  35.7017
+22    30.6802  65.0378  34.3576
+23    29.9288  65.4191  35.4903
+24    30.3453  65.7693  35.424
+25    30.8569  66.2165  35.3596
+26    31.5103  66.4516  34.9413
+27    29.2453  64.1827  34.9374
+28    29.5292  64.862   35.3328
+29    30.4657  65.0272  34.5615
+30    29.9784  64.8146  34.8362
+31    30.4766  65.5103  35.0337
+32    28.9585  64.0294  35.0709
+33    29.44    64.5539  35.1139
+34    30.9771  65.8395  34.8623
+35    29.8955  64.3691  34.4735
+36    30.2576  65.7049  35.4473
+37    29.759   64.4691  34.7101
+38    30.1373  65.4573  35.32
+39    30.6451  65.7814  35.1363
+40    28.6982  64.051   35.3529
+41    30.5899  65.6497  35.0598
+42    30.7936  64.5831  33.7895
+43    31.1861  66.5762  35.3901
+44    30.6539  66.1303  35.4763
+45    30.978   65.7337  34.7557
+46    31.3098  65.8593  34.5495
+47    30.6518  65.6514  34.9995
+48    29.5578  64.4422  34.8844
+49    29.3845  63.9514  34.5669
+50    31.1881  65.392   34.2038
+51    31.943   65.9274  33.9844
+52    30.2807  64.9086  34.6279
+53    30.9258  66.6762  35.7504
+54    30.1113  64.1109  33.9996
+55    29.5597  64.8083  35.2486
+56    30.7412  65.8043  35.0631
+57    30.4207  65.3657  34.9451
+58    30.6404  66.5365  35.8961
+59    31.6566  66.6509  34.9944
+60    30.4754  64.8398  34.3644
+61    30.8175  65.6891  34.8716
+62    30.9202  65.2216  34.3014
+63    29.6913  64.1029  34.4116
+64    28.8073  63.8527  35.0454
+65    30.1623  65.0691  34.9068
+66    31.2534  65.7156  34.4623
+67    30.4123  65.8466  35.4344
+68    30.735   65.5381  34.8031
+69    30.2217  65.6877  35.4661
+70    31.975   66.4379  34.4629
+71    31.0435  65.8999  34.8563
+72    32.201   67.4641  35.2631
+73    31.0217  65.79    34.7683
+74    30.5348  64.7894  34.2546
+75    31.654   66.8466  35.1926
+76    31.7743  66.7878  35.0135
+77    30.2776  64.8685  34.5909
+78    29.9818  63.9524  33.9705
+79    30.3633  65.5321  35.1688
+80    31.0052  65.5395  34.5343
+81    29.9782  65.0577  35.0795
+82    32.2706  67.5263  35.2557
+83    29.744   64.7785  35.0345
+84    31.0477  65.5946  34.5469
+85    29.9632  64.68    34.7168
+86    31.2013  66.7223  35.521
+87    30.2241  65.5565  35.3324
+88    30.4868  64.6581  34.1712
+89    30.5933  65.6086  35.0153
+90    30.0552  64.8283  34.7731
+91    30.9103  65.9151  35.0048
+92    29.769   64.9529  35.1839
+93    30.3016  64.0438  33.7421
+94    31.1056  66.0677  34.9621
+95    29.8654  63.8205  33.9551
+96    31.3358  66.3632  35.0274
+97    30.1791  65.0457  34.8666
+98    31.3734  66.0454  34.672
+99    30.4696  64.7068  34.2371
+100   30.3443  65.0881  34.7437
+101   30.6162  64.7793  34.1631
+102   30.9175  65.0053  34.0878
+103   30.546   65.1973  34.6514
+104   29.5143  63.9866  34.4723
+105   31.0514  66.6313  35.5799
+106   29.7825  65.0151  35.2325
+107   30.274   66.0054  35.7314
+108   30.1258  65.2299  35.1041
+109   30.9935  65.6565  34.663
+110   30.6812  65.5292  34.848
+111   29.7426  63.9148  34.1722
+112   31.0823  65.5753  34.4931
+113   30.5663  64.9772  34.4109
+114   30.171   65.2289  35.0579
+115   30.312   64.6112  34.2991
+116   29.7189  65.1215  35.4027
+117   29.6206  65.3232  35.7026
+118   30.3903  65.3656  34.9753
+119   31.0216  65.7854  34.7638
+120   29.7247  64.6855  34.9608
+121   31.0225  65.0919  34.0694
+122   31.1402  65.0949  33.9548
+123   31.0551  65.8764  34.8213
+124   29.0979  64.0103  34.9123
+125   30.168   65.3722  35.2041
+126   30.7088  65.7514  35.0426
+127   30.9211  65.0484  34.1273
+128   30.7907  66.1058  35.3151
+129   30.6158  65.219   34.6031
+130   30.5574  65.7019  35.1445
+131   30.7031  65.1488  34.4457
+132   30.4792  65.4391  34.9599
+133   29.2072  64.7435  35.5363
+134   30.5587  65.7644  35.2057
+135   30.1863  65.4053  35.2191
+136   31.3418  66.4989  35.1571
+137   30.7882  66.2859  35.4978
+138   30.0384  64.8004  34.762
+139   30.5189  65.5548  35.0359
+140   30.1056  65.1069  35.0013
+141   30.6871  65.6066  34.9196
+142   30.6851  65.416   34.7309
+143   30.3377  64.2248  33.8871
+144   29.3301  64.4619  35.1318
+145   29.2601  64.8159  35.5559
+146   29.6509  64.3546  34.7037
+147   30.3049  64.3381  34.0332
+148   31.284   66.7766  35.4926
+149   30.6993  65.3073  34.608
+150   30.4942  64.9967  34.5026
+151   30.9605  65.6629  34.7024
+152   30.15    65.183   35.0329
+153   30.6692  65.6238  34.9546
+154   30.9756  65.8478  34.8722
+155   30.6335  64.7372  34.1038
+156   30.7564  65.9915  35.2351
+157   29.3808  64.8688  35.488
+158   30.3746  64.6451  34.2704
+159   30.7898  65.7307  34.9409
+160   29.8843  63.6751  33.7909
+161   30.3813  65.3469  34.9656
+162   29.7067  64.7976  35.0908
+163   31.065   65.9503  34.8854
+164   30.0303  65.1636  35.1333
+165   30.8421  65.7912  34.9491
+166   30.2798  64.9801  34.7003
+167   30.1762  65.1497  34.9736
+168   29.7638  63.2074  33.4436
+169   30.4788  64.9412  34.4624
+170   29.4918  64.7109  35.2191
+171   30.5129  65.8032  35.2902
+172   29.8615  63.9144  34.0529
+173   29.241   64.6019  35.3609
+174   30.0325  63.9562  33.9237
+175   30.6402  65.8229  35.1827
+176   30.4345  65.8129  35.3784
+177   29.6758  64.1034  34.4276
+178   30.0944  65.1757  35.0813
+179   30.3846  66.1127  35.7281
+180   29.6271  63.8225  34.1954
+181   30.489   65.1496  34.6606
+182   29.2016  64.665   35.4633
+183   30.3513  65.338   34.9867
+184   30.7704  64.6302  33.8598
+185   30.0973  65.6626  35.5653
+186   30.3379  65.1985  34.8606
+187   31.5178  66.1311  34.6133
+188   29.6853  64.018   34.3327
+189   30.4311  65.4673  35.0362
+190   31.2141  66.3427  35.1286
+191   31.1502  65.7933  34.6431
+192   31.0011  65.9315  34.9304
+193   30.897   65.9688  35.0718
+194   29.814   64.3171  34.5031
+195   30.0248  65.2476  35.2228
+196   31.0356  65.5513  34.5158
+197   30.1683  64.9791  34.8108
+198   31.1325  65.6656  34.5331
+199   30.2268  64.521   34.2943
+200   30.9687  64.4588  33.4901
 ====  =======  =======  =======
 
 Integration settings of the hysteresis bench
@@ -410,7 +410,7 @@ The runs below were made from the project's root with a configuration outside th
    vdd = 1.32
    temp = -40
 
-Each corner was run with ``signoff sim CONFIG hysteresis_stbuf_1 --corner CORNER --samples 300 --seed SEED -j 3``. With --seed S, sample N uses the ngspice seed 10000 S + N. A run is counted as aborted when its log reports a time step too small. The rows between the first and the last two ran the deck of commit baf2608 with only its .option or .tran line changed as shown.
+Each corner was run with ``signoff sim CONFIG hysteresis_stbuf_1 --corner CORNER --samples 300 --seed SEED -j 3``. With --seed S, sample N uses the ngspice seed 10000 S + N. A run is counted as aborted when its log reports a time step too small. The rows between the first and the last two ran the deck of commit baf2608 with only its .option or .tran line changed as shown. Every run in this section simulated hitmr_stbuf_1 as the first form of the generator drew it (commit baf2608), and the deck of the last two rows is that of commit 3abf4a1. The 200-sample report above was made with the same deck on the cell as the second form draws it.
 
 .. list-table::
    :header-rows: 1
@@ -486,14 +486,14 @@ Each corner was run with ``signoff sim CONFIG hysteresis_stbuf_1 --corner CORNER
      - 3
      - 1
    * - reltol=1e-4 trtol=0.01 (new)
-     - 247b403
+     - 3abf4a1
      - 9
      - 300
      - 0
      - 0
      - 0
    * - reltol=1e-4 trtol=0.01 (new)
-     - 247b403
+     - 3abf4a1
      - 10
      - 300
      - 0
