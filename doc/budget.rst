@@ -77,28 +77,49 @@ A block placement took 56 s and 59 s under ``taskset -c 0,1`` on this machine, s
 
 The block times come from ``taskset -c 0,1 make block`` run just before commit dea2af8.
 
-Generation of hitmr_stbuf_1
----------------------------
+Generation
+----------
 
-Generation is measured as a benchmark, not as a timed test, with ``taskset -c 0 .venv/bin/python -m hitmr.cli cell hitmr_stbuf_1`` on one core at commit a71f4e4. Every generation writes its counts to build/gds/CELL.stats.json.
+The second form of the generator draws the three cells of the library in 80 s of CPU together. The figures below are the CPU seconds that ``make library`` printed for each cell in the CI run of commit 1d2e4c1, one core a cell. The solver counts of each cell and of every test circuit are on the Generator page.
 
 .. list-table::
    :header-rows: 1
 
-   * - solver step
-     - calls
-     - count
-   * - CP-SAT placement
-     - 2 (the unfolded circuit is infeasible at once, the folded one is solved to optimum)
-     - 104,665 branches
-   * - CP-SAT track assignment
-     - 2 (one a half)
-     -
-   * - z3 routing
-     - 3 checks over 2 halves (one half needed the second metal budget)
-     - rlimit count 1.1 million for the two routings that succeeded
-   * - whole generation
-     -
-     - 5.2 s of CPU and 6.0 s wall time on one core
+   * - cell
+     - devices
+     - placements routed in turn
+     - CPU (s)
+   * - hitmr_stbuf_1
+     - 8
+     - 1
+     - 16.3
+   * - hitmr_nmaj3_1
+     - 10
+     - 1
+     - 10.9
+   * - hitmr_maj3_1
+     - 12
+     - 13
+     - 53.3
 
-The target is under 60 s on one core, so hitmr_stbuf_1 leaves a wide margin. The TMR flip-flops, with about ten times the devices, are the ones to watch.
+Every cell stays inside the plan's 60 s a block, hitmr_maj3_1 by a small margin, because ten placements at 7 and 8 sites are tried and fail before one at 9 sites routes. The unit tests generate the seven test circuits that route (about 70 s of CPU in all) and do not run the seven listed misses again, since each takes up to two minutes to reach its solver limit.
+
+In the CI run of commit 1d2e4c1 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone, 8 cores), ``make check`` printed these stage times, and took 994 s in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall time
+   * - make library (generation of three cells, extraction, characterisation of three cells at both corners)
+     - 333 s
+   * - unit tests (230 tests, seven of them listed misses)
+     - 222 s
+   * - make block (both placements of tmr_bank)
+     - 267 s
+   * - signoff run, routed check of the placement under the stripes
+     - 41 s
+   * - signoff run, with 202 hysteresis runs, the voters' arcs, two faults and the routed check
+     - 99 s
+
+The voters add 12 arcs a corner to the characterisation. The hysteresis bench now runs at trtol = 0.01, which takes about 10% more time points a run (Monte Carlo page, Integration settings of the hysteresis bench). These costs were not measured under ``taskset -c 0,1``, which is still to be done for the voters.
