@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on the machine that runs it, which may have only 2 cores. The budget is kept as counts of simulations and solver calls, each with its cost. The plan's estimates came from single-thread ngspice runs of kit-cell stand-ins with the kit's models. The measured figures below come from hitmr_stbuf_1, the only cell built so far.
+CI must finish within 60 minutes on the machine that runs it, which may have only 2 cores. The budget is kept as counts of simulations and solver calls, each with its cost. The plan's estimates came from single-thread ngspice runs of kit-cell stand-ins with the kit's models. The measured figures below come from the cells built so far: hitmr_stbuf_1, hitmr_nmaj3_1 and hitmr_maj3_1.
 
 Stages
 ------
