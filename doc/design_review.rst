@@ -71,7 +71,7 @@ The plan was reviewed before design work began, and one finding (11) was added f
 Second round: the generator's second form
 -----------------------------------------
 
-The first form of the generator could not lay out a ten-transistor voter, so the plan's generator was rewritten and reviewed again. Findings 12 to 16 come from that round. Rows 12, 14 and 15 are covered by the generator of this library. Rows 13 and 16 concern the TMR flip-flops, which are not built yet.
+The first form of the generator could not lay out a ten-transistor voter, so the plan's generator was rewritten and reviewed again. Findings 12 to 16 come from that round. Rows 12, 14 and 15 are covered in the parts that a cell of one block uses, and their parts for cells of several blocks are open. Rows 13 and 16 concern the TMR flip-flops, which are not built yet.
 
 .. list-table::
    :header-rows: 1

@@ -315,13 +315,6 @@ class Problem:
                     key = ("metal2", node)
                     s.add(z3.Implies(literal, reached(key) if key in self.level else z3.BoolVal(False, self.ctx)))
 
-    def metal(self):
-        return [z3.If(literal, 1, 0) for literal in self.edge.values()] + \
-               [z3.If(literal, 2, 0) for literal in self.pad.values()] + \
-               [z3.If(literal, 4, 0) for literal in self.via.values()] + \
-               [z3.If(literal, 2, 0) for literal in self.second_edge.values()] + \
-               [z3.If(literal, 1, 0) for literal in self.second.values()]
-
     def check(self, rlimit, *assumptions):
         self.solver.set("rlimit", rlimit)
         return self.solver.check(*assumptions)

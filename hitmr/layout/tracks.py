@@ -299,7 +299,7 @@ def window_needs(frame):
             trunk = high > low
             if net in SUPPLIES:
                 # a stripe on the far row reaches its rail past the other row, free to turn
-                # anywhere within two columns of it
+                # anywhere within SUPPLY_REACH columns of it
                 columns = {c + step for c in columns for step in range(-SUPPLY_REACH, SUPPLY_REACH + 1)
                            if 0 <= c + step < frame.columns}
                 low, high, trunk = min(columns), max(columns), False
