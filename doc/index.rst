@@ -145,7 +145,7 @@ Views
 Characterisation
 ----------------
 
-The characteriser simulates build/extracted/CELL.spice at each corner with the kit's models. One ngspice process runs every point of one arc, in its own folder under build/characterise, and the processes share the cores. The grid is the kit's 7 x 7 grid (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF). The input is a straight ramp whose 20 to 80% time is the table's transition.
+The characteriser simulates build/extracted/CELL.spice at each corner with the kit's models. One ngspice process runs every point of one arc, in its own folder under build/characterise, and the processes share the cores. The grid is the kit's 7 x 7 grid (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF). The input is a straight ramp whose 20 to 80% time is the table's transition. An arc is simulated once for every state of the other inputs that lets its input decide the output, so each voter input is simulated with the other two at 0 and 1 and at 1 and 0. At each grid point the table keeps the delay of the slowest state, with the transition and energy of that same state.
 
 .. list-table::
    :header-rows: 1

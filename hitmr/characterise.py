@@ -35,7 +35,13 @@ class Arc:
 
     @property
     def name(self):
-        return f"{self.related}_{self.input_edge}_{self.output}_{self.output_edge}"
+        base = f"{self.related}_{self.input_edge}_{self.output}_{self.output_edge}"
+        return "_".join([base] + [f"{name}{int(value)}" for name, value in self.side])
+
+    @property
+    def timing(self):
+        """The arc as one Liberty timing table holds it, for every side state."""
+        return Arc(self.related, self.output, self.input_edge, self.output_edge)
 
 
 @dataclass
@@ -124,7 +130,7 @@ def evaluate(expression, values):
 
 
 def arcs(circuit):
-    """One arc for each input edge of each input to each output, with a sensitising side vector."""
+    """Each input edge of each input to each output, once for every side vector that lets the input decide the output."""
     result = []
     for output in circuit.outputs:
         function = circuit.function[output]
@@ -134,16 +140,35 @@ def arcs(circuit):
                 side = {name: bool(bits >> k & 1) for k, name in enumerate(others)}
                 low = evaluate(function, {**side, related: False})
                 high = evaluate(function, {**side, related: True})
-                if low != high:
-                    break
-            else:
-                continue
-            rising = "rise" if high else "fall"
-            falling = "fall" if high else "rise"
-            sides = tuple(sorted(side.items()))
-            result.append(Arc(related, output, "rise", rising, sides))
-            result.append(Arc(related, output, "fall", falling, sides))
+                if low == high:
+                    continue
+                rising = "rise" if high else "fall"
+                falling = "fall" if high else "rise"
+                sides = tuple(sorted(side.items()))
+                result.append(Arc(related, output, "rise", rising, sides))
+                result.append(Arc(related, output, "fall", falling, sides))
     return result
+
+
+def slowest(measured, sides):
+    """One arc's tables from its side states, at each grid point those of the slowest state."""
+    missing = [side for side in sides if side not in measured]
+    if missing or not sides:
+        raise MeasureError(f"no tables for side states {missing or 'of any kind'}")
+    delay, slew, energy = {}, {}, {}
+    for i in range(len(SLEWS)):
+        for j in range(len(LOADS)):
+            point = (i, j)
+            worst = None
+            for side in sides:
+                if any(point not in table for table in measured[side]):
+                    raise MeasureError(f"side state {side} has no figures at slew {SLEWS[i]} ns, load {LOADS[j]} pF")
+                if worst is None or measured[side][0][point] > measured[worst][0][point]:
+                    worst = side
+            # take the slew and energy of the state whose delay is kept, since the arcs check
+            # simulates that slowest state and compares its slew too
+            delay[point], slew[point], energy[point] = (table[point] for table in measured[worst])
+    return delay, slew, energy
 
 
 def ports(netlist, cell):
@@ -280,11 +305,15 @@ def characterise_cell(circuit, corner_name, corner, netlist=None, runs=RUNS, wor
 
     result = CellResult(circuit.name, corner_name, corner["vdd"])
     vdd = corner["vdd"]
+    measured, sides = {}, {}
+    for kind, arc, _ in jobs:
+        if kind == "arc":
+            sides.setdefault(arc.timing, []).append(arc.side)
     for (kind, arc, _), folder, output in done:
         if kind == "arc":
             if spice.figures(output).get("points") != 49:
                 raise MeasureError(f"{folder}: the run did not finish its 49 points")
-            result.tables[arc] = measure_arc(folder, arc, vdd)
+            measured.setdefault(arc.timing, {})[arc.side] = measure_arc(folder, arc, vdd)
         elif kind == "static":
             found = spice.figures(output)
             for bits in range(2 ** len(circuit.inputs)):
@@ -299,6 +328,8 @@ def characterise_cell(circuit, corner_name, corner, netlist=None, runs=RUNS, wor
             times, (current,) = read_wrdata(folder / "charge.txt", 1)
             charge = -integrate(times, current)
             result.capacitance[(pin, edge)] = abs(charge) / vdd * 1e12
+    for timing, states in sides.items():
+        result.tables[timing] = slowest(measured.get(timing, {}), states)
     return result
 
 

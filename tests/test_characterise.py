@@ -121,6 +121,57 @@ def test_arcs_follow_the_function():
     assert {(a.input_edge, a.output_edge) for a in ch.arcs(inverter)} == {("rise", "fall"), ("fall", "rise")}
 
 
+def test_each_side_state_of_a_voter_is_an_arc():
+    voter = ch.arcs(circuits.load("hitmr_nmaj3_1"))
+    assert len(voter) == 12
+    assert {a.side for a in voter if a.related == "A"} == {(("B", False), ("C", True)), (("B", True), ("C", False))}
+    assert len({a.name for a in voter}) == 12
+    assert len({a.timing for a in voter}) == 6
+    buffer = ch.arcs(circuits.load("hitmr_stbuf_1"))
+    assert {a.name for a in buffer} == {"A_rise_X_rise", "A_fall_X_fall"}
+
+
+SIDE_ONE = (("B", False), ("C", True))
+SIDE_TWO = (("B", True), ("C", False))
+GRID = [(i, j) for i in range(len(ch.SLEWS)) for j in range(len(ch.LOADS))]
+
+
+def tables(delay, slew, energy, **points):
+    """Grid tables of one value everywhere, but for the delays given at named points like p0_1."""
+    delays = {point: delay for point in GRID}
+    for key, value in points.items():
+        delays[tuple(int(n) for n in key[1:].split("_"))] = value
+    return delays, {point: slew for point in GRID}, {point: energy for point in GRID}
+
+
+def test_slowest_side_state_at_each_point_in_either_order():
+    # state one is slower at (0, 0) by 1 fs, state two everywhere else
+    one = tables(0.100, 0.050, 0.003, p0_0=0.200001)
+    two = tables(0.150, 0.070, 0.004, p0_0=0.200000)
+    for sides in ([SIDE_ONE, SIDE_TWO], [SIDE_TWO, SIDE_ONE]):
+        delay, slew, energy = ch.slowest({SIDE_ONE: one, SIDE_TWO: two}, sides)
+        assert (delay[(0, 0)], slew[(0, 0)], energy[(0, 0)]) == (0.200001, 0.050, 0.003)
+        assert (delay[(6, 6)], slew[(6, 6)], energy[(6, 6)]) == (0.150, 0.070, 0.004)
+        assert (delay[(0, 1)], slew[(0, 1)]) == (0.150, 0.070)
+
+
+def test_one_side_state_is_kept_as_it_is():
+    one = tables(0.100, 0.050, 0.003, p2_3=0.300)
+    assert ch.slowest({SIDE_ONE: one}, [SIDE_ONE]) == one
+
+
+def test_missing_side_state_fails():
+    one = tables(0.100, 0.050, 0.003)
+    with pytest.raises(ch.MeasureError, match="no tables"):
+        ch.slowest({SIDE_ONE: one}, [SIDE_ONE, SIDE_TWO])
+    with pytest.raises(ch.MeasureError, match="no tables"):
+        ch.slowest({}, [])
+    cut = tables(0.150, 0.070, 0.004)
+    del cut[1][(6, 6)]
+    with pytest.raises(ch.MeasureError, match="no figures"):
+        ch.slowest({SIDE_ONE: one, SIDE_TWO: cut}, [SIDE_ONE, SIDE_TWO])
+
+
 def test_specify_delays_read_back():
     # the made-up case_buf_1: row 1 and column 1 of its tables, related to A only
     text = (CASES / "liberty_library.lib").read_text()
