@@ -118,26 +118,26 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.178907, 0.296213, 0.35751, 0.454153, 0.613291, 0.877502, 1.31744", \
-            "0.209039, 0.326174, 0.387485, 0.484142, 0.643287, 0.907499, 1.34744", \
-            "0.2367, 0.353589, 0.414924, 0.511611, 0.670784, 0.935015, 1.37497", \
-            "0.287854, 0.40578, 0.46723, 0.563995, 0.723227, 0.987497, 1.42747", \
-            "0.362247, 0.490139, 0.554021, 0.651829, 0.81117, 1.0754, 1.51535", \
-            "0.462396, 0.603962, 0.670785, 0.771366, 0.933307, 1.19949, 1.63914", \
-            "0.583177, 0.750927, 0.824417, 0.929537, 1.09289, 1.35923, 1.80165" \
+            "0.18929, 0.30058, 0.361156, 0.457789, 0.617494, 0.882453, 1.32317", \
+            "0.21547, 0.326611, 0.387485, 0.484142, 0.643411, 0.908289, 1.34891", \
+            "0.244192, 0.355178, 0.41575, 0.512373, 0.672039, 0.93692, 1.37753", \
+            "0.303729, 0.414787, 0.475411, 0.57208, 0.731797, 0.996716, 1.43734", \
+            "0.397272, 0.515848, 0.577517, 0.674444, 0.834141, 1.09904, 1.53967", \
+            "0.520367, 0.653353, 0.716263, 0.814349, 0.975434, 1.24122, 1.68163", \
+            "0.67447, 0.833733, 0.900179, 0.999489, 1.16005, 1.42584, 1.86808" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0468623, 0.151127, 0.222825, 0.345007, 0.55447, 0.907612, 1.49809", \
-            "0.0466843, 0.151103, 0.222807, 0.344997, 0.554467, 0.907612, 1.49809", \
-            "0.0464537, 0.151095, 0.222797, 0.34499, 0.554464, 0.907613, 1.49809", \
-            "0.0488551, 0.151704, 0.223121, 0.345127, 0.554503, 0.907618, 1.49809", \
-            "0.0549587, 0.16126, 0.230342, 0.349387, 0.555948, 0.907831, 1.49811", \
-            "0.0700299, 0.175582, 0.243139, 0.3602, 0.564829, 0.913237, 1.50033", \
-            "0.0979179, 0.20279, 0.267348, 0.377865, 0.575069, 0.920842, 1.50739" \
+            "0.0440414, 0.148037, 0.221088, 0.345023, 0.555952, 0.909808, 1.50043", \
+            "0.0440069, 0.147962, 0.222807, 0.344997, 0.555738, 0.90955, 1.50015", \
+            "0.0440245, 0.147995, 0.220972, 0.344835, 0.555694, 0.909485, 1.50006", \
+            "0.0453445, 0.14827, 0.221096, 0.344866, 0.555677, 0.909447, 1.5", \
+            "0.0566325, 0.154327, 0.22514, 0.347, 0.556308, 0.909595, 1.50004", \
+            "0.0758687, 0.166099, 0.233946, 0.353984, 0.561874, 0.91316, 1.50151", \
+            "0.103946, 0.190854, 0.251754, 0.364319, 0.567584, 0.918394, 1.5071" \
           );
         }
       }
@@ -160,13 +160,13 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010493, 0.0108278, 0.0108744, 0.010903, 0.0109193, 0.0109279, 0.0109319", \
-            "0.0102747, 0.0105991, 0.010649, 0.0106801, 0.0106975, 0.0107063, 0.0107101", \
-            "0.0101856, 0.0104893, 0.0105437, 0.0105805, 0.0106027, 0.0106146, 0.0106203", \
-            "0.0101153, 0.0103807, 0.0104422, 0.0104887, 0.01052, 0.0105387, 0.0105487", \
-            "0.0101255, 0.010322, 0.0103877, 0.0104438, 0.0104866, 0.0105152, 0.0105324", \
-            "0.0103915, 0.010467, 0.0105263, 0.0105868, 0.0106395, 0.0106794, 0.0107061", \
-            "0.0114383, 0.0113236, 0.0113573, 0.0114054, 0.0114585, 0.0115061, 0.0115428" \
+            "0.0113748, 0.0117673, 0.0118583, 0.0119374, 0.0120077, 0.0120716, 0.0121314", \
+            "0.0111368, 0.0115022, 0.010649, 0.0106801, 0.0117322, 0.0117912, 0.0118467", \
+            "0.0110467, 0.0113795, 0.0114685, 0.0115478, 0.0116162, 0.0116761, 0.011731", \
+            "0.0110293, 0.0113001, 0.0113908, 0.0114762, 0.0115528, 0.0116184, 0.0116759", \
+            "0.0112243, 0.0113948, 0.0114783, 0.0115659, 0.0116488, 0.0117217, 0.0117846", \
+            "0.0118311, 0.0118584, 0.0119226, 0.012001, 0.0120844, 0.0121627, 0.0122312", \
+            "0.0132674, 0.0130922, 0.0131244, 0.0131794, 0.0132503, 0.0133264, 0.0133986" \
           );
         }
       }
@@ -179,10 +179,10 @@ library (hitmr_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.151514, 0.263539, 0.331865, 0.44361, 0.629815, 0.939445, 1.45491", \
-            "0.183564, 0.295514, 0.363831, 0.475563, 0.661739, 0.971322, 1.48673", \
-            "0.213786, 0.325602, 0.393932, 0.505694, 0.691897, 1.0015, 1.51691", \
-            "0.271735, 0.383997, 0.452365, 0.564163, 0.75042, 1.06007, 1.57551", \
-            "0.363476, 0.481504, 0.550083, 0.661875, 0.848112, 1.15777, 1.67324", \
+            "0.184461, 0.295776, 0.363831, 0.475563, 0.661739, 0.971322, 1.48673", \
+            "0.215377, 0.326581, 0.394651, 0.506115, 0.692018, 1.0015, 1.51691", \
+            "0.273477, 0.385335, 0.453456, 0.564978, 0.750941, 1.0603, 1.57551", \
+            "0.364228, 0.482583, 0.551031, 0.662605, 0.848559, 1.15795, 1.67324", \
             "0.493825, 0.624525, 0.693657, 0.805624, 0.991973, 1.30156, 1.81689", \
             "0.670218, 0.826132, 0.897502, 1.00996, 1.19623, 1.50586, 2.02127" \
           );
@@ -192,10 +192,10 @@ library (hitmr_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.038375, 0.16659, 0.260265, 0.417008, 0.680481, 1.11994, 1.85247", \
-            "0.0383622, 0.166551, 0.260203, 0.416922, 0.680362, 1.11979, 1.8523", \
-            "0.0383867, 0.166563, 0.260202, 0.416915, 0.680348, 1.11977, 1.85226", \
-            "0.0404297, 0.166775, 0.260269, 0.416923, 0.680347, 1.11975, 1.85225", \
-            "0.0485878, 0.16992, 0.261861, 0.417574, 0.680534, 1.11983, 1.85227", \
+            "0.0375691, 0.165794, 0.260203, 0.416922, 0.680362, 1.11979, 1.8523", \
+            "0.037614, 0.165813, 0.259366, 0.416043, 0.679496, 1.11977, 1.85226", \
+            "0.0397718, 0.166119, 0.259494, 0.416088, 0.679518, 1.11896, 1.85225", \
+            "0.0482449, 0.169652, 0.261348, 0.416883, 0.679776, 1.11906, 1.85227", \
             "0.0642478, 0.177934, 0.266735, 0.420256, 0.682038, 1.1207, 1.85262", \
             "0.089452, 0.196837, 0.278987, 0.42695, 0.685679, 1.12321, 1.8544" \
           );
@@ -204,26 +204,26 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.183707, 0.294409, 0.354742, 0.451023, 0.610295, 0.874792, 1.31502", \
-            "0.216199, 0.326879, 0.387219, 0.483507, 0.642782, 0.90728, 1.34751", \
-            "0.244622, 0.355238, 0.415603, 0.511911, 0.671203, 0.935712, 1.37595", \
+            "0.185638, 0.29678, 0.357326, 0.45393, 0.613596, 0.878506, 1.31916", \
+            "0.216199, 0.326879, 0.387336, 0.483926, 0.643565, 0.90843, 1.34903", \
+            "0.244622, 0.355238, 0.415603, 0.511911, 0.671203, 0.935712, 1.37598", \
             "0.297656, 0.408627, 0.469056, 0.565422, 0.72476, 0.989304, 1.42956", \
             "0.380381, 0.49844, 0.559763, 0.656477, 0.815888, 1.08045, 1.52074", \
-            "0.490524, 0.623425, 0.686948, 0.784937, 0.944977, 1.20981, 1.64997", \
-            "0.625342, 0.785554, 0.854066, 0.955004, 1.11593, 1.38083, 1.82131" \
+            "0.490986, 0.623425, 0.686948, 0.784937, 0.944977, 1.20981, 1.64997", \
+            "0.637175, 0.791684, 0.858833, 0.959028, 1.11995, 1.3852, 1.82603" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0432229, 0.147357, 0.220198, 0.343874, 0.554602, 0.908363, 1.49895", \
-            "0.0432265, 0.147363, 0.220201, 0.343875, 0.554602, 0.908364, 1.49895", \
-            "0.0432422, 0.147387, 0.220212, 0.343877, 0.554605, 0.908364, 1.49895", \
+            "0.0440148, 0.147982, 0.221, 0.344897, 0.55579, 0.909621, 1.50023", \
+            "0.0432265, 0.147363, 0.220954, 0.344824, 0.555686, 0.909475, 1.50004", \
+            "0.0432422, 0.147387, 0.220212, 0.343877, 0.554605, 0.908364, 1.50002", \
             "0.0445441, 0.147712, 0.220388, 0.343958, 0.554637, 0.908379, 1.49895", \
             "0.0526263, 0.152859, 0.223778, 0.345751, 0.555301, 0.908584, 1.49904", \
-            "0.0682502, 0.165356, 0.233267, 0.352029, 0.558983, 0.910496, 1.49996", \
-            "0.0945783, 0.191109, 0.253697, 0.365692, 0.566665, 0.914789, 1.50287" \
+            "0.0678885, 0.165356, 0.233267, 0.352029, 0.558983, 0.910496, 1.49996", \
+            "0.0924002, 0.186266, 0.249838, 0.363563, 0.566296, 0.91549, 1.50383" \
           );
         }
       }
@@ -234,10 +234,10 @@ library (hitmr_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.00447231, 0.00482175, 0.00489488, 0.00494413, 0.00495266, 0.0048955, 0.00473689", \
-            "0.00434551, 0.0046825, 0.00475633, 0.00480811, 0.00481984, 0.00476576, 0.00460962", \
-            "0.00429903, 0.00461276, 0.004689, 0.00474697, 0.0047671, 0.00472082, 0.00457083", \
-            "0.00426542, 0.00453441, 0.00461502, 0.00468298, 0.00471824, 0.00468904, 0.00455358", \
-            "0.00432637, 0.00452301, 0.00459979, 0.00467699, 0.00473353, 0.00473379, 0.00462926", \
+            "0.00380737, 0.00412593, 0.00475633, 0.00480811, 0.00481984, 0.00476576, 0.00460962", \
+            "0.00376842, 0.00406722, 0.00413025, 0.0041713, 0.00417215, 0.00472082, 0.00457083", \
+            "0.00373282, 0.00399328, 0.00406187, 0.00411485, 0.00413177, 0.00408266, 0.00455358", \
+            "0.00376565, 0.00395955, 0.00402925, 0.00409451, 0.00413421, 0.00411621, 0.00462926", \
             "0.00468297, 0.00477305, 0.00483526, 0.00490839, 0.00498153, 0.00502352, 0.0049774", \
             "0.00580762, 0.0057443, 0.00578081, 0.00583481, 0.00590228, 0.00597026, 0.005999" \
           );
@@ -246,13 +246,13 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0112801, 0.0116173, 0.0116833, 0.0117354, 0.0117762, 0.0118085, 0.0118346", \
-            "0.0112077, 0.0115386, 0.0116052, 0.011658, 0.011699, 0.0117312, 0.0117573", \
-            "0.0111775, 0.0114936, 0.0115627, 0.0116184, 0.011662, 0.0116959, 0.0117231", \
+            "0.0115494, 0.0119219, 0.0120095, 0.012087, 0.0121563, 0.0122195, 0.0122786", \
+            "0.0112077, 0.0115386, 0.0119129, 0.0119866, 0.012051, 0.0121085, 0.012162", \
+            "0.0111775, 0.0114936, 0.0115627, 0.0116184, 0.011662, 0.0116959, 0.0121198", \
             "0.011156, 0.0114356, 0.0115091, 0.0115716, 0.0116219, 0.0116609, 0.0116914", \
             "0.011193, 0.0114006, 0.0114764, 0.0115466, 0.011606, 0.0116529, 0.0116896", \
-            "0.0114489, 0.0115354, 0.0116021, 0.0116741, 0.0117424, 0.0117985, 0.0118437", \
-            "0.0124287, 0.012327, 0.0123665, 0.0124233, 0.0124892, 0.0125521, 0.0126053" \
+            "0.0118471, 0.0115354, 0.0116021, 0.0116741, 0.0117424, 0.0117985, 0.0118437", \
+            "0.0129687, 0.0128733, 0.0129162, 0.0129793, 0.0130557, 0.0131342, 0.0132066" \
           );
         }
       }
@@ -264,52 +264,52 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.134701, 0.250522, 0.318545, 0.429752, 0.615371, 0.924415, 1.4393", \
-            "0.165037, 0.280675, 0.348748, 0.46001, 0.645669, 0.954735, 1.46963", \
-            "0.19643, 0.311974, 0.380088, 0.491417, 0.67714, 0.986258, 1.50118", \
-            "0.254453, 0.372315, 0.440442, 0.551803, 0.737589, 1.04676, 1.56173", \
-            "0.338313, 0.467173, 0.536052, 0.64748, 0.833112, 1.14223, 1.6572", \
-            "0.450217, 0.601078, 0.670799, 0.782508, 0.968688, 1.27795, 1.79263", \
-            "0.596144, 0.785041, 0.859128, 0.97171, 1.15721, 1.4663, 1.98173" \
+            "0.139107, 0.250522, 0.318545, 0.429947, 0.615805, 0.925082, 1.44019", \
+            "0.169658, 0.280915, 0.348978, 0.460429, 0.646316, 0.955609, 1.47073", \
+            "0.20116, 0.312211, 0.380296, 0.491797, 0.677741, 0.987079, 1.50223", \
+            "0.261156, 0.373329, 0.441396, 0.552913, 0.738908, 1.04831, 1.5635", \
+            "0.349054, 0.468507, 0.537137, 0.648655, 0.834501, 1.14382, 1.65902", \
+            "0.466967, 0.602204, 0.670958, 0.782645, 0.969076, 1.27856, 1.79344", \
+            "0.619859, 0.785918, 0.859128, 0.97171, 1.15721, 1.4663, 1.98173" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0427144, 0.166965, 0.259563, 0.415624, 0.67887, 1.11831, 1.85085", \
-            "0.0427373, 0.166998, 0.259572, 0.415625, 0.678871, 1.11832, 1.85085", \
-            "0.0430851, 0.167074, 0.259598, 0.415632, 0.678872, 1.11832, 1.85085", \
-            "0.049567, 0.167912, 0.259906, 0.415703, 0.678883, 1.11832, 1.85085", \
-            "0.0656584, 0.174252, 0.263545, 0.417379, 0.679274, 1.11833, 1.85087", \
-            "0.0909821, 0.187637, 0.271489, 0.422013, 0.682266, 1.12018, 1.85141", \
-            "0.127167, 0.219058, 0.292153, 0.432405, 0.686919, 1.12361, 1.85435" \
+            "0.0375684, 0.166965, 0.259563, 0.416038, 0.679495, 1.11894, 1.85146", \
+            "0.0375689, 0.165801, 0.259363, 0.416039, 0.679495, 1.11894, 1.85146", \
+            "0.0376475, 0.165827, 0.259368, 0.416041, 0.679495, 1.11894, 1.85146", \
+            "0.0417291, 0.166246, 0.259475, 0.416036, 0.67948, 1.11894, 1.85146", \
+            "0.0537368, 0.170959, 0.262217, 0.417352, 0.679744, 1.11893, 1.85146", \
+            "0.0739501, 0.180373, 0.267806, 0.421018, 0.682557, 1.12073, 1.85196", \
+            "0.103555, 0.204564, 0.292153, 0.432405, 0.686919, 1.12361, 1.85435" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.169051, 0.2798, 0.340136, 0.436416, 0.595687, 0.860182, 1.30041", \
-            "0.196569, 0.307223, 0.367574, 0.463874, 0.623158, 0.887661, 1.3279", \
-            "0.226007, 0.336514, 0.396899, 0.493236, 0.652555, 0.917084, 1.35734", \
-            "0.284852, 0.395795, 0.456236, 0.552616, 0.711986, 0.97656, 1.41685", \
-            "0.372394, 0.491313, 0.552965, 0.649672, 0.808919, 1.07341, 1.51367", \
-            "0.48609, 0.620379, 0.683221, 0.780946, 0.941376, 1.20673, 1.64656", \
-            "0.62761, 0.789796, 0.856566, 0.955796, 1.11586, 1.38085, 1.8222" \
+            "0.169051, 0.283687, 0.345103, 0.441799, 0.600955, 0.865177, 1.30513", \
+            "0.196569, 0.310897, 0.372342, 0.469064, 0.62824, 0.892473, 1.33243", \
+            "0.226007, 0.340323, 0.401817, 0.498585, 0.657801, 0.922064, 1.36204", \
+            "0.284852, 0.398961, 0.460563, 0.557409, 0.716689, 0.980996, 1.421", \
+            "0.372394, 0.494445, 0.557522, 0.654864, 0.814105, 1.07833, 1.51829", \
+            "0.48609, 0.624839, 0.690155, 0.789135, 0.949677, 1.21475, 1.65431", \
+            "0.62761, 0.796613, 0.867807, 0.969774, 1.13062, 1.39533, 1.83629" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0432233, 0.14735, 0.220195, 0.343873, 0.554602, 0.908363, 1.49895", \
-            "0.0432263, 0.14737, 0.220203, 0.343875, 0.554603, 0.908364, 1.49895", \
-            "0.0432668, 0.147423, 0.220227, 0.343884, 0.554604, 0.908365, 1.49895", \
-            "0.0457858, 0.14786, 0.220428, 0.343947, 0.554615, 0.908359, 1.49895", \
-            "0.0576389, 0.154532, 0.224964, 0.346394, 0.555301, 0.908414, 1.49895", \
-            "0.0776638, 0.166938, 0.234025, 0.353194, 0.560656, 0.911713, 1.50024", \
-            "0.106981, 0.19362, 0.253465, 0.364711, 0.56671, 0.916588, 1.50507" \
+            "0.0432233, 0.152109, 0.223355, 0.345235, 0.554537, 0.907622, 1.49809", \
+            "0.0432263, 0.15215, 0.223371, 0.345239, 0.554537, 0.907622, 1.49809", \
+            "0.0432668, 0.152249, 0.223415, 0.345254, 0.554542, 0.907623, 1.49809", \
+            "0.0457858, 0.153049, 0.223838, 0.345428, 0.554595, 0.907634, 1.49809", \
+            "0.0576389, 0.161482, 0.229542, 0.348536, 0.555594, 0.907786, 1.49811", \
+            "0.0776638, 0.178256, 0.241931, 0.357407, 0.561845, 0.911293, 1.49945", \
+            "0.106981, 0.211752, 0.267552, 0.373414, 0.570232, 0.916834, 1.50424" \
           );
         }
       }
@@ -319,26 +319,26 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0046019, 0.00492916, 0.00497364, 0.00499049, 0.00496568, 0.0048756, 0.00468461", \
-            "0.0044493, 0.0047487, 0.00480204, 0.00482966, 0.00481488, 0.00473296, 0.00454802", \
-            "0.00438076, 0.00464705, 0.0047073, 0.00474714, 0.004746, 0.00467611, 0.00450035", \
-            "0.00438949, 0.00460095, 0.00466447, 0.00471627, 0.00473384, 0.00468397, 0.0045255", \
-            "0.00460846, 0.0047354, 0.00479398, 0.0048521, 0.00488997, 0.00487136, 0.004746", \
-            "0.00526719, 0.00526364, 0.00530688, 0.00535941, 0.00541066, 0.00543143, 0.00536515", \
-            "0.00684565, 0.00663184, 0.0066455, 0.00667691, 0.00672075, 0.00676435, 0.00677017" \
+            "0.00502406, 0.00492916, 0.00497364, 0.00544155, 0.00542964, 0.00535169, 0.00517206", \
+            "0.00489509, 0.00520436, 0.00526668, 0.00530497, 0.00530141, 0.00523058, 0.00505635", \
+            "0.00482961, 0.0051058, 0.0051727, 0.00522116, 0.00523002, 0.0051705, 0.00500502", \
+            "0.00482253, 0.00504545, 0.00511519, 0.0051744, 0.00520092, 0.00516111, 0.00501283", \
+            "0.00501144, 0.00515441, 0.00521845, 0.00528355, 0.00533002, 0.00532044, 0.00520514", \
+            "0.00561734, 0.00564647, 0.00569485, 0.00575407, 0.00581339, 0.00584336, 0.00578633", \
+            "0.00710215, 0.00696054, 0.0066455, 0.00667691, 0.00672075, 0.00676435, 0.00677017" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00912059, 0.00946188, 0.00952789, 0.00957968, 0.00962023, 0.00965244, 0.00967893", \
-            "0.00896062, 0.00928559, 0.00935398, 0.00940857, 0.00945106, 0.00948438, 0.00951145", \
-            "0.00890428, 0.00920025, 0.00927282, 0.00933374, 0.00938216, 0.00941987, 0.00944987", \
-            "0.00891765, 0.00915654, 0.00923325, 0.00930241, 0.00936078, 0.00940697, 0.00944296", \
-            "0.00913078, 0.00927336, 0.00934516, 0.00941802, 0.00948388, 0.00953916, 0.00958294", \
-            "0.0097467, 0.00975001, 0.00980432, 0.00987003, 0.00993774, 0.00999915, 0.0100493", \
-            "0.0112109, 0.0110126, 0.0110362, 0.0110802, 0.0111374, 0.0111973, 0.0112522" \
+            "0.00912059, 0.00929403, 0.0093416, 0.00937356, 0.00939384, 0.009406, 0.00941273", \
+            "0.00896062, 0.00909734, 0.00914976, 0.00918623, 0.00920971, 0.00922378, 0.0092316", \
+            "0.00890428, 0.00901179, 0.00907076, 0.0091156, 0.0091463, 0.00916561, 0.00917691", \
+            "0.00891765, 0.00898057, 0.00904453, 0.00909915, 0.0091406, 0.00916861, 0.009186", \
+            "0.00913078, 0.00911757, 0.00917721, 0.00923572, 0.00928598, 0.00932328, 0.00934844", \
+            "0.0097467, 0.00962561, 0.0096675, 0.009719, 0.00977052, 0.00981426, 0.00984669", \
+            "0.0112109, 0.0109418, 0.0109481, 0.0109751, 0.011015, 0.0110569, 0.0110929" \
           );
         }
       }
@@ -413,26 +413,26 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.102595, 0.344136, 0.511549, 0.788421, 1.25202, 2.02444, 3.31109", \
-            "0.132618, 0.376323, 0.544311, 0.821627, 1.28554, 2.05818, 3.34496", \
-            "0.160962, 0.404157, 0.572431, 0.850039, 1.31419, 2.08701, 3.37392", \
-            "0.207185, 0.457879, 0.626321, 0.904254, 1.36876, 2.14187, 3.429", \
-            "0.270301, 0.565087, 0.733431, 1.01157, 1.47647, 2.25001, 3.53751", \
-            "0.34757, 0.748467, 0.942728, 1.22618, 1.69151, 2.46556, 3.75362", \
-            "0.440115, 1.00987, 1.26893, 1.62177, 2.12169, 2.89715, 4.18601" \
+            "0.116945, 0.362844, 0.531017, 0.808356, 1.27205, 2.04431, 3.33094", \
+            "0.142436, 0.391257, 0.560201, 0.838134, 1.30223, 2.07473, 3.36147", \
+            "0.17127, 0.419822, 0.589129, 0.867446, 1.33187, 2.1046, 3.3915", \
+            "0.226629, 0.478696, 0.648036, 0.926636, 1.39144, 2.16451, 3.45166", \
+            "0.303864, 0.600373, 0.76875, 1.04685, 1.5116, 2.28486, 3.57226", \
+            "0.405359, 0.821098, 1.01432, 1.29157, 1.75469, 2.52708, 3.81415", \
+            "0.536674, 1.1215, 1.39731, 1.76159, 2.24855, 3.01714, 4.30151" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0997846, 0.431761, 0.662117, 1.04279, 1.67989, 2.7414, 4.51025", \
-            "0.0990034, 0.431594, 0.662014, 1.04273, 1.67985, 2.74137, 4.51024", \
-            "0.101888, 0.431317, 0.661856, 1.04264, 1.67979, 2.74134, 4.51022", \
-            "0.123582, 0.430542, 0.66138, 1.04239, 1.67966, 2.74126, 4.51017", \
-            "0.164448, 0.452221, 0.667332, 1.04157, 1.67931, 2.74108, 4.51006", \
-            "0.245747, 0.549498, 0.734965, 1.07357, 1.6824, 2.74057, 4.50983", \
-            "0.388511, 0.753287, 0.948354, 1.24818, 1.78518, 2.76829, 4.50905" \
+            "0.105215, 0.437553, 0.66814, 1.04912, 1.68659, 2.74852, 4.51785", \
+            "0.105099, 0.437397, 0.667946, 1.04887, 1.68628, 2.74816, 4.51745", \
+            "0.109885, 0.437374, 0.667918, 1.04883, 1.68623, 2.7481, 4.51737", \
+            "0.139932, 0.437379, 0.667897, 1.04881, 1.6862, 2.74805, 4.51731", \
+            "0.201141, 0.465594, 0.674675, 1.04878, 1.68617, 2.74802, 4.51726", \
+            "0.294816, 0.594581, 0.765174, 1.08745, 1.68826, 2.74798, 4.51722", \
+            "0.434395, 0.858661, 1.04962, 1.31982, 1.82127, 2.77608, 4.51718" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
@@ -468,13 +468,13 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00757422, 0.0067999, 0.005049, 0.00113134, -0.00653202, -0.020247, -0.0437955", \
-            "0.0073276, 0.00684299, 0.00526459, 0.00153083, -0.0059733, -0.0195711, -0.0430412", \
-            "0.00724771, 0.00689857, 0.00548859, 0.00195526, -0.00536515, -0.0188236, -0.042199", \
-            "0.00719355, 0.00700235, 0.00588735, 0.00275326, -0.00417101, -0.0173161, -0.0404738", \
-            "0.00720444, 0.0071451, 0.00645979, 0.00404699, -0.00205201, -0.0144859, -0.0371264", \
-            "0.00744857, 0.0073272, 0.00706742, 0.0057062, 0.00117744, -0.00965214, -0.0310094", \
-            "0.00848764, 0.00785047, 0.00770027, 0.0072297, 0.00494085, -0.0026819, -0.0208864" \
+            "0.00862908, 0.00795133, 0.00623003, 0.0023131, -0.00536761, -0.0191013, -0.0426612", \
+            "0.00834596, 0.00800264, 0.00648471, 0.00278108, -0.00471963, -0.0183243, -0.0417999", \
+            "0.00826053, 0.00803887, 0.00669343, 0.00319528, -0.00412044, -0.0175878, -0.0409715", \
+            "0.00826407, 0.00812153, 0.0070545, 0.00394116, -0.00299562, -0.0161673, -0.0393487", \
+            "0.00845808, 0.00830579, 0.007616, 0.00516919, -0.00100317, -0.0135228, -0.0362347", \
+            "0.00903249, 0.00870172, 0.00836134, 0.00686546, 0.00212353, -0.00895055, -0.0305184", \
+            "0.0104081, 0.00965046, 0.0093878, 0.00872163, 0.00605565, -0.00211791, -0.0208926" \
           );
         }
         fall_power (hitmr_power_7x7) {
@@ -499,38 +499,38 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.113208, 0.35518, 0.522682, 0.799448, 1.26265, 2.03448, 3.32072", \
-            "0.145481, 0.388346, 0.556028, 0.832928, 1.29623, 2.06812, 3.3544", \
+            "0.113634, 0.357361, 0.525274, 0.802435, 1.26601, 2.0382, 3.32478", \
+            "0.145481, 0.388346, 0.556028, 0.833208, 1.29681, 2.06898, 3.35551", \
             "0.173982, 0.417021, 0.584816, 0.86182, 1.3252, 2.09714, 3.38347", \
             "0.223553, 0.471735, 0.639674, 0.916839, 1.38036, 2.15241, 3.43881", \
             "0.294013, 0.579458, 0.747768, 1.02522, 1.489, 2.26127, 3.54782", \
-            "0.38359, 0.767497, 0.958969, 1.24073, 1.70519, 2.47789, 3.76475", \
-            "0.493512, 1.03682, 1.29126, 1.64044, 2.13633, 2.91069, 4.1983" \
+            "0.384189, 0.767497, 0.958969, 1.24073, 1.70519, 2.47789, 3.76475", \
+            "0.508681, 1.03861, 1.29128, 1.64044, 2.13633, 2.91069, 4.1983" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0987565, 0.430115, 0.660351, 1.04092, 1.67793, 2.73937, 4.50818", \
-            "0.0987765, 0.430115, 0.660352, 1.04092, 1.67793, 2.73937, 4.50818", \
+            "0.105125, 0.437509, 0.668106, 1.04909, 1.68657, 2.74852, 4.51785", \
+            "0.0987765, 0.430115, 0.660352, 1.04886, 1.68627, 2.74815, 4.51744", \
             "0.101232, 0.430115, 0.660351, 1.04092, 1.67793, 2.73937, 4.50818", \
             "0.119372, 0.430207, 0.660351, 1.04092, 1.67793, 2.73937, 4.50818", \
             "0.164215, 0.450345, 0.66638, 1.04092, 1.67793, 2.73937, 4.50818", \
-            "0.248463, 0.543534, 0.73153, 1.07178, 1.68156, 2.73937, 4.50819", \
-            "0.389605, 0.748249, 0.942418, 1.24256, 1.78233, 2.76693, 4.50819" \
+            "0.258406, 0.543534, 0.73153, 1.07178, 1.68156, 2.73937, 4.50819", \
+            "0.390686, 0.757416, 0.952356, 1.24256, 1.78233, 2.76693, 4.50819" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0751674, 0.229931, 0.335881, 0.510562, 0.802544, 1.28873, 2.09865", \
-            "0.107079, 0.262248, 0.368242, 0.542932, 0.834894, 1.32104, 2.13091", \
-            "0.136872, 0.292704, 0.398775, 0.573523, 0.865521, 1.35168, 2.16155", \
-            "0.185525, 0.353516, 0.459773, 0.634662, 0.92676, 1.41298, 2.22289", \
-            "0.256059, 0.471838, 0.581578, 0.756908, 1.04929, 1.53569, 2.3457", \
-            "0.34992, 0.659198, 0.801971, 0.998991, 1.29359, 1.78059, 2.59093", \
+            "0.075686, 0.229931, 0.335881, 0.510562, 0.802544, 1.28873, 2.09865", \
+            "0.109468, 0.26265, 0.368242, 0.542932, 0.834894, 1.32104, 2.13091", \
+            "0.139719, 0.293691, 0.399344, 0.573717, 0.865521, 1.35168, 2.16155", \
+            "0.188164, 0.35478, 0.460611, 0.635127, 0.926902, 1.41298, 2.22289", \
+            "0.25696, 0.472963, 0.582483, 0.757444, 1.04951, 1.53569, 2.3457", \
+            "0.34992, 0.659198, 0.802121, 0.999321, 1.29375, 1.78059, 2.59093", \
             "0.470744, 0.927597, 1.13169, 1.39986, 1.76208, 2.26902, 3.08076" \
           );
         }
@@ -538,12 +538,12 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0645726, 0.265603, 0.405186, 0.635827, 1.02174, 1.6646, 2.73564", \
-            "0.0648982, 0.26551, 0.405061, 0.635658, 1.02153, 1.66435, 2.73539", \
-            "0.0715887, 0.265509, 0.405048, 0.635645, 1.02151, 1.66432, 2.73533", \
-            "0.0948203, 0.269817, 0.405248, 0.63563, 1.02149, 1.6643, 2.7353", \
-            "0.140933, 0.305663, 0.425336, 0.640399, 1.02148, 1.66428, 2.73528", \
-            "0.222896, 0.414351, 0.520418, 0.702311, 1.04558, 1.66512, 2.73527", \
+            "0.0591825, 0.265603, 0.405186, 0.635827, 1.02174, 1.6646, 2.73564", \
+            "0.0594152, 0.259682, 0.405061, 0.635658, 1.02153, 1.66435, 2.73539", \
+            "0.0654396, 0.259682, 0.399055, 0.629428, 1.02151, 1.66432, 2.73533", \
+            "0.0872922, 0.263507, 0.39915, 0.629429, 1.01503, 1.6643, 2.7353", \
+            "0.131739, 0.298487, 0.418483, 0.633833, 1.01503, 1.66428, 2.73528", \
+            "0.222896, 0.414351, 0.512756, 0.694949, 1.03852, 1.66512, 2.73527", \
             "0.355071, 0.615235, 0.738347, 0.919029, 1.2068, 1.74832, 2.74945" \
           );
         }
@@ -554,25 +554,25 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00868555, 0.0079191, 0.00621342, 0.00232581, -0.00532486, -0.0190368, -0.0425849", \
-            "0.00859344, 0.00800804, 0.00645245, 0.00273537, -0.00476384, -0.0183633, -0.041836", \
+            "0.0089432, 0.00818549, 0.00647918, 0.00258585, -0.0050715, -0.0187871, -0.0423346", \
+            "0.00859344, 0.00800804, 0.00645245, 0.00301406, -0.00448142, -0.0180778, -0.0415462", \
             "0.00856169, 0.00810542, 0.00670539, 0.00317964, -0.00414237, -0.0176074, -0.0409887", \
             "0.00854103, 0.0082622, 0.00714753, 0.00401179, -0.00292288, -0.0160821, -0.039252", \
             "0.00856327, 0.00845257, 0.00776652, 0.00535154, -0.000762591, -0.01322, -0.0358822", \
-            "0.00877978, 0.00866161, 0.00840239, 0.00704922, 0.00251652, -0.00833715, -0.0297263", \
-            "0.009721, 0.00919226, 0.00904446, 0.0085825, 0.00630954, -0.00131482, -0.0195467" \
+            "0.00918132, 0.00866161, 0.00840239, 0.00704922, 0.00251652, -0.00833715, -0.0297263", \
+            "0.0102885, 0.00967203, 0.00948918, 0.0085825, 0.00630954, -0.00131482, -0.0195467" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0010426, 0.00108402, 0.00109855, 0.00111476, 0.00113263, 0.0011525, 0.00117469", \
-            "0.000908132, 0.000985692, 0.00100566, 0.00102536, 0.00104527, 0.00106628, 0.00108927", \
-            "0.000862933, 0.00095538, 0.000979704, 0.00100329, 0.00102567, 0.00104798, 0.00107154", \
-            "0.000838176, 0.00092598, 0.000953987, 0.000981555, 0.00100764, 0.00103222, 0.00105681", \
-            "0.000900109, 0.000929497, 0.000950723, 0.000975295, 0.000999826, 0.0010242, 0.0010484", \
-            "0.00124881, 0.0010904, 0.00106687, 0.00105438, 0.00105206, 0.00105657, 0.00106731", \
+            "0.000400246, 0.00108402, 0.00109855, 0.00111476, 0.00113263, 0.0011525, 0.00117469", \
+            "0.000316286, 0.000384344, 0.00100566, 0.00102536, 0.00104527, 0.00106628, 0.00108927", \
+            "0.000280337, 0.000364932, 0.000381909, 0.000395347, 0.00102567, 0.00104798, 0.00107154", \
+            "0.000256364, 0.000339789, 0.000362538, 0.000381866, 0.000396665, 0.00103222, 0.00105681", \
+            "0.000296299, 0.00033419, 0.000353849, 0.000373766, 0.000391217, 0.0010242, 0.0010484", \
+            "0.00124881, 0.0010904, 0.000439025, 0.000431785, 0.000429914, 0.00105657, 0.00106731", \
             "0.00237015, 0.00176467, 0.00160526, 0.00146301, 0.00134726, 0.00126205, 0.00120429" \
           );
         }
@@ -611,26 +611,26 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0573805, 0.209956, 0.315525, 0.490004, 0.782043, 1.26863, 2.07933", \
-            "0.0878553, 0.241528, 0.347341, 0.521999, 0.814164, 1.30083, 2.11159", \
-            "0.115746, 0.272934, 0.378834, 0.553582, 0.845819, 1.33254, 2.14333", \
-            "0.155272, 0.336769, 0.442508, 0.617223, 0.909478, 1.39623, 2.20705", \
-            "0.208267, 0.461218, 0.571785, 0.745793, 1.03766, 1.52421, 2.33492", \
-            "0.275743, 0.643408, 0.801097, 1.00491, 1.29608, 1.78135, 2.59129", \
-            "0.357658, 0.887218, 1.1185, 1.41547, 1.79792, 2.30072, 3.10731" \
+            "0.0650696, 0.218484, 0.324062, 0.498377, 0.790007, 1.27587, 2.08549", \
+            "0.0956984, 0.250092, 0.355896, 0.530382, 0.822133, 1.30807, 2.11774", \
+            "0.125898, 0.281509, 0.387396, 0.561969, 0.853792, 1.33978, 2.14949", \
+            "0.170241, 0.345316, 0.451063, 0.625609, 0.917453, 1.40347, 2.21321", \
+            "0.230306, 0.471084, 0.580268, 0.754154, 1.04562, 1.53145, 2.34108", \
+            "0.307286, 0.657559, 0.812176, 1.01351, 1.304, 1.78857, 2.59745", \
+            "0.400857, 0.907148, 1.13402, 1.42727, 1.80675, 2.30787, 3.11344" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0652197, 0.264968, 0.404045, 0.634128, 1.01944, 1.66166, 2.73206", \
-            "0.0689312, 0.264968, 0.404046, 0.634125, 1.01943, 1.66166, 2.73206", \
-            "0.0853637, 0.264964, 0.404046, 0.634128, 1.01943, 1.66165, 2.73206", \
-            "0.124187, 0.27349, 0.404534, 0.634129, 1.01944, 1.66165, 2.73205", \
-            "0.188023, 0.329381, 0.436379, 0.641518, 1.01944, 1.66167, 2.73207", \
-            "0.289008, 0.479319, 0.571751, 0.731125, 1.05363, 1.66239, 2.73208", \
-            "0.448446, 0.72851, 0.855491, 1.02572, 1.27704, 1.77713, 2.74912" \
+            "0.0591803, 0.259682, 0.39905, 0.629422, 1.01502, 1.65754, 2.72823", \
+            "0.0610186, 0.259682, 0.399053, 0.629423, 1.01502, 1.65754, 2.72823", \
+            "0.0746817, 0.259679, 0.399055, 0.629429, 1.01503, 1.65754, 2.72823", \
+            "0.108798, 0.266813, 0.399292, 0.629428, 1.01503, 1.65755, 2.72824", \
+            "0.165349, 0.32, 0.429102, 0.635992, 1.01503, 1.65755, 2.72824", \
+            "0.255368, 0.465836, 0.561393, 0.723197, 1.04777, 1.65812, 2.72825", \
+            "0.398435, 0.708624, 0.840253, 1.01423, 1.26843, 1.77088, 2.74469" \
           );
         }
       }
@@ -653,13 +653,13 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00115541, 0.00124485, 0.00125151, 0.00125381, 0.00125296, 0.00125071, 0.00124863", \
-            "0.000985522, 0.0012032, 0.00123394, 0.00125391, 0.00126506, 0.00127046, 0.00127306", \
-            "0.000935731, 0.00115737, 0.00120147, 0.00123339, 0.00125369, 0.00126517, 0.0012716", \
-            "0.000966242, 0.00110737, 0.00115845, 0.00120173, 0.00123304, 0.0012532, 0.00126531", \
-            "0.00119356, 0.00112566, 0.00115217, 0.00118649, 0.00121866, 0.00124292, 0.00125918", \
-            "0.00183816, 0.0014069, 0.00133944, 0.00130092, 0.00128549, 0.00128239, 0.00128326", \
-            "0.00337129, 0.00236883, 0.00210674, 0.00187289, 0.00168576, 0.00155122, 0.00145935" \
+            "0.00159032, 0.00167395, 0.00168491, 0.00169301, 0.0016991, 0.00170465, 0.001711", \
+            "0.00144441, 0.00163673, 0.00166975, 0.00169446, 0.00171195, 0.00172482, 0.00173568", \
+            "0.00138856, 0.00159359, 0.00163895, 0.00167498, 0.00170129, 0.00171998, 0.00173449", \
+            "0.00140095, 0.00154612, 0.00159811, 0.00164488, 0.00168177, 0.00170869, 0.00172869", \
+            "0.00160082, 0.00156352, 0.00159336, 0.00163163, 0.00166883, 0.00169968, 0.00172352", \
+            "0.00221147, 0.00183811, 0.00177853, 0.00174656, 0.00173737, 0.00174056, 0.00174877", \
+            "0.00370595, 0.0027863, 0.00253848, 0.00231563, 0.00213761, 0.00201088, 0.00192629" \
           );
         }
       }

@@ -118,26 +118,26 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.113484, 0.185835, 0.223038, 0.281218, 0.376545, 0.534564, 0.797602", \
-            "0.140015, 0.212133, 0.249355, 0.307556, 0.4029, 0.56093, 0.823974", \
-            "0.163813, 0.236105, 0.273375, 0.331621, 0.426994, 0.585043, 0.848098", \
-            "0.198546, 0.276181, 0.31449, 0.373124, 0.468575, 0.626626, 0.889677", \
-            "0.246734, 0.3303, 0.370379, 0.430861, 0.528175, 0.686823, 0.949769", \
-            "0.30719, 0.40257, 0.445624, 0.508053, 0.605777, 0.765382, 1.03044", \
-            "0.383792, 0.499533, 0.547976, 0.615747, 0.7168, 0.877345, 1.14174" \
+            "0.119978, 0.188559, 0.225184, 0.283186, 0.378727, 0.537109, 0.800524", \
+            "0.145792, 0.214215, 0.250843, 0.308848, 0.404375, 0.562725, 0.82609", \
+            "0.174109, 0.242447, 0.279099, 0.337137, 0.432696, 0.591068, 0.854445", \
+            "0.221496, 0.293303, 0.330265, 0.388399, 0.483985, 0.642374, 0.905761", \
+            "0.285052, 0.363586, 0.401508, 0.460537, 0.557162, 0.715636, 0.978974", \
+            "0.366791, 0.457653, 0.497055, 0.556517, 0.652763, 0.811944, 1.07671", \
+            "0.471312, 0.581325, 0.624766, 0.686484, 0.783381, 0.942346, 1.20644" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0288148, 0.0925955, 0.135735, 0.209064, 0.33492, 0.547523, 0.90341", \
-            "0.0286007, 0.0925804, 0.135722, 0.209055, 0.334917, 0.547523, 0.90341", \
-            "0.0293422, 0.0927724, 0.135825, 0.209106, 0.334933, 0.547526, 0.90341", \
-            "0.0323439, 0.0974257, 0.139173, 0.210868, 0.335493, 0.547624, 0.903421", \
-            "0.0389893, 0.104486, 0.146014, 0.217439, 0.340427, 0.550404, 0.904052", \
-            "0.0521665, 0.116759, 0.156853, 0.224987, 0.345573, 0.555316, 0.908461", \
-            "0.0719335, 0.139801, 0.178549, 0.243582, 0.358423, 0.561435, 0.912367" \
+            "0.0272731, 0.0904938, 0.134312, 0.208652, 0.335445, 0.548556, 0.90455", \
+            "0.0272657, 0.0904896, 0.134273, 0.208577, 0.335336, 0.548415, 0.904376", \
+            "0.0275513, 0.0905914, 0.134321, 0.208595, 0.335335, 0.548404, 0.904357", \
+            "0.0328351, 0.0932139, 0.135959, 0.209314, 0.335568, 0.548465, 0.904379", \
+            "0.0422643, 0.0992199, 0.140887, 0.21361, 0.338528, 0.550153, 0.904739", \
+            "0.0560716, 0.110645, 0.14888, 0.218135, 0.341626, 0.553579, 0.908074", \
+            "0.07538, 0.13245, 0.166567, 0.230185, 0.348369, 0.556665, 0.911024" \
           );
         }
       }
@@ -160,13 +160,13 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0131197, 0.0135338, 0.0135957, 0.0136342, 0.0136569, 0.0136698, 0.0136772", \
-            "0.0127916, 0.0131746, 0.0132444, 0.0132913, 0.0133202, 0.0133368, 0.0133462", \
-            "0.0127052, 0.0130448, 0.0131224, 0.0131804, 0.0132186, 0.013242, 0.0132558", \
-            "0.0127105, 0.0129709, 0.0130546, 0.0131243, 0.0131755, 0.0132093, 0.0132302", \
-            "0.0130312, 0.0131455, 0.0132251, 0.0133015, 0.013366, 0.0134132, 0.0134451", \
-            "0.0143088, 0.0141824, 0.0142353, 0.0143024, 0.0143709, 0.0144294, 0.0144733", \
-            "0.0178185, 0.0173278, 0.0173289, 0.0173606, 0.0174117, 0.0174684, 0.0175195" \
+            "0.0142181, 0.0146678, 0.0147719, 0.0148587, 0.0149323, 0.0149967, 0.0150556", \
+            "0.0138509, 0.0142449, 0.0143488, 0.0144371, 0.0145102, 0.0145717, 0.0146265", \
+            "0.0138178, 0.0141467, 0.0142542, 0.0143519, 0.0144345, 0.0145024, 0.0145599", \
+            "0.0140379, 0.0142474, 0.0143499, 0.0144524, 0.0145457, 0.0146238, 0.0146881", \
+            "0.0147596, 0.0147931, 0.0148765, 0.014973, 0.0150704, 0.0151576, 0.0152314", \
+            "0.0164997, 0.0162757, 0.0163221, 0.0163959, 0.0164845, 0.0165737, 0.0166542", \
+            "0.0203185, 0.0197071, 0.0196946, 0.0197217, 0.0197807, 0.0198568, 0.0199362" \
           );
         }
       }
@@ -179,9 +179,9 @@ library (hitmr_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0930363, 0.164092, 0.207484, 0.278457, 0.396749, 0.593495, 0.921094", \
-            "0.122064, 0.193001, 0.23641, 0.307404, 0.425707, 0.622452, 0.950038", \
-            "0.149098, 0.220165, 0.263588, 0.334613, 0.45295, 0.649721, 0.977324", \
-            "0.192521, 0.266272, 0.309786, 0.38081, 0.49917, 0.695972, 1.02359", \
+            "0.123107, 0.193663, 0.236922, 0.307758, 0.425912, 0.62252, 0.950038", \
+            "0.150296, 0.221072, 0.264355, 0.335229, 0.453417, 0.650053, 0.97753", \
+            "0.193313, 0.267121, 0.310552, 0.381451, 0.499673, 0.69634, 1.02384", \
             "0.254747, 0.334355, 0.378109, 0.449221, 0.56766, 0.764428, 1.09205", \
             "0.339076, 0.430401, 0.474954, 0.546162, 0.664498, 0.861311, 1.18898", \
             "0.452834, 0.5639, 0.611284, 0.683626, 0.802355, 0.999354, 1.32705" \
@@ -192,9 +192,9 @@ library (hitmr_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0238622, 0.106437, 0.166702, 0.267535, 0.437049, 0.719824, 1.19122", \
-            "0.0238716, 0.106438, 0.166689, 0.26751, 0.43701, 0.71977, 1.19115", \
-            "0.0247945, 0.106538, 0.166725, 0.26752, 0.437013, 0.719768, 1.19114", \
-            "0.028766, 0.10795, 0.167426, 0.267793, 0.437091, 0.719805, 1.19116", \
+            "0.0233666, 0.106003, 0.166231, 0.267062, 0.436601, 0.7194, 1.19115", \
+            "0.0243405, 0.106139, 0.166289, 0.267081, 0.43661, 0.719405, 1.1908", \
+            "0.028455, 0.107729, 0.16711, 0.267414, 0.43671, 0.719447, 1.19083", \
             "0.0363886, 0.111572, 0.169595, 0.268998, 0.437783, 0.720185, 1.19128", \
             "0.048778, 0.119931, 0.174736, 0.27168, 0.439267, 0.721243, 1.19208", \
             "0.0663491, 0.138063, 0.187698, 0.279532, 0.443661, 0.724011, 1.19405" \
@@ -204,26 +204,26 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.116708, 0.184945, 0.221447, 0.27927, 0.374586, 0.532734, 0.795913", \
-            "0.144938, 0.213128, 0.249643, 0.307479, 0.402806, 0.56096, 0.824143", \
+            "0.117944, 0.186438, 0.223046, 0.281035, 0.376557, 0.53491, 0.798288", \
+            "0.144938, 0.213128, 0.249643, 0.307479, 0.402806, 0.56096, 0.824201", \
             "0.169458, 0.237711, 0.27426, 0.332127, 0.427474, 0.585644, 0.848837", \
             "0.208818, 0.280311, 0.317242, 0.375288, 0.470692, 0.628884, 0.892088", \
-            "0.262175, 0.340742, 0.378864, 0.437685, 0.533543, 0.691859, 0.955035", \
-            "0.329812, 0.421142, 0.461577, 0.521791, 0.618038, 0.776526, 1.04007", \
-            "0.417664, 0.528838, 0.57413, 0.637944, 0.736158, 0.895296, 1.15882" \
+            "0.262421, 0.340742, 0.378864, 0.437685, 0.533543, 0.691859, 0.955035", \
+            "0.3359, 0.424579, 0.464408, 0.52431, 0.620572, 0.77922, 1.04294", \
+            "0.431096, 0.537362, 0.581136, 0.643876, 0.741702, 0.900993, 1.16478" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0267492, 0.0901283, 0.133852, 0.20806, 0.334752, 0.547829, 0.903826", \
-            "0.026756, 0.0901444, 0.133862, 0.208063, 0.334753, 0.547829, 0.903827", \
+            "0.0272612, 0.0904716, 0.134271, 0.208588, 0.335357, 0.548446, 0.904422", \
+            "0.026756, 0.0901444, 0.133862, 0.208063, 0.334753, 0.547829, 0.904362", \
             "0.0271523, 0.0902635, 0.133926, 0.208096, 0.334766, 0.547834, 0.903829", \
             "0.030954, 0.0925587, 0.135424, 0.208865, 0.335055, 0.54793, 0.903865", \
-            "0.0383253, 0.0986683, 0.140209, 0.21224, 0.337032, 0.548927, 0.904221", \
-            "0.0507945, 0.110596, 0.149638, 0.218514, 0.340691, 0.55118, 0.905815", \
-            "0.0688738, 0.132537, 0.168775, 0.233041, 0.350048, 0.556273, 0.908775" \
+            "0.0382816, 0.0986683, 0.140209, 0.21224, 0.337032, 0.548927, 0.904221", \
+            "0.0498534, 0.108468, 0.14798, 0.217645, 0.340604, 0.551537, 0.906301", \
+            "0.0668139, 0.12758, 0.164289, 0.229919, 0.348672, 0.556266, 0.90936" \
           );
         }
       }
@@ -234,9 +234,9 @@ library (hitmr_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.00520584, 0.00562436, 0.00571422, 0.00578677, 0.00584436, 0.00588989, 0.00592611", \
-            "0.00502748, 0.00540825, 0.00550231, 0.00558145, 0.00564438, 0.00569283, 0.00573015", \
-            "0.00498158, 0.00531187, 0.00540977, 0.00549752, 0.00557022, 0.00562677, 0.00566963", \
-            "0.0050391, 0.00528142, 0.00537714, 0.00547196, 0.00555704, 0.00562597, 0.00567859", \
+            "0.00436973, 0.00474683, 0.00482832, 0.00489144, 0.00493663, 0.00496691, 0.00573015", \
+            "0.00432764, 0.00465817, 0.00474558, 0.00481853, 0.00487394, 0.00491236, 0.004937", \
+            "0.00435876, 0.00460639, 0.00469577, 0.00477868, 0.00484776, 0.0048989, 0.00493324", \
             "0.00544556, 0.00555214, 0.00563196, 0.00572347, 0.00581524, 0.00589748, 0.00596396", \
             "0.00678077, 0.00668666, 0.00673427, 0.00680424, 0.00688822, 0.00697443, 0.00705306", \
             "0.0101147, 0.00971975, 0.0097168, 0.00974541, 0.00980119, 0.0098737, 0.00995164" \
@@ -246,13 +246,13 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0141746, 0.0145784, 0.0146591, 0.0147215, 0.0147689, 0.0148054, 0.0148346", \
-            "0.0140612, 0.0144464, 0.0145306, 0.014597, 0.0146477, 0.0146863, 0.0147167", \
+            "0.0145048, 0.0149294, 0.0150291, 0.0151139, 0.0151866, 0.0152504, 0.0153086", \
+            "0.0140612, 0.0144464, 0.0145306, 0.014597, 0.0146477, 0.0146863, 0.0151522", \
             "0.0140318, 0.0143791, 0.0144689, 0.014543, 0.0146005, 0.0146442, 0.0146782", \
             "0.0140742, 0.0143383, 0.014432, 0.0145152, 0.0145834, 0.0146361, 0.0146763", \
-            "0.0143891, 0.0145075, 0.0145946, 0.0146835, 0.0147624, 0.014827, 0.0148774", \
-            "0.0156111, 0.0154953, 0.0155531, 0.0156298, 0.0157114, 0.0157852, 0.0158465", \
-            "0.0189624, 0.0184971, 0.0185019, 0.0185398, 0.0186007, 0.0186702, 0.0187368" \
+            "0.0148635, 0.0145075, 0.0145946, 0.0146835, 0.0147624, 0.014827, 0.0148774", \
+            "0.0162499, 0.0161411, 0.016203, 0.0162873, 0.0163803, 0.0164703, 0.0165508", \
+            "0.0196577, 0.0192178, 0.019228, 0.0192734, 0.0193446, 0.0194271, 0.0195092" \
           );
         }
       }
@@ -264,52 +264,52 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0827771, 0.15611, 0.199366, 0.27008, 0.388098, 0.584581, 0.911928", \
-            "0.112844, 0.18598, 0.229294, 0.300079, 0.418159, 0.614685, 0.942059", \
-            "0.141074, 0.215051, 0.258375, 0.329191, 0.447309, 0.643872, 0.971272", \
-            "0.182713, 0.261765, 0.305409, 0.37618, 0.494262, 0.690822, 1.01823", \
-            "0.239063, 0.327914, 0.371874, 0.442934, 0.561436, 0.75786, 1.08519", \
-            "0.313363, 0.419498, 0.464881, 0.535941, 0.653945, 0.850674, 1.17838", \
-            "0.410345, 0.542805, 0.593665, 0.666962, 0.78537, 0.981888, 1.30923" \
+            "0.0855077, 0.156181, 0.199419, 0.270226, 0.388355, 0.584944, 0.912391", \
+            "0.115728, 0.186186, 0.229458, 0.300321, 0.418501, 0.615126, 0.942595", \
+            "0.144949, 0.215725, 0.258993, 0.329881, 0.448098, 0.644761, 0.972257", \
+            "0.188582, 0.262782, 0.306275, 0.377088, 0.495272, 0.691936, 1.01944", \
+            "0.24772, 0.328879, 0.372424, 0.443496, 0.562093, 0.758624, 1.08607", \
+            "0.325029, 0.42014, 0.464881, 0.535941, 0.653945, 0.850674, 1.17838", \
+            "0.424239, 0.543366, 0.593665, 0.666962, 0.78537, 0.981888, 1.30923" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0263216, 0.106726, 0.166413, 0.266897, 0.436323, 0.719125, 1.19054", \
-            "0.0264998, 0.106787, 0.166433, 0.266901, 0.436324, 0.719126, 1.19054", \
-            "0.0294567, 0.107128, 0.16656, 0.266934, 0.436329, 0.719128, 1.19054", \
-            "0.0372821, 0.110011, 0.168136, 0.267566, 0.4364, 0.719133, 1.19055", \
-            "0.0496806, 0.115875, 0.171696, 0.269836, 0.437853, 0.719869, 1.19058", \
-            "0.0673368, 0.129489, 0.179908, 0.273602, 0.439764, 0.721517, 1.19212", \
-            "0.0927427, 0.158201, 0.201713, 0.286789, 0.446068, 0.72446, 1.19432" \
+            "0.0233382, 0.105987, 0.166226, 0.26706, 0.4366, 0.7194, 1.1908", \
+            "0.0233748, 0.106012, 0.166234, 0.267061, 0.436601, 0.7194, 1.1908", \
+            "0.0251777, 0.106172, 0.166278, 0.267062, 0.436599, 0.719398, 1.1908", \
+            "0.0310283, 0.108325, 0.167461, 0.267538, 0.436629, 0.719395, 1.1908", \
+            "0.0409416, 0.112425, 0.170029, 0.269415, 0.437994, 0.720106, 1.19082", \
+            "0.0554351, 0.122616, 0.179908, 0.273602, 0.439764, 0.721517, 1.19212", \
+            "0.0768027, 0.146428, 0.201713, 0.286789, 0.446068, 0.72446, 1.19432" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.107016, 0.175282, 0.211786, 0.269609, 0.364924, 0.523071, 0.786249", \
-            "0.134028, 0.20216, 0.238689, 0.296542, 0.391882, 0.550045, 0.813235", \
-            "0.16235, 0.230486, 0.267044, 0.324929, 0.420301, 0.578489, 0.841696", \
-            "0.206746, 0.278716, 0.315712, 0.373686, 0.469044, 0.627216, 0.890417", \
-            "0.265505, 0.344548, 0.382403, 0.4412, 0.537487, 0.695744, 0.958801", \
-            "0.340621, 0.432698, 0.472213, 0.531568, 0.62748, 0.786197, 1.05046", \
-            "0.435746, 0.549188, 0.593455, 0.655738, 0.752782, 0.911458, 1.17496" \
+            "0.107016, 0.177349, 0.214636, 0.272856, 0.368199, 0.526226, 0.78927", \
+            "0.134028, 0.204257, 0.241581, 0.29984, 0.395213, 0.553261, 0.816319", \
+            "0.16235, 0.232329, 0.269712, 0.328019, 0.423428, 0.581499, 0.844573", \
+            "0.206746, 0.280266, 0.318199, 0.37669, 0.472112, 0.630167, 0.893229", \
+            "0.265505, 0.346708, 0.385968, 0.445546, 0.541992, 0.700149, 0.963065", \
+            "0.340621, 0.436154, 0.47795, 0.538772, 0.635156, 0.793781, 1.05787", \
+            "0.435746, 0.554465, 0.602411, 0.667458, 0.765735, 0.924456, 1.18773" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0267485, 0.0901231, 0.133849, 0.208059, 0.334751, 0.547829, 0.903827", \
-            "0.0267642, 0.0901649, 0.13387, 0.208066, 0.334752, 0.547829, 0.903827", \
-            "0.0274536, 0.0903184, 0.133942, 0.208093, 0.334759, 0.547828, 0.903826", \
-            "0.0332319, 0.0933713, 0.135917, 0.209001, 0.334986, 0.547854, 0.903828", \
-            "0.0430208, 0.0995021, 0.140789, 0.213166, 0.337859, 0.549422, 0.90408", \
-            "0.0573534, 0.111728, 0.149458, 0.218074, 0.340955, 0.552539, 0.906968", \
-            "0.0785686, 0.136367, 0.169875, 0.232434, 0.349297, 0.556343, 0.909813" \
+            "0.0267485, 0.0932248, 0.136088, 0.209225, 0.334972, 0.547533, 0.90341", \
+            "0.0267642, 0.0932975, 0.136121, 0.209237, 0.334974, 0.547534, 0.90341", \
+            "0.0274536, 0.093606, 0.136289, 0.209313, 0.334999, 0.547537, 0.903411", \
+            "0.0332319, 0.0973979, 0.138755, 0.210516, 0.335384, 0.547612, 0.903415", \
+            "0.0430208, 0.105535, 0.145153, 0.215623, 0.338698, 0.549312, 0.903715", \
+            "0.0573534, 0.120993, 0.156687, 0.222623, 0.342899, 0.552758, 0.906614", \
+            "0.0785686, 0.14965, 0.181413, 0.240701, 0.353531, 0.557464, 0.909535" \
           );
         }
       }
@@ -319,26 +319,26 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0054941, 0.00591471, 0.0059787, 0.00602035, 0.00604556, 0.00605929, 0.00606479", \
-            "0.00527101, 0.0056166, 0.00569755, 0.00576079, 0.00580422, 0.00583035, 0.00584348", \
-            "0.0052769, 0.00554948, 0.00563391, 0.00570855, 0.00576611, 0.00580453, 0.00582654", \
-            "0.00551741, 0.005675, 0.00575314, 0.00583152, 0.00590064, 0.00595299, 0.00598697", \
-            "0.00627149, 0.00625238, 0.00630975, 0.00637917, 0.00645027, 0.00651272, 0.00655977", \
-            "0.00810432, 0.00780891, 0.00782605, 0.00786733, 0.00792432, 0.00798566, 0.0080405", \
-            "0.012192, 0.0114522, 0.0113995, 0.0113835, 0.0114, 0.0114389, 0.0114871" \
+            "0.00597339, 0.00638725, 0.00646309, 0.00651757, 0.00655505, 0.00657994, 0.00659557", \
+            "0.00577078, 0.00612068, 0.00620754, 0.00627875, 0.00633122, 0.00636657, 0.00638869", \
+            "0.00575637, 0.00603812, 0.00612744, 0.00620906, 0.00627519, 0.0063227, 0.00635375", \
+            "0.00595258, 0.00613017, 0.00621329, 0.00629827, 0.00637556, 0.00643689, 0.00647999", \
+            "0.00662755, 0.00665506, 0.006719, 0.00679595, 0.00687521, 0.00694691, 0.00700338", \
+            "0.00832684, 0.00813187, 0.00782605, 0.00786733, 0.00792432, 0.00798566, 0.0080405", \
+            "0.0122146, 0.01166, 0.0113995, 0.0113835, 0.0114, 0.0114389, 0.0114871" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0113226, 0.0117331, 0.011814, 0.011876, 0.0119229, 0.0119588, 0.0119875", \
-            "0.0110975, 0.0114625, 0.011551, 0.011623, 0.0116784, 0.0117203, 0.0117529", \
-            "0.0111138, 0.0114139, 0.0115078, 0.0115907, 0.0116575, 0.0117085, 0.0117475", \
-            "0.0113667, 0.0115505, 0.0116411, 0.01173, 0.011808, 0.0118701, 0.0119177", \
-            "0.0121076, 0.012117, 0.0121904, 0.0122741, 0.0123562, 0.0124277, 0.0124853", \
-            "0.0138714, 0.0136195, 0.0136574, 0.0137196, 0.0137939, 0.0138672, 0.0139314", \
-            "0.0177983, 0.0171434, 0.0171213, 0.0171379, 0.017184, 0.0172449, 0.0173077" \
+            "0.0113226, 0.0115641, 0.0116271, 0.0116699, 0.0116975, 0.0117146, 0.011725", \
+            "0.0110975, 0.0112815, 0.0113565, 0.0114127, 0.0114512, 0.0114759, 0.0114913", \
+            "0.0111138, 0.0112505, 0.0113321, 0.0114001, 0.0114503, 0.0114841, 0.0115058", \
+            "0.0113667, 0.0114179, 0.0114957, 0.0115697, 0.0116307, 0.0116751, 0.0117049", \
+            "0.0121076, 0.012032, 0.0120902, 0.0121572, 0.0122216, 0.0122744, 0.0123134", \
+            "0.0138714, 0.0136097, 0.0136251, 0.0136655, 0.0137185, 0.013771, 0.0138152", \
+            "0.0177983, 0.0172435, 0.0171833, 0.0171653, 0.0171804, 0.0172139, 0.0172526" \
           );
         }
       }
@@ -413,26 +413,26 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.066729, 0.221089, 0.32757, 0.503519, 0.797953, 1.28829, 2.10503", \
-            "0.0936594, 0.248667, 0.355643, 0.532023, 0.826781, 1.31735, 2.13424", \
-            "0.115315, 0.273062, 0.380172, 0.556766, 0.851747, 1.34249, 2.15952", \
-            "0.144996, 0.3218, 0.42886, 0.605606, 0.900842, 1.39186, 2.20911", \
-            "0.182219, 0.410398, 0.526654, 0.703753, 0.999177, 1.49048, 2.30804", \
-            "0.228546, 0.538906, 0.686481, 0.893122, 1.19658, 1.68822, 2.50606", \
-            "0.292769, 0.715119, 0.913323, 1.1822, 1.55513, 2.08457, 2.9035" \
+            "0.0755811, 0.232409, 0.339245, 0.515339, 0.809704, 1.29994, 2.11671", \
+            "0.101155, 0.259159, 0.366643, 0.543309, 0.838114, 1.32864, 2.1456", \
+            "0.128359, 0.286725, 0.394282, 0.571153, 0.866199, 1.35694, 2.17405", \
+            "0.167511, 0.344107, 0.451186, 0.627874, 0.922979, 1.41389, 2.23118", \
+            "0.219965, 0.455963, 0.568421, 0.743992, 1.03832, 1.52888, 2.34608", \
+            "0.289858, 0.613439, 0.769361, 0.977663, 1.27303, 1.76162, 2.57753", \
+            "0.384536, 0.819865, 1.03588, 1.32754, 1.71726, 2.23451, 3.04625" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0633975, 0.277082, 0.42542, 0.670595, 1.08096, 1.76473, 2.9042", \
-            "0.0642615, 0.276867, 0.425299, 0.670527, 1.08092, 1.76471, 2.90419", \
-            "0.0742296, 0.276448, 0.425091, 0.670416, 1.08086, 1.76468, 2.90417", \
-            "0.0949474, 0.284104, 0.426073, 0.670083, 1.08071, 1.7646, 2.90413", \
-            "0.133549, 0.326399, 0.453052, 0.67964, 1.08026, 1.76439, 2.90403", \
-            "0.203042, 0.42645, 0.552312, 0.752175, 1.11695, 1.76939, 2.90375", \
-            "0.311199, 0.593429, 0.740748, 0.95761, 1.29178, 1.87503, 2.93426" \
+            "0.0668311, 0.280751, 0.429207, 0.674526, 1.08506, 1.76905, 2.90875", \
+            "0.068836, 0.280698, 0.429145, 0.674444, 1.08496, 1.76891, 2.90858", \
+            "0.0827684, 0.280693, 0.429138, 0.674441, 1.08495, 1.76889, 2.90855", \
+            "0.114209, 0.290124, 0.430019, 0.674435, 1.08494, 1.76888, 2.90854", \
+            "0.16131, 0.347133, 0.465717, 0.684773, 1.08494, 1.76888, 2.90854", \
+            "0.230842, 0.481952, 0.599893, 0.782911, 1.12918, 1.77192, 2.90852", \
+            "0.336888, 0.684519, 0.846238, 1.06225, 1.36616, 1.91072, 2.93852" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
@@ -468,13 +468,13 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00942892, 0.0095977, 0.00939157, 0.00874313, 0.00722088, 0.0042133, -0.00121035", \
-            "0.00909344, 0.00940721, 0.009296, 0.00875681, 0.00734336, 0.0044287, -0.000925005", \
-            "0.00902307, 0.00929391, 0.00923375, 0.00878071, 0.00747078, 0.00465235, -0.00062529", \
-            "0.0090277, 0.00919064, 0.00917395, 0.00884212, 0.0077115, 0.00508061, -3.89111e-05", \
-            "0.00932379, 0.00923593, 0.00921761, 0.009008, 0.00814479, 0.00585416, 0.00105583", \
-            "0.0105878, 0.00983638, 0.00969091, 0.0094946, 0.00891297, 0.00715487, 0.00297581", \
-            "0.0141016, 0.0120743, 0.0115373, 0.0110236, 0.0104363, 0.00922287, 0.00605493" \
+            "0.0107376, 0.0109551, 0.0107923, 0.010195, 0.0087239, 0.00576384, 0.000384517", \
+            "0.0103376, 0.0107374, 0.0106833, 0.01021, 0.00886034, 0.00600075, 0.000694577", \
+            "0.0103279, 0.0106226, 0.0106104, 0.0102191, 0.00897073, 0.0062062, 0.00097438", \
+            "0.0105421, 0.0105896, 0.0105828, 0.0102812, 0.00919001, 0.00659671, 0.00151104", \
+            "0.0112166, 0.0108771, 0.0107956, 0.0105404, 0.00964664, 0.00733628, 0.00252837", \
+            "0.0128633, 0.011946, 0.0116751, 0.0113375, 0.0106043, 0.00869643, 0.00438804", \
+            "0.0165407, 0.0147797, 0.0141514, 0.0134748, 0.0126504, 0.0111209, 0.00759696" \
           );
         }
         fall_power (hitmr_power_7x7) {
@@ -499,37 +499,37 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0735818, 0.227363, 0.333711, 0.509419, 0.803484, 1.29349, 2.11008", \
+            "0.0738374, 0.228615, 0.335177, 0.511077, 0.805313, 1.29546, 2.11219", \
             "0.101758, 0.256079, 0.362593, 0.538436, 0.832604, 1.32267, 2.13931", \
             "0.124993, 0.281144, 0.387743, 0.563678, 0.857925, 1.34806, 2.16474", \
             "0.158378, 0.330407, 0.437157, 0.613235, 0.907616, 1.39786, 2.21462", \
-            "0.201699, 0.421131, 0.535564, 0.712127, 1.00675, 1.49717, 2.31406", \
-            "0.257021, 0.553648, 0.698874, 0.903518, 1.20494, 1.69579, 2.51283", \
-            "0.335134, 0.736765, 0.930986, 1.19657, 1.56694, 2.09313, 2.9112" \
+            "0.201854, 0.421131, 0.535564, 0.712127, 1.00675, 1.49717, 2.31406", \
+            "0.264696, 0.554487, 0.698874, 0.903518, 1.20494, 1.69579, 2.51283", \
+            "0.350685, 0.742586, 0.93457, 1.19836, 1.5675, 2.09313, 2.9112" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.062727, 0.276084, 0.424366, 0.66949, 1.07981, 1.76356, 2.90302", \
+            "0.0667873, 0.280728, 0.429189, 0.674511, 1.08505, 1.76904, 2.90875", \
             "0.0638895, 0.276083, 0.424365, 0.66949, 1.07981, 1.76356, 2.90302", \
             "0.0722251, 0.276087, 0.424365, 0.669492, 1.07981, 1.76356, 2.90302", \
             "0.0944196, 0.283318, 0.425674, 0.669493, 1.07982, 1.76357, 2.90302", \
-            "0.135871, 0.323663, 0.45164, 0.678919, 1.0799, 1.76357, 2.90303", \
-            "0.20526, 0.424142, 0.548958, 0.749923, 1.11582, 1.76884, 2.90303", \
-            "0.308842, 0.591508, 0.738179, 0.954368, 1.28826, 1.87334, 2.93346" \
+            "0.141547, 0.323663, 0.45164, 0.678919, 1.0799, 1.76357, 2.90303", \
+            "0.206439, 0.42959, 0.548958, 0.749923, 1.11582, 1.76884, 2.90303", \
+            "0.303836, 0.594159, 0.742289, 0.959561, 1.29409, 1.87334, 2.93346" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0476836, 0.140871, 0.204607, 0.309695, 0.485364, 0.777901, 1.26526", \
-            "0.0764405, 0.170233, 0.234043, 0.339177, 0.51487, 0.80741, 1.29476", \
-            "0.0991781, 0.198598, 0.262507, 0.367715, 0.543458, 0.83603, 1.3234", \
-            "0.132578, 0.254618, 0.319469, 0.424883, 0.600759, 0.893415, 1.38083", \
-            "0.177221, 0.345689, 0.425948, 0.539022, 0.715411, 1.00832, 1.49588", \
+            "0.0481417, 0.140871, 0.204607, 0.309695, 0.485364, 0.777901, 1.26526", \
+            "0.0782494, 0.170887, 0.234456, 0.339383, 0.514901, 0.80741, 1.29476", \
+            "0.100972, 0.199443, 0.263104, 0.368101, 0.543673, 0.836106, 1.3234", \
+            "0.133605, 0.255453, 0.320118, 0.425327, 0.601035, 0.893561, 1.38088", \
+            "0.177221, 0.345885, 0.426287, 0.539399, 0.715645, 1.00845, 1.49592", \
             "0.23431, 0.476423, 0.586978, 0.735041, 0.939724, 1.23747, 1.72559", \
             "0.307387, 0.652751, 0.811949, 1.02089, 1.29721, 1.66757, 2.18362" \
           );
@@ -538,12 +538,12 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0386281, 0.160368, 0.244947, 0.384737, 0.618691, 1.00847, 1.65795", \
-            "0.0424327, 0.160349, 0.244913, 0.384688, 0.618621, 1.00838, 1.65783", \
-            "0.053667, 0.162033, 0.244939, 0.384689, 0.618617, 1.00837, 1.65782", \
-            "0.0762367, 0.177748, 0.25291, 0.385964, 0.618621, 1.00837, 1.65781", \
-            "0.116866, 0.22967, 0.295199, 0.411737, 0.626578, 1.00838, 1.65782", \
-            "0.183348, 0.328718, 0.402067, 0.512363, 0.695654, 1.03895, 1.66035", \
+            "0.0353086, 0.160368, 0.244947, 0.384737, 0.618691, 1.00847, 1.65795", \
+            "0.0386637, 0.156822, 0.241314, 0.380994, 0.614814, 1.00838, 1.65783", \
+            "0.0491746, 0.158263, 0.241321, 0.380995, 0.614818, 1.00445, 1.65782", \
+            "0.0707838, 0.173491, 0.248869, 0.382114, 0.614821, 1.00445, 1.65376", \
+            "0.116866, 0.224864, 0.290684, 0.407432, 0.622492, 1.00445, 1.65377", \
+            "0.183348, 0.328718, 0.402067, 0.512363, 0.695654, 1.03462, 1.66035", \
             "0.285219, 0.4948, 0.58918, 0.719633, 0.911066, 1.20853, 1.75356" \
           );
         }
@@ -554,25 +554,25 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0109021, 0.0109065, 0.01071, 0.010087, 0.00859656, 0.00561949, 0.000222515", \
+            "0.0112059, 0.0112221, 0.0110363, 0.0104273, 0.0089529, 0.00599376, 0.000616707", \
             "0.0107682, 0.010848, 0.0107026, 0.0101529, 0.00874591, 0.00584517, 0.000507939", \
             "0.0107371, 0.0108196, 0.0107112, 0.010229, 0.00890791, 0.00609074, 0.000820879", \
             "0.0107544, 0.0108047, 0.0107406, 0.0103669, 0.00920667, 0.00655906, 0.00143335", \
-            "0.0110207, 0.0109102, 0.0108622, 0.0106169, 0.0097175, 0.00739474, 0.00257321", \
-            "0.012195, 0.0115378, 0.0113824, 0.0111676, 0.0105605, 0.00877143, 0.00455851", \
-            "0.0154981, 0.0137994, 0.0132699, 0.0127474, 0.0121436, 0.0109088, 0.00771244" \
+            "0.0114939, 0.0109102, 0.0108622, 0.0106169, 0.0097175, 0.00739474, 0.00257321", \
+            "0.0128619, 0.0120935, 0.0113824, 0.0111676, 0.0105605, 0.00877143, 0.00455851", \
+            "0.0162255, 0.014532, 0.0139655, 0.0133896, 0.0127274, 0.0109088, 0.00771244" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000927431, 0.000977368, 0.000992604, 0.00101034, 0.00103009, 0.00105138, 0.00107357", \
-            "0.000741111, 0.000850817, 0.000877452, 0.000902803, 0.000927771, 0.000952351, 0.000976799", \
-            "0.000698774, 0.000810094, 0.00084237, 0.000873594, 0.000902559, 0.000929768, 0.000955888", \
-            "0.0007508, 0.000800031, 0.000827114, 0.000855863, 0.000885642, 0.000913742, 0.000940201", \
-            "0.00113496, 0.000958028, 0.000936673, 0.000928011, 0.000928488, 0.000937676, 0.000951551", \
-            "0.00244397, 0.00169481, 0.00151351, 0.00135702, 0.00123337, 0.00114336, 0.00108552", \
+            "0.000147146, 0.000977368, 0.000992604, 0.00101034, 0.00103009, 0.00105138, 0.00107357", \
+            "2.17234e-05, 0.000126758, 0.000146951, 0.000163989, 0.000177878, 0.000952351, 0.000976799", \
+            "-1.29762e-05, 9.6303e-05, 0.000123286, 0.000146535, 0.000166273, 0.000181547, 0.000955888", \
+            "1.85363e-05, 7.96294e-05, 0.000106035, 0.00013205, 0.000154726, 0.000174045, 0.000189069", \
+            "0.00113496, 0.000196976, 0.000186264, 0.000183719, 0.000187733, 0.000194129, 0.0002018", \
+            "0.00244397, 0.00169481, 0.00151351, 0.00135702, 0.00123337, 0.000374655, 0.00108552", \
             "0.00575717, 0.00402653, 0.00346627, 0.00291745, 0.00242144, 0.00200964, 0.00168957" \
           );
         }
@@ -611,26 +611,26 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0368933, 0.129085, 0.192697, 0.29779, 0.473658, 0.766638, 1.25467", \
-            "0.0653836, 0.159838, 0.223622, 0.328857, 0.504827, 0.797876, 1.28596", \
-            "0.0847434, 0.190697, 0.254454, 0.359704, 0.535706, 0.828782, 1.31688", \
-            "0.11115, 0.252517, 0.317014, 0.422045, 0.597932, 0.890958, 1.37904", \
-            "0.145375, 0.346723, 0.434193, 0.54834, 0.723538, 1.01612, 1.50392", \
-            "0.187541, 0.472752, 0.598958, 0.762166, 0.974198, 1.26817, 1.75475", \
-            "0.236041, 0.634721, 0.81532, 1.05131, 1.35756, 1.74949, 2.26071" \
+            "0.0414744, 0.134038, 0.1976, 0.302516, 0.478025, 0.770418, 1.25765", \
+            "0.0712391, 0.164814, 0.228537, 0.333588, 0.509197, 0.801659, 1.28894", \
+            "0.0930323, 0.195666, 0.259369, 0.364434, 0.540076, 0.832565, 1.31986", \
+            "0.12301, 0.257874, 0.321905, 0.426769, 0.602299, 0.89474, 1.38202", \
+            "0.161936, 0.354215, 0.440065, 0.553012, 0.727888, 1.01989, 1.5069", \
+            "0.20979, 0.483042, 0.606964, 0.768235, 0.978716, 1.27192, 1.75772", \
+            "0.263883, 0.64795, 0.825651, 1.05909, 1.36322, 1.7535, 2.26364" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0390635, 0.160088, 0.244433, 0.383973, 0.617654, 1.00715, 1.65633", \
-            "0.0496533, 0.160089, 0.24444, 0.383973, 0.617654, 1.00715, 1.65633", \
-            "0.0686793, 0.163152, 0.244423, 0.383981, 0.617661, 1.00715, 1.65632", \
-            "0.100212, 0.187791, 0.256663, 0.385535, 0.617667, 1.00716, 1.65633", \
-            "0.150408, 0.261183, 0.317533, 0.422469, 0.627792, 1.00717, 1.65635", \
-            "0.230052, 0.386852, 0.460568, 0.561245, 0.723575, 1.04676, 1.658", \
-            "0.358484, 0.583917, 0.689093, 0.82785, 1.01361, 1.27727, 1.78173" \
+            "0.0353027, 0.156822, 0.241312, 0.380992, 0.614813, 1.00444, 1.65376", \
+            "0.0433932, 0.15682, 0.241315, 0.380995, 0.614814, 1.00444, 1.65376", \
+            "0.0602157, 0.159276, 0.241305, 0.380997, 0.614818, 1.00445, 1.65376", \
+            "0.0881872, 0.182557, 0.252516, 0.382278, 0.614821, 1.00445, 1.65376", \
+            "0.132855, 0.253938, 0.311822, 0.418001, 0.624369, 1.00446, 1.65377", \
+            "0.204149, 0.376385, 0.452441, 0.555, 0.718774, 1.04314, 1.65529", \
+            "0.320035, 0.568595, 0.677274, 0.818833, 1.00679, 1.27209, 1.77786" \
           );
         }
       }
@@ -653,13 +653,13 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00119068, 0.00135879, 0.00137505, 0.0013857, 0.00139255, 0.00139678, 0.00139937", \
-            "0.000971932, 0.00126197, 0.00131633, 0.00135709, 0.00138536, 0.00140387, 0.00141557", \
-            "0.000993011, 0.00120384, 0.0012686, 0.00132232, 0.00136298, 0.00139075, 0.00140875", \
-            "0.00122831, 0.001204, 0.00124847, 0.00129804, 0.00134216, 0.00137626, 0.00139984", \
-            "0.00194082, 0.00146985, 0.00141613, 0.00139487, 0.00139557, 0.00140551, 0.00141647", \
-            "0.00368161, 0.00247652, 0.00219401, 0.00195709, 0.00177903, 0.00165773, 0.00157859", \
-            "0.00758897, 0.00524809, 0.00454347, 0.00385179, 0.00322243, 0.00270163, 0.00230213" \
+            "0.00168579, 0.00183083, 0.00185035, 0.00186571, 0.00187825, 0.001889, 0.00189861", \
+            "0.00147676, 0.00174007, 0.00179478, 0.00183869, 0.00187194, 0.00189654, 0.00191504", \
+            "0.00147494, 0.00168384, 0.00174863, 0.00180488, 0.00185033, 0.00188378, 0.00190848", \
+            "0.0016731, 0.0016822, 0.00172885, 0.00178154, 0.00183001, 0.00187006, 0.00190001", \
+            "0.00233486, 0.00193751, 0.00189238, 0.00187742, 0.00188363, 0.00189942, 0.0019171", \
+            "0.00401893, 0.00292181, 0.00265706, 0.00243322, 0.00226506, 0.00215111, 0.00207905", \
+            "0.00787379, 0.00565622, 0.00498046, 0.00431205, 0.00369985, 0.00319174, 0.00280121" \
           );
         }
       }

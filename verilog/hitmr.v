@@ -12,9 +12,9 @@ module hitmr_maj3_1 (X, A, B, C);
   assign X = A&B | B&C | C&A;
 
   specify
-    (A => X) = (0.195, 0.212);
-    (B => X) = (0.193, 0.213);
-    (C => X) = (0.186, 0.202);
+    (A => X) = (0.195, 0.214);
+    (B => X) = (0.194, 0.213);
+    (C => X) = (0.186, 0.204);
   endspecify
 endmodule
 `endcelldefine
@@ -29,9 +29,9 @@ module hitmr_nmaj3_1 (Y, A, B, C);
   assign Y = ~(A&B | B&C | C&A);
 
   specify
-    (A => Y) = (0.249, 0.173);
-    (B => Y) = (0.256, 0.170);
-    (C => Y) = (0.246, 0.160);
+    (A => Y) = (0.259, 0.173);
+    (B => Y) = (0.256, 0.171);
+    (C => Y) = (0.246, 0.165);
   endspecify
 endmodule
 `endcelldefine
