@@ -122,4 +122,4 @@ In the CI run of commit 1d2e4c1 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a
    * - signoff run, with 202 hysteresis runs, the voters' arcs, two faults and the routed check
      - 99 s
 
-The voters add 12 arcs a corner to the characterisation. The hysteresis bench now runs at trtol = 0.01, which takes about 10% more time points a run (Monte Carlo page, Integration settings of the hysteresis bench). These costs were not measured under ``taskset -c 0,1``, which is still to be done for the voters.
+The voters add 24 arc runs a corner to the characterisation, since each of their 12 arcs is simulated from both of its side states. The hysteresis bench now runs at trtol = 0.01, which takes about 10% more time points a run (Monte Carlo page, Integration settings of the hysteresis bench). These costs were not measured under ``taskset -c 0,1``, which is still to be done for the voters.
