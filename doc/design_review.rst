@@ -51,7 +51,7 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - With one voter input stuck, most delay measures of the vote bench find no crossing, and the run is voided instead of failed.
      - medium
      - correct is computed from level samples after each settle time, which always exist. The delay measures are listed in may_fail, and the worst delay is taken over the changes that switched.
-     - Open. Covered by the fault voter_input_stuck on spec:maj3_1_votes once hitmr_maj3_1 and its vote bench are built.
+     - benches/vote_maj3_1.sp and benches/vote_nmaj3_1.sp sample the output after each of the 24 single-input changes and list the crossing measure in may_fail. The fault voter_input_stuck (input C of hitmr_maj3_1 tied to VSS inside the cell) fails spec:maj3_1_votes with correct = 0 at both corners and no void run, in ``signoff run signoff/hitmr.toml --only faults`` at commit 9d93022 of the bench branch (the same files as 1a47612). tests/test_vote.py holds the bench's worst delay to the slowest of twelve single-edge runs of the extracted hitmr_maj3_1 within 3%.
    * - 9
      - A half's channel holds only a few Metal1 tracks, and widening the cell adds none, so a retry loop that only widens returns the same failing order.
      - medium
