@@ -89,11 +89,11 @@ hitmr_nmaj3_1 is the ten-transistor mirror majority gate: the NMOS network (A an
    * - hitmr_maj3_1
      - X = A&B | B&C | C&A
      - A, B, C, X, VDD, VSS
-     - layout and views; Liberty, the vote bench and the block to come
+     - layout, views, Liberty at both corners and the vote bench; the block to come
    * - hitmr_nmaj3_1
      - Y = !(A&B | B&C | C&A)
      - A, B, C, Y, VDD, VSS
-     - layout and views; Liberty, the vote bench and the block to come
+     - layout, views, Liberty at both corners and the vote bench; the block to come
    * - hitmr_tmrdfpq_1
      - three flip-flops on rising CLK, voted Q
      - CLK, D, Q, VDD, VSS
