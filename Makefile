@@ -41,8 +41,9 @@ test: $(ENVIRONMENT)
 # the block of flow/block through the stock flow on 2 threads, then again with two Schmitt buffers
 # fixed under TopMetal1 stripes, each run checked for hitmr instances kept on VSS-bottom double rows
 block: $(ENVIRONMENT)
-	@test -f build/gds/hitmr_stbuf_1.gds -a -f build/lib/hitmr_typ_1p20V_25C.lib || \
-	  { echo "make block: the library is not built, run make library first"; exit 2; }
+	@for view in build/gds/hitmr_stbuf_1.gds build/gds/hitmr_maj3_1.gds build/gds/hitmr_nmaj3_1.gds \
+	  build/lib/hitmr_typ_1p20V_25C.lib build/lef/hitmr.lef; do test -f $$view || \
+	  { echo "make block: no $$view, run make library first"; exit 2; }; done
 	@set -e; for variant in block block_stripe; do \
 	  work=$(CURDIR)/build/$$variant; results=$$work/results/ihp-sg13g2/tmr_bank/base; \
 	  case $$variant in block_stripe) stripe=1 ;; *) stripe=0 ;; esac; \

@@ -173,7 +173,7 @@ The Schmitt thresholds page compares the hand forms with the extracted sweeps, t
 Block
 -----
 
-flow/block holds tmr_bank, an 8-bit register bank with three copies of kit flip-flops, a majority vote of each bit, and hitmr_stbuf_1 on every data input and on the enable (nine instances). ``make block`` runs it through OpenROAD-flow-scripts on the ihp-sg13g2 platform with the stock power grid, into build/block, and then a second time into build/block_stripe with two of the buffers fixed under TopMetal1 stripes.
+flow/block holds tmr_bank, an 8-bit register bank with three copies of kit flip-flops (sg13g2_dfrbp_1) and hitmr_stbuf_1 on every data input and on the enable (nine instances). hitmr_maj3_1 votes each bit of the output (eight instances). Each copy reloads through a feedback voter of its own, so that an upset voter corrupts only one copy. The feedback voter is hitmr_nmaj3_1 over the three flops' inverted outputs (24 instances), which gives the true vote without an inverter because the majority function is self-dual. The block therefore places and routes every row cell of the library. ``make block`` runs it through OpenROAD-flow-scripts on the ihp-sg13g2 platform with the stock power grid, into build/block, and then a second time into build/block_stripe with two of the buffers fixed under TopMetal1 stripes.
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,8 @@ export ADDITIONAL_SLOW_LIBS = $(REPOSITORY)/build/lib/hitmr_slow_1p08V_125C.lib
 # The fast corner is not characterised, so no fast Liberty is added. The platform sets no
 # CORNERS and the flow then reads only the typical Liberty, so FAST_LIB_FILES is never read.
 export ADDITIONAL_FAST_LIBS =
-export ADDITIONAL_GDS = $(REPOSITORY)/build/gds/hitmr_stbuf_1.gds
+export ADDITIONAL_GDS = $(REPOSITORY)/build/gds/hitmr_stbuf_1.gds \
+  $(REPOSITORY)/build/gds/hitmr_maj3_1.gds $(REPOSITORY)/build/gds/hitmr_nmaj3_1.gds
 
 # The resizer must never pick a hitmr cell of its own, and must never touch the placed ones.
 export DONT_USE_CELLS += hitmr_*
