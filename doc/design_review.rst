@@ -66,7 +66,7 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - Double-height cells on CoreSite rows are placed on rows whose lower rail is VDD. In the stock ihp-sg13g2 flow, 5 of 8 stand-in instances landed on such rows, which shorts VSS to VDD.
      - high
      - The library's LEF defines its own double site, and every cell uses it. The block names the site in ADDITIONAL_SITES, and library.abuts names the kit cells for the abutment check.
-     - lef/hitmr.lef defines the site hitmr_dbl and every cell uses it (tests/test_layout.py::test_abstract_uses_the_double_site). In the CI run of commit c9c9e9a, the lef check passed and the abutment check laid hitmr_stbuf_1 beside sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1 without a violation. The block names hitmr_dbl in ADDITIONAL_SITES, and ``make block`` checks with hitmr.blockcheck and flow/block/check_rows.tcl that all nine hitmr instances sit on hitmr_dbl rows that start on VSS rails. The routed check passes on both placements in every CI run.
+     - lef/hitmr.lef defines the site hitmr_dbl and every cell uses it (tests/test_layout.py::test_abstract_uses_the_double_site). In the CI run of commit c9c9e9a, the lef check passed and the abutment check laid hitmr_stbuf_1 beside sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1 without a violation. The block names hitmr_dbl in ADDITIONAL_SITES, and ``make block`` checks with hitmr.blockcheck and flow/block/check_rows.tcl that all 41 hitmr instances (nine hitmr_stbuf_1, eight hitmr_maj3_1 and 24 hitmr_nmaj3_1) sit on hitmr_dbl rows that start on VSS rails, as in the make block run of commit fafdd58. The routed check passes on both placements in every CI run.
 
 Second round: the generator's second form
 -----------------------------------------
