@@ -299,7 +299,8 @@ def characterise_cell(circuit, corner_name, corner, netlist=None, runs=RUNS, wor
         output = spice.run(deck, folder)
         return job, folder, output
 
-    count = workers or min(os.cpu_count() or 1, len(jobs))
+    # the cores this process may use, so that taskset and CI limits hold
+    count = workers or min(len(os.sched_getaffinity(0)), len(jobs))
     with ThreadPoolExecutor(max_workers=count) as pool:
         done = list(pool.map(work, jobs))
 
