@@ -141,11 +141,12 @@ def main(argv=None):
     study.add_argument("rest", nargs=argparse.REMAINDER)
     report = sub.add_parser("montecarlo", help="the Monte Carlo report into doc/montecarlo.rst")
     report.add_argument("rest", nargs=argparse.REMAINDER)
-    comparison = sub.add_parser("kitcompare", help="hitmr_stbuf_1 beside sg13g2_buf_1 into doc/kit_comparison.rst")
+    comparison = sub.add_parser("kitcompare", help="hitmr_stbuf_1 beside sg13g2_buf_1, and the voters beside their "
+                                                   "kit compositions, into doc/kit_comparison.rst")
     comparison.add_argument("rest", nargs=argparse.REMAINDER)
     args = parser.parse_args(argv)
     if args.command == "kitcompare":
-        return kitcompare.main(args.rest)
+        return kitcompare.main(args.rest, launcher=("hitmr.cli", "kitcompare"))
     if args.command == "schmitt":
         from hitmr import schmitt
         return schmitt.main(args.rest)

@@ -73,6 +73,7 @@ class Check:
     expected: float
     other: float
     simulated: float
+    tolerance: float = TOLERANCE
 
     @property
     def error(self):
@@ -80,7 +81,7 @@ class Check:
 
     @property
     def margin(self):
-        return TOLERANCE * self.expected
+        return self.tolerance * self.expected
 
     @property
     def passed(self):
@@ -157,15 +158,16 @@ def output_widths(text, cell, source):
 
 # measurements
 
-def edge_figures(times, vin, vout, supply, vdd, load, edge, leakage=None):
-    """Delay and transition in ns and energy in fJ of one edge; load in pF, leakage current in A.
+def edge_figures(times, vin, vout, supply, vdd, load, edge, leakage=None, input_edge=None):
+    """Delay and transition in ns and energy in fJ of one output edge; load in pF, leakage current in A.
 
-    The leakage is that of the settled input state, the run's first sample unless given.
+    The leakage is that of the settled input state, the run's first sample unless given. The input moves the
+    same way as the output unless input_edge is given.
     """
     target = vdd if edge == "rise" else 0.0
     if abs(vout[-1] - target) > SETTLED * vdd:
-        raise characterise.MeasureError(f"X ends at {vout[-1]:.3f} V, short of its {edge} to {target:g} V")
-    start = characterise.crossing(times, vin, 0.5 * vdd, edge)
+        raise characterise.MeasureError(f"the output ends at {vout[-1]:.3f} V, short of its {edge} to {target:g} V")
+    start = characterise.crossing(times, vin, 0.5 * vdd, input_edge or edge)
     end = characterise.crossing(times, vout, 0.5 * vdd, edge, after=start)
     delay = (end - start) * 1e9
     transition = characterise.transition(times, vout, vdd, edge) * 1e9
@@ -312,16 +314,18 @@ def simulate(cell, netlist, corner, runs=RUNS):
 
 # Liberty check
 
-def liberty_check(text, simulated, source, cell=KIT, edge=CHECK_EDGE, slew=SLEW, load=CHECK_LOAD):
-    """A Liberty delay of X from A against the simulated one, with the other edge's delay at the same point."""
+def liberty_check(text, simulated, source, cell=KIT, edge=CHECK_EDGE, slew=SLEW, load=CHECK_LOAD, pin="X",
+                  related="A", tolerance=TOLERANCE):
+    """A Liberty delay of pin from related against the simulated one, with the other edge's delay at the same
+    point."""
     names = [f"cell_{edge}", f"cell_{'fall' if edge == 'rise' else 'rise'}"]
-    values = [liberty.lookup(liberty.read_table(text, cell, "X", "A", name, source), slew, load,
+    values = [liberty.lookup(liberty.read_table(text, cell, pin, related, name, source), slew, load,
                              f"{source}: {cell} {name}")
               for name in names]
-    check = Check(*names, slew, load, *values, simulated)
+    check = Check(*names, slew, load, *values, simulated, tolerance)
     if abs(check.expected - check.other) <= 2 * check.margin:
         raise CompareError(f"{cell}: {check.table} {check.expected:.4g} ns and {check.other_table} "
-                           f"{check.other:.4g} ns lie within twice the tolerance of {TOLERANCE:.0%}, "
+                           f"{check.other:.4g} ns lie within twice the tolerance of {tolerance:.0%}, "
                            "so the point cannot tell the edges apart")
     return check
 
@@ -458,39 +462,10 @@ def findings(hitmr, kit):
             "which this comparison holds at one value.")
 
 
-def document(corner_name, corner, results, check, stated, command, version):
+def document(corner_name, corner, results, check, stated, command, version, voters=()):
+    """The page; voters is the voters' part as lines, placed before the run."""
     hitmr, kit = results[HITMR], results[KIT]
-    head, changed = version
-    ramp = characterise.ramp_of(SLEW)
-    loads = f"{', '.join(f'{load:g}' for load in LOADS[:-1])} or {LOADS[-1]:g} pF"
-    lines = ["Kit comparison", "==============", "", "Design", "------", "",
-             f"{HITMR} is the library's Schmitt-filtered buffer (X = A), double height. "
-             f"{KIT} is the kit's buffer of the same function, single height. "
-             f"This page sets the two side by side in one bench, to show what {HITMR} costs against the kit's "
-             "plain buffer in area, speed, energy, leakage and input load.", "",
-             "Bench", "-----", "",
-             f"Both cells are simulated at {corner_name} ({corner['process']}, {corner['vdd']:g} V, "
-             f"{corner['temp']:g} C) with the kit's models. Both netlists are extracted by ``signoff extract`` "
-             f"from the layouts, {HITMR} from the library's generated layout and {KIT} from the kit's own layout. "
-             f"The input A is a straight ramp whose 20 to 80% time is {SLEW:g} ns, so its full swing takes "
-             f"{ramp:.4g} ns. X drives a capacitor of {loads}. "
-             "The slew and the loads are points of the kit's Liberty grid. "
-             f"The input edge starts at {characterise.EDGE_START:g} ns. Each delay run lasts until {TAIL:g} ns "
-             f"plus {TAIL_PER_LOAD:g} ns per pF of load after the ramp's end, and each input charge run until "
-             f"{TAIL:g} ns plus two ramp times after it, with time steps of at most {STEP * 1000:g} ps. "
-             "Each cell has one ngspice run with every edge, load and input state in it. "
-             "The figures follow the conventions of the kit's Liberty, as in the table below.", ""]
-    lines += table(["figure", "definition"], [
-        ["area", "width times height of the macro in its LEF (the library's LEF and the kit's)"],
-        ["output width", "total width of the devices whose drain or source is X, from the extracted netlist"],
-        ["delay", "input at 50% of VDD to output at 50%"],
-        ["transition", "output from 20% to 80% of VDD"],
-        ["energy", "energy drawn from VDD over the run of one edge, less the leakage over the same time and, on "
-                   "a rising output, less the load's C VDD^2, and the sum over a rise and a fall"],
-        ["leakage", "power from every source with A held low or high, and the mean of the two states"],
-        ["input capacitance", f"input charge over the swing on a rising and on a falling input at {SLEW:g} ns, "
-                              "with X unloaded, and the mean of the two"],
-    ])
+    lines = design_and_bench(corner_name, corner)
     lines += ["Results", "-------", "",
               f"The ratio is the {HITMR} figure over the {KIT} figure. A load is given for the figures that "
               "depend on it.", ""]
@@ -517,59 +492,89 @@ def document(corner_name, corner, results, check, stated, command, version):
     lines += table(["cell", "time since the rise (ns)", "delay, X fall (ns)", "change", "energy, X fall (fJ)",
                     "change"], recovery_rows([hitmr, kit]))
     lines += [recovery_finding(hitmr, kit), ""]
-    lines += ["Liberty check", "-------------", "",
-              f"The simulated {check.table} of {KIT} (pin X related to A) is compared with the kit's Liberty at "
-              f"{corner_name}, at the grid point of {check.slew:g} ns and {check.load:g} pF. The check passes when "
-              f"the simulated value lies within {TOLERANCE:.0%} of the table value ({check.margin:.4f} ns) and "
-              f"further than that from {check.other_table} at the same point. The point is chosen where "
-              f"{check.other_table} differs from {check.table} by "
-              f"{abs(check.other - check.expected) / check.expected:.0%}, more than twice the tolerance, "
-              "so a swapped edge fails the check as well as a factor of 2.", ""]
-    lines += table(["table", "slew (ns)", "load (pF)", "Liberty (ns)", "simulated (ns)", "error",
-                    f"{check.other_table} (ns)", f"simulated less {check.other_table} (ns)", "result"],
-                   [[check.table, f"{check.slew:g}", f"{check.load:g}", f"{check.expected:.4f}",
-                     f"{check.simulated:.4f}", f"{100 * check.error:+.1f}%", f"{check.other:.4f}",
-                     f"{check.simulated - check.other:+.4f}", "pass" if check.passed else "fail"]])
+    lines += check_part(corner_name, check)
     lines += ["Findings", "--------", "", findings(hitmr, kit), ""]
+    lines += list(voters)
+    head, changed = version
     state = f"at commit {head}"
     if changed:
         state += f", with uncommitted changes to {', '.join(changed)}"
     lines += ["Run", "---", "",
               f"Every figure on this page was made by ``{command}`` {state}. "
-              f"The command extracts both netlists on every run, and the runs are kept in {RUNS}/CELL.", ""]
+              f"The command extracts every netlist on every run, and the runs are kept in {RUNS}/NAME.", ""]
     return "\n".join(lines)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="python -m hitmr.kitcompare",
-                                     description=f"{HITMR} against the kit's {KIT} in one bench")
-    parser.add_argument("--doc", type=Path, default=PAGE, help=f"page to write (default {PAGE})")
-    args = parser.parse_args(argv)
-    try:
-        corners = spice.corners()
-        if CORNER not in corners:
-            raise CompareError(f"no corner {CORNER} in {spice.LIMITS}")
-        corner = corners[CORNER]
-        version = pages.commit()
-        lefs = {HITMR: HITMR_LEF, KIT: kit_file("lef", "sg13g2_stdcell.lef")}
-        results = {}
-        for cell in CELLS:
-            netlist = extract(cell)
-            results[cell] = simulate(cell, netlist, corner)
-            results[cell].area = area(Path(lefs[cell]).read_text(), cell, lefs[cell])
-        source = kit_file("lib", f"sg13g2_stdcell_{CORNER}.lib")
-        kit_text = source.read_text()
-        check = liberty_check(kit_text, results[KIT].delay[CHECK_EDGE, CHECK_LOAD], source)
-        stated = {KIT: liberty_energy(kit_text, KIT, source),
-                  HITMR: liberty_energy(HITMR_LIBERTY.read_text(), HITMR, HITMR_LIBERTY)}
-        args.doc.parent.mkdir(parents=True, exist_ok=True)
-        command = pages.command_line("hitmr.kitcompare", argv)
-        args.doc.write_text(document(CORNER, corner, results, check, stated, command, version))
-    except (CompareError, liberty.LibertyError, pages.PageError, characterise.MeasureError, spice.SpiceError,
-            OSError) as error:
-        print(f"hitmr.kitcompare: {error}", file=sys.stderr)
-        return 1
+def design_and_bench(corner_name, corner):
+    ramp = characterise.ramp_of(SLEW)
+    loads = f"{', '.join(f'{load:g}' for load in LOADS[:-1])} or {LOADS[-1]:g} pF"
+    lines = ["Kit comparison", "==============", "", "Design", "------", "",
+             f"{HITMR} is the library's Schmitt-filtered buffer (X = A), double height. "
+             f"{KIT} is the kit's buffer of the same function, single height. "
+             f"This page sets the two side by side in one bench, to show what {HITMR} costs against the kit's "
+             "plain buffer in area, speed, energy, leakage and input load. Its part on the voters sets the "
+             "library's two voters beside the kit cells that Yosys and ABC map their functions onto, in the same "
+             "bench.", "",
+             "Bench", "-----", "",
+             f"Both cells are simulated at {corner_name} ({corner['process']}, {corner['vdd']:g} V, "
+             f"{corner['temp']:g} C) with the kit's models. Both netlists are extracted by ``signoff extract`` "
+             f"from the layouts, {HITMR} from the library's generated layout and {KIT} from the kit's own layout. "
+             f"The input A is a straight ramp whose 20 to 80% time is {SLEW:g} ns, so its full swing takes "
+             f"{ramp:.4g} ns. X drives a capacitor of {loads}. "
+             "The slew and the loads are points of the kit's Liberty grid. "
+             f"The input edge starts at {characterise.EDGE_START:g} ns. Each delay run lasts until {TAIL:g} ns "
+             f"plus {TAIL_PER_LOAD:g} ns per pF of load after the ramp's end, and each input charge run until "
+             f"{TAIL:g} ns plus two ramp times after it, with time steps of at most {STEP * 1000:g} ps. "
+             "Each cell has one ngspice run with every edge, load and input state in it. "
+             "The figures follow the conventions of the kit's Liberty, as in the table below.", ""]
+    lines += table(["figure", "definition"], [
+        ["area", "width times height of the macro in its LEF (the library's LEF and the kit's)"],
+        ["output width", "total width of the devices whose drain or source is X, from the extracted netlist"],
+        ["delay", "input at 50% of VDD to output at 50%"],
+        ["transition", "output from 20% to 80% of VDD"],
+        ["energy", "energy drawn from VDD over the run of one edge, less the leakage over the same time and, on "
+                   "a rising output, less the load's C VDD^2, and the sum over a rise and a fall"],
+        ["leakage", "power from every source with A held low or high, and the mean of the two states"],
+        ["input capacitance", f"input charge over the swing on a rising and on a falling input at {SLEW:g} ns, "
+                              "with X unloaded, and the mean of the two"],
+    ])
+    return lines
+
+
+def check_part(corner_name, check):
+    lines = ["Liberty check", "-------------", "",
+             f"The simulated {check.table} of {KIT} (pin X related to A) is compared with the kit's Liberty at "
+             f"{corner_name}, at the grid point of {check.slew:g} ns and {check.load:g} pF. The check passes when "
+             f"the simulated value lies within {check.tolerance:.0%} of the table value ({check.margin:.4f} ns) and "
+             f"further than that from {check.other_table} at the same point. The point is chosen where "
+             f"{check.other_table} differs from {check.table} by "
+             f"{abs(check.other - check.expected) / check.expected:.0%}, more than twice the tolerance, "
+             "so a swapped edge fails the check as well as a factor of 2.", ""]
+    lines += table(["table", "slew (ns)", "load (pF)", "Liberty (ns)", "simulated (ns)", "error",
+                    f"{check.other_table} (ns)", f"simulated less {check.other_table} (ns)", "result"],
+                   [[check.table, f"{check.slew:g}", f"{check.load:g}", f"{check.expected:.4f}",
+                     f"{check.simulated:.4f}", f"{100 * check.error:+.1f}%", f"{check.other:.4f}",
+                     f"{check.simulated - check.other:+.4f}", "pass" if check.passed else "fail"]])
+    return lines
+
+
+def buffer_study(corner):
+    """Both buffers through the bench, the Liberty check of the kit's and both cells' Liberty energies."""
+    lefs = {HITMR: HITMR_LEF, KIT: kit_file("lef", "sg13g2_stdcell.lef")}
+    results = {}
+    for cell in CELLS:
+        netlist = extract(cell)
+        results[cell] = simulate(cell, netlist, corner)
+        results[cell].area = area(Path(lefs[cell]).read_text(), cell, lefs[cell])
+    source = kit_file("lib", f"sg13g2_stdcell_{CORNER}.lib")
+    kit_text = source.read_text()
+    check = liberty_check(kit_text, results[KIT].delay[CHECK_EDGE, CHECK_LOAD], source)
+    stated = {KIT: liberty_energy(kit_text, KIT, source),
+              HITMR: liberty_energy(HITMR_LIBERTY.read_text(), HITMR, HITMR_LIBERTY)}
+    return results, check, stated
+
+
+def summary(results, check, comparisons):
     for cell in CELLS:
         figures = results[cell]
         print(f"{cell}: area {figures.area:g} um2, delay rise {figures.delay['rise', LOADS[0]]:.4f} ns, "
@@ -578,15 +583,51 @@ def main(argv=None):
         print(f"{cell}: energy of rise plus fall {cycle(figures.energy, LOADS[0]):.3f} fJ at {LOADS[0]:g} pF, "
               f"fall {GAPS[0]:g} ns after a rise {figures.recovery[GAPS[0]][0]:.4f} ns and "
               f"{figures.recovery[GAPS[0]][1]:.3f} fJ")
-    print(f"Liberty check: {check.table} {check.expected:.4f} ns, simulated {check.simulated:.4f} ns, "
-          f"error {100 * check.error:+.1f}%, {'pass' if check.passed else 'fail'}")
-    print(f"wrote {args.doc}")
-    if not check.passed:
-        print(f"hitmr.kitcompare: the Liberty check fails, {100 * check.error:+.1f}% against {TOLERANCE:.0%}",
-              file=sys.stderr)
+    checks = [(KIT, check)] + [(comparison.circuit.name, comparison.check) for comparison in comparisons]
+    for cell, each in checks:
+        print(f"Liberty check of {cell}: {each.table} {each.expected:.4f} ns, simulated {each.simulated:.4f} ns, "
+              f"error {100 * each.error:+.1f}%, {'pass' if each.passed else 'fail'}")
+    return [(cell, each) for cell, each in checks if not each.passed]
+
+
+def main(argv=None, launcher=("hitmr.kitcompare",)):
+    """launcher is the module that was run and the arguments before argv, as the page names the command."""
+    # imported here, since hitmr.votecompare reads this module's bench and helpers
+    from hitmr import votecompare
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog=f"python -m {' '.join(launcher)}",
+                                     description=f"{HITMR} against the kit's {KIT}, and the voters against their "
+                                                 "kit compositions, in one bench")
+    parser.add_argument("--doc", type=Path, default=PAGE, help=f"page to write (default {PAGE})")
+    args = parser.parse_args(argv)
+    try:
+        corners = spice.corners()
+        if CORNER not in corners:
+            raise CompareError(f"no corner {CORNER} in {spice.LIMITS}")
+        corner = corners[CORNER]
+        version = pages.commit()
+        results, check, stated = buffer_study(corner)
+        kit_liberty = kit_file("lib", f"sg13g2_stdcell_{CORNER}.lib")
+        kit_lef = kit_file("lef", "sg13g2_stdcell.lef")
+        comparisons = [votecompare.compare(cell, corner, kit_liberty, kit_lef, HITMR_LIBERTY)
+                       for cell in votecompare.VOTERS]
+        voters = votecompare.section(comparisons, CORNER, votecompare.yosys_version())
+        args.doc.parent.mkdir(parents=True, exist_ok=True)
+        command = pages.command_line(launcher[0], [*launcher[1:], *argv])
+        args.doc.write_text(document(CORNER, corner, results, check, stated, command, version, voters))
+    except (CompareError, liberty.LibertyError, pages.PageError, characterise.MeasureError, spice.SpiceError,
+            OSError) as error:
+        print(f"hitmr.kitcompare: {error}", file=sys.stderr)
         return 1
-    return 0
+    failed = summary(results, check, comparisons)
+    print(f"wrote {args.doc}")
+    for cell, each in failed:
+        print(f"hitmr.kitcompare: the Liberty check of {cell} fails, {100 * each.error:+.1f}% against "
+              f"{each.tolerance:.0%}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run the package's copy of this module, whose errors are those that hitmr.votecompare raises
+    from hitmr import kitcompare
+    sys.exit(kitcompare.main())

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from hitmr import characterise, kitcompare as kc, liberty, spice
+from hitmr import characterise, circuits, kitcompare as kc, liberty, spice
+from hitmr import votecompare as vc
 
 LIBRARY = Path("tests/cases/liberty_library.lib")
 BUFFER = Path("tests/cases/kitcompare_buffer.spice")
@@ -217,3 +218,308 @@ def test_smoke_bench_on_a_made_up_buffer(tmp_path, monkeypatch):
         delay, energy = found.recovery[gap]
         assert delay == pytest.approx(found.delay["fall", kc.LOADS[0]], rel=1e-3)
         assert energy == pytest.approx(found.energy["fall", kc.LOADS[0]], rel=1e-3)
+
+
+# voters
+
+# Yosys output of the study's own mapping on this machine (Yosys 0.69, vc.map_function with the kit's typical
+# Liberty), copied from build/kitcompare/CELL_composition/mapped.v; test_yosys_writes_the_fixtures redoes it
+MAPPED = {cell: Path(f"tests/fixtures/{cell}_mapped.v") for cell in vc.VOTERS}
+MAJ3 = "hitmr_maj3_1"
+NMAJ3 = "hitmr_nmaj3_1"
+CELLS = Path("tests/cases/kitcompare_cells.lib")
+
+
+def mapped(cell=MAJ3, old=None, new=None):
+    text = MAPPED[cell].read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    return vc.read_mapped(text, MAPPED[cell])
+
+
+@pytest.fixture(scope="module")
+def kit_cells():
+    source = kc.kit_file("lib", f"sg13g2_stdcell_{kc.CORNER}.lib")
+    return vc.kit_cells(source.read_text(), ["sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_a21o_1"], source)
+
+
+def test_read_the_mapped_majority_gate():
+    found = mapped()
+    assert (found.module, found.inputs, found.outputs) == (MAJ3, ("A", "B", "C"), ("X",))
+    assert found.instances == (
+        vc.Instance("_2_", "sg13g2_nand2_1", (("A", "C"), ("B", "A"), ("Y", "_0_"))),
+        vc.Instance("_3_", "sg13g2_o21ai_1", (("A1", "C"), ("A2", "A"), ("B1", "B"), ("Y", "_1_"))),
+        vc.Instance("_4_", "sg13g2_nand2_1", (("A", "_0_"), ("B", "_1_"), ("Y", "X"))))
+    assert [instance.cell for instance in mapped(NMAJ3).instances] == ["sg13g2_a21o_1", "sg13g2_o21ai_1"]
+
+
+def test_yosys_writes_the_fixtures(tmp_path):
+    liberty_path = kc.kit_file("lib", f"sg13g2_stdcell_{kc.CORNER}.lib")
+    for cell in vc.VOTERS:
+        assert vc.map_function(cell, liberty_path, tmp_path / cell) == MAPPED[cell].read_text()
+
+
+def test_kit_cells_from_liberty(kit_cells):
+    assert kit_cells["sg13g2_nand2_1"] == vc.KitCell(("A", "B"), "Y", "!(A&B)")
+    assert kit_cells["sg13g2_o21ai_1"] == vc.KitCell(("A1", "A2", "B1"), "Y", "!((A1|A2)&B1)")
+    assert kit_cells["sg13g2_a21o_1"] == vc.KitCell(("A1", "A2", "B1"), "X", "((A1&A2)|B1)")
+
+
+@pytest.mark.parametrize("old, new, error, message", [
+    ('"!(A*B)"', '"!(A^B)"', kc.CompareError, "cannot read the function"),
+    ('"!(A*B)"', '"!(A*)"', kc.CompareError, r"unexpected '\)'"),
+    ('"!(A*B)"', '"!(A*B"', kc.CompareError, "is incomplete"),
+    ('"!(A*B)"', '"!(A*D)"', kc.CompareError, "reads pins that are not inputs"),
+    ('pin (B) {\n      direction : "input"', 'pin (B) {\n      direction : "output"', kc.CompareError,
+     "2 outputs where one was expected"),
+    ('function : "!(A*B)";', "", liberty.LibertyError, "no function"),
+    ("case_nand2_1", "case_nand3_1", liberty.LibertyError, "no cell case_nand2_1"),
+])
+def test_kit_cells_refuse_what_they_cannot_read(old, new, error, message):
+    text = CELLS.read_text()
+    assert old in text
+    with pytest.raises(error, match=message):
+        vc.kit_cells(text.replace(old, new), ["case_nand2_1"], CELLS)
+    assert vc.kit_cells(text, ["case_nand2_1"], CELLS) == {"case_nand2_1": vc.KitCell(("A", "B"), "Y", "!(A&B)")}
+
+
+def test_each_composition_holds_its_cells_and_function(kit_cells):
+    for cell in vc.VOTERS:
+        vc.check_composition(mapped(cell), circuits.load(cell), kit_cells, MAPPED[cell])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("sg13g2_o21ai_1 _3_", "sg13g2_nand2_1 _3_", "onto sg13g2_nand2_1, sg13g2_nand2_1, sg13g2_nand2_1, not"),
+    ("sg13g2_o21ai_1 _3_", "sg13g2_a21oi_1 _3_", "onto sg13g2_a21oi_1, sg13g2_nand2_1, sg13g2_nand2_1, not"),
+    ("endmodule", "  wire _5_;\n  sg13g2_nand2_1 _5_x (\n    .A(A),\n    .B(B),\n    .Y(_5_)\n  );\nendmodule",
+     "onto sg13g2_nand2_1, sg13g2_nand2_1, sg13g2_nand2_1, sg13g2_o21ai_1, not"),
+    ("  sg13g2_nand2_1 _2_ (\n    .A(C),\n    .B(A),\n    .Y(_0_)\n  );\n", "",
+     "onto sg13g2_nand2_1, sg13g2_o21ai_1, not"),
+    (".B1(B)", ".B1(A)", "X is 0 in state 011, against the function of hitmr_maj3_1"),
+    (".A(_0_)", ".A(_1_)", "against the function"),
+    ("    .A2(A),\n", "", r"connects \['A1', 'B1', 'Y'\], not the pins \['A1', 'A2', 'B1', 'Y'\]"),
+    (".Y(X)", ".Y(_1_)", "net _1_ has two drivers"),
+    (".A(_0_)", ".A(X)", "have an input that no cell drives"),
+])
+def test_a_wrong_composition_fails(kit_cells, old, new, message):
+    with pytest.raises(kc.CompareError, match=message):
+        vc.check_composition(mapped(MAJ3, old, new), circuits.load(MAJ3), kit_cells, MAPPED[MAJ3])
+
+
+def test_a_composition_of_another_function_fails(kit_cells):
+    with pytest.raises(kc.CompareError, match="module hitmr_maj3_2 has inputs"):
+        vc.check_composition(mapped(MAJ3, "module hitmr_maj3_1(", "module hitmr_maj3_2("), circuits.load(MAJ3),
+                             kit_cells, MAPPED[MAJ3])
+    with pytest.raises(kc.CompareError, match="not its composition"):
+        vc.check_composition(mapped(NMAJ3), circuits.load(MAJ3), kit_cells, MAPPED[NMAJ3])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("endmodule", "", "no endmodule"),
+    ("endmodule", "endmodule\nmodule other();", "after endmodule"),
+    ("wire _1_;", "assign X = _1_;", "cannot read 'assign X = _1_'"),
+    (".A(C)", ".A(1'h0)", r"cannot read the connection '\.A\(1'h0\)' of 'sg13g2_nand2_1 _2_"),
+    (".A(C)", ".A(C[0])", "cannot read the connection"),
+    ("wire _1_;", "wire [1:0] _1_;", "cannot read 'wire"),
+    ("  );\nendmodule", "  )\nendmodule", "is not ended by a semicolon"),
+    ("module hitmr_maj3_1(A, B, C, X);", "module hitmr_maj3_1 A B C X;", "is not a module header"),
+    ("module hitmr_maj3_1(A, B, C, X);", "module hitmr_maj3_1(A, B, X);", r"the header names ports \['A', 'B', 'X'\]"),
+    ("wire _1_;", "wire _0_;", "wire _0_ declared twice"),
+    ("wire _1_;", "", "_3_ uses undeclared nets _1_"),
+    (".B(A),", ".B(A),\n    .A(C),", "a pin is connected twice"),
+    ("sg13g2_nand2_1 _4_", "sg13g2_nand2_1 _2_", "instance _2_ declared twice"),
+])
+def test_a_garbled_netlist_fails(old, new, message):
+    with pytest.raises(kc.CompareError, match=message):
+        mapped(MAJ3, old, new)
+
+
+def test_an_empty_module_fails():
+    with pytest.raises(kc.CompareError, match="no cell instances"):
+        vc.read_mapped("module m(A, X);\n  input A;\n  output X;\nendmodule\n", "case.v")
+
+
+def test_a_missing_or_garbled_function_fails(tmp_path, monkeypatch):
+    liberty_path = kc.kit_file("lib", f"sg13g2_stdcell_{kc.CORNER}.lib")
+    monkeypatch.setattr(vc, "FUNCTIONS", tmp_path)
+    with pytest.raises(kc.CompareError, match="no function of hitmr_maj3_1 at"):
+        vc.map_function(MAJ3, liberty_path, tmp_path / "run")
+    (tmp_path / f"{MAJ3}.v").write_text("module hitmr_maj3_1 (A, B, C, X);\n  assign X = A &;\nendmodule\n")
+    with pytest.raises(kc.CompareError, match=r"yosys failed on .*\.v \(exit 1\): .*syntax error"):
+        vc.map_function(MAJ3, liberty_path, tmp_path / "run")
+    assert not (tmp_path / "run" / "mapped.v").exists()
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(kc.CompareError, match="yosys: .*No such file"):
+        vc.map_function(MAJ3, liberty_path, tmp_path / "run")
+
+
+def test_the_subcircuit_follows_each_cells_port_order(tmp_path):
+    netlists = {"sg13g2_nand2_1": tmp_path / "nand2.spice", "sg13g2_o21ai_1": tmp_path / "o21ai.spice"}
+    netlists["sg13g2_nand2_1"].write_text(".subckt sg13g2_nand2_1 VSS B Y VDD A\n.ends\n")
+    netlists["sg13g2_o21ai_1"].write_text(".subckt sg13g2_o21ai_1 Y A1 A2 B1 VDD VSS\n.ends\n")
+    text = vc.subcircuit(mapped(), circuits.load(MAJ3), netlists)
+    assert text.splitlines()[2:] == [
+        ".subckt hitmr_maj3_1_composition X A B C VDD VSS",
+        "x_2_ VSS A _0_ VDD C sg13g2_nand2_1",
+        "x_3_ _1_ C A B VDD VSS sg13g2_o21ai_1",
+        "x_4_ VSS _1_ X VDD _0_ sg13g2_nand2_1",
+        ".ends hitmr_maj3_1_composition"]
+    netlists["sg13g2_o21ai_1"].write_text(".subckt sg13g2_o21ai_1 Y A1 A2 B1 VDD VSS VNW\n.ends\n")
+    with pytest.raises(kc.CompareError, match="sg13g2_o21ai_1 has ports"):
+        vc.subcircuit(mapped(), circuits.load(MAJ3), netlists)
+    with pytest.raises(kc.CompareError, match="a supply pin"):
+        vc.subcircuit(mapped(MAJ3, ".Y(_0_)", ".VDD(_0_)"), circuits.load(MAJ3), netlists)
+
+
+def test_composition_area_is_the_sum_of_the_kit_macros():
+    # LEF arithmetic: sg13g2_nand2_1 is 1.92 by 3.78 um and sg13g2_o21ai_1 2.4 by 3.78 um
+    text = kc.kit_file("lef", "sg13g2_stdcell.lef").read_text()
+    cells = [instance.cell for instance in mapped().instances]
+    assert sum(kc.area(text, cell, "the kit's LEF") for cell in cells) == pytest.approx(2 * 1.92 * 3.78 + 2.4 * 3.78)
+    assert 2 * 1.92 * 3.78 + 2.4 * 3.78 == pytest.approx(23.5872)
+
+
+def test_slowest_side_and_worst_state_in_both_orders():
+    first, second = (("B", False), ("C", True)), (("B", True), ("C", False))
+    assert vc.slowest({first: (0.2, 0.1, 5.0), second: (0.3, 0.2, 4.0)}) == (second, (0.3, 0.2, 4.0))
+    assert vc.slowest({second: (0.3, 0.2, 4.0), first: (0.2, 0.1, 5.0)}) == (second, (0.3, 0.2, 4.0))
+    assert vc.slowest({first: (0.4, 0.1, 5.0), second: (0.3, 0.2, 4.0)}) == (first, (0.4, 0.1, 5.0))
+    assert vc.slowest({second: (0.3, 0.2, 4.0), first: (0.4, 0.1, 5.0)}) == (first, (0.4, 0.1, 5.0))
+    # a tie keeps the first state in sorted order, whatever the order given
+    assert vc.slowest({second: (0.3, 0.2, 4.0), first: (0.3, 0.1, 5.0)})[0] == first
+    assert vc.worst({"000": 80.0, "101": 190.0, "011": 170.0}) == ("101", 190.0)
+    assert vc.worst({"011": 170.0, "000": 80.0, "101": 160.0}) == ("011", 170.0)
+    assert vc.worst({"011": 170.0, "001": 170.0}) == ("001", 170.0)
+    with pytest.raises(kc.CompareError):
+        vc.slowest({})
+    with pytest.raises(kc.CompareError):
+        vc.worst({})
+
+
+def voter_figures(cell, scale=1.0, leakage=None):
+    """Made-up figures: delay grows with the load and is 10% more from the side state whose first input is high."""
+    figures = vc.VoterFigures(cell, 20.0 * scale)
+    for arc in characterise.arcs(circuits.load(MAJ3 if "nmaj3" not in cell else NMAJ3)):
+        for place, load in enumerate(kc.LOADS):
+            slow = 1.1 if arc.side[0][1] else 1.0
+            figures.arcs.setdefault((arc.timing, load), {})[arc.side] = (
+                scale * slow * 0.1 * (place + 1), scale * slow * 0.05 * (place + 1),
+                scale * (3.0 if arc.output_edge == "rise" else 1.0) * slow)
+    figures.leakage = leakage or {vc.label("ABC", state): 100.0 + 10 * sum(state.values())
+                                  for state in vc.states("ABC")}
+    figures.capacitance = {(pin, edge): scale * (2.0 if pin == "C" else 4.0) + (0.1 if edge == "rise" else 0.0)
+                           for pin in "ABC" for edge in kc.EDGES}
+    return figures
+
+
+def test_energy_takes_each_output_edge_as_the_mean_over_the_side_states():
+    figures = voter_figures(MAJ3)
+    assert vc.energy(figures, "A", kc.LOADS[0]) == pytest.approx((3.3 + 3.0) / 2 + (1.1 + 1.0) / 2)
+    del figures.arcs[characterise.Arc("A", "X", "fall", "fall"), kc.LOADS[0]]
+    with pytest.raises(KeyError):
+        vc.energy(figures, "A", kc.LOADS[0])
+
+
+def test_bench_of_a_three_input_cell():
+    circuit = circuits.load(MAJ3)
+    runs = vc.plan(circuit)
+    assert [sum(run.kind == kind for run in runs) for kind in ("arc", "leakage", "charge")] == [36, 8, 6]
+    corner = spice.corners()[kc.CORNER]
+    text = vc.deck(MAJ3, "case.spice", ["X", "A", "B", "C", "VDD", "VSS"], circuit, corner, runs)
+    lines = text.splitlines()
+    assert "va a 0 pwl(0 {a_from} 0.1n {a_from} {0.1n + tramp} {a_to})" in lines
+    assert "vc c 0 pwl(0 {c_from} 0.1n {c_from} {0.1n + tramp} {c_to})" in lines
+    assert ".param tramp=0.161n cl=0 a_from=0 a_to=0 b_from=0 b_to=0 c_from=0 c_to=0" in lines
+    assert "cl x 0 {cl}" in lines and "xdut x a b c vdd vss hitmr_maj3_1" in lines
+    # A rises with B low and C high into the middle load, and the run lasts 0.5 ns plus 40 ns per pF after the ramp
+    at = lines.index("wrdata A_rise_X_rise_B0_C1_1.txt v(a) v(x) i(vdd)")
+    assert lines[at - 9:at] == ["alterparam cl=0.0648p", "alterparam a_from=0", "alterparam a_to=1.2",
+                                "alterparam b_from=0", "alterparam b_to=0", "alterparam c_from=1.2",
+                                "alterparam c_to=1.2", "reset", "tran 0.001n 3.353n 0 0.001n"]
+    at = lines.index("wrdata B_fall_X_fall_A1_C0_2.txt v(b) v(x) i(vdd)")
+    assert lines[at - 8:at - 2] == ["alterparam a_from=1.2", "alterparam a_to=1.2", "alterparam b_from=1.2",
+                                    "alterparam b_to=0", "alterparam c_from=0", "alterparam c_to=0"]
+    echoes = [line for line in lines if line.startswith('echo "leakage_')]
+    assert echoes == [f'echo "leakage_{bits:03b} = $&leakage"' for bits in range(8)]
+    assert "let leakage = -i(vdd) * v(vdd) - i(va) * v(a) - i(vb) * v(b) - i(vc) * v(c)" in lines
+    # C's charge with A low and B high, unloaded, so that X switches
+    at = lines.index("wrdata charge_C_fall.txt i(vc)")
+    assert lines[at - 9:at] == ["alterparam cl=0p", "alterparam a_from=0", "alterparam a_to=0",
+                                "alterparam b_from=1.2", "alterparam b_to=1.2", "alterparam c_from=1.2",
+                                "alterparam c_to=0", "reset", "tran 0.001n 1.083n 0 0.001n"]
+    assert lines[-3:] == ['echo "runs = 50"', ".endc", ".end"]
+    assert text.count("destroy all") == 50
+
+
+def test_bench_refuses_a_cell_with_other_ports(tmp_path):
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(".subckt hitmr_maj3_1 X A B VDD VSS\n.ends\n")
+    with pytest.raises(kc.CompareError, match="has ports"):
+        vc.simulate(MAJ3, netlist, circuits.load(MAJ3), spice.corners()[kc.CORNER], runs=tmp_path)
+
+
+def test_edge_figures_of_an_inverting_arc():
+    delay, transition, _ = kc.edge_figures(TIMES, falling(RAMP), LATE, SUPPLY, 1.2, 0.01, "rise", input_edge="fall")
+    assert (delay, transition) == pytest.approx((0.5, 0.6))
+    with pytest.raises(characterise.MeasureError, match="no rise crossing"):
+        kc.edge_figures(TIMES, falling(RAMP), LATE, SUPPLY, 1.2, 0.01, "rise")
+
+
+def test_voter_liberty_check_has_a_tighter_tolerance():
+    def check(simulated):
+        return kc.liberty_check(LIBRARY.read_text(), simulated, LIBRARY, "case_buf_1", "rise", 0.2, 0.05,
+                                pin="X", related="A", tolerance=vc.TOLERANCE)
+    assert check(0.25).passed and check(0.2549).passed
+    assert not check(0.26).passed and not check(0.19).passed and not check(0.5).passed
+    assert check(0.25).margin == pytest.approx(0.005)
+    # the related pin is read as given: B's timing group has no cell_fall, and C has none
+    with pytest.raises(liberty.LibertyError, match="related to B: 0 tables cell_fall"):
+        kc.liberty_check(LIBRARY.read_text(), 0.25, LIBRARY, "case_buf_1", "rise", 0.2, 0.05, related="B")
+    with pytest.raises(liberty.LibertyError, match="0 timing groups related to C"):
+        kc.liberty_check(LIBRARY.read_text(), 0.25, LIBRARY, "case_buf_1", "rise", 0.2, 0.05, related="C")
+
+
+def comparison(cell, leakage=None):
+    circuit = circuits.load(cell)
+    check = kc.Check("cell_rise", "cell_fall", 0.0966, 0.18, 0.62, 0.56, 0.621, vc.TOLERANCE)
+    return vc.Comparison(circuit, mapped(cell), voter_figures(cell, 1.5), voter_figures(f"{cell}_composition"),
+                         check)
+
+
+def test_voter_rows_and_finding():
+    rows = vc.result_rows(comparison(MAJ3))
+    assert rows[0] == ["area", "", "um2", "30.0000", "20.0000", "1.50", "", ""]
+    assert ["delay, A rise to X rise", "0.0648", "ns", "0.3300", "0.2200", "1.50", "B=1 C=0", "B=1 C=0"] in rows
+    assert ["transition, C fall to X fall", "0.18", "ns", "0.2475", "0.1650", "1.50", "A=1 B=0", "A=1 B=0"] in rows
+    assert ["energy, B, output rise plus fall", "0.0234", "fJ", "6.300", "4.200", "1.50", "", ""] in rows
+    assert ["leakage, A=1 B=0 C=1", "", "pW", "120.00", "120.00", "1.00", "", ""] in rows
+    assert ["leakage, mean", "", "pW", "115.00", "115.00", "1.00", "", ""] in rows
+    assert ["leakage, worst", "", "pW", "130.00", "130.00", "1.00", "A=1 B=1 C=1", "A=1 B=1 C=1"] in rows
+    assert ["input capacitance, C", "", "fF", "3.050", "2.050", "1.49", "", ""] in rows
+    assert len(rows) == 1 + 2 * 18 + 9 + 10 + 3
+    text = vc.finding(comparison(MAJ3))
+    assert text.startswith("hitmr_maj3_1 takes 30.00 um2, 1.50 times the 20.00 um2 of its composition. "
+                           "At 0.0648 pF its slowest arc, A rise to X rise, takes 0.3300 ns")
+    assert "the composition's slowest, A rise to X rise, 0.2200 ns" in text
+    assert "its delay is 1.50 to 1.50 times the composition's on a rising X and 1.50 to 1.50 times on a falling X" in text
+    assert "between 3.050 and 6.050 fF, and that of the composition's pins between 2.050 and 4.050 fF" in text
+
+
+def test_voter_section_names_the_wiring_and_the_check():
+    lines = vc.section([comparison(MAJ3), comparison(NMAJ3)], kc.CORNER, "Yosys 0.69+post")
+    text = "\n".join(lines)
+    assert text.startswith("Voters\n------\n\nhitmr_maj3_1 (X = A&B | B&C | C&A, 12 transistors) and "
+                           "hitmr_nmaj3_1 (Y = !(A&B | B&C | C&A), 10 transistors) are")
+    assert "   * - hitmr_maj3_1\n     - _3_\n     - sg13g2_o21ai_1\n     - A1 to C, A2 to A, B1 to B, Y to _1_" in text
+    assert "   * - hitmr_nmaj3_1\n     - _2_\n     - sg13g2_o21ai_1\n     - A1 to C, A2 to A, B1 to _0_, Y to Y" in text
+    assert "hitmr_nmaj3_1\n~~~~~~~~~~~~~\n" in text
+    assert "     - cell_rise\n     - A\n     - 0.0966\n     - 0.18\n     - 0.6200\n     - 0.6210\n     - +0.2%" in text
+    assert "There cell_fall differs from cell_rise by 10% for hitmr_maj3_1 and 10% for hitmr_nmaj3_1" in text
+    page = kc.document(kc.CORNER, spice.corners()[kc.CORNER],
+                       {kc.HITMR: figures_of(kc.HITMR), kc.KIT: figures_of(kc.KIT)},
+                       kc.Check("cell_rise", "cell_fall", 0.0966, 0.18, 0.585, 0.492, 0.58),
+                       {cell: {(edge, load): 5.0 for edge in kc.EDGES for load in kc.LOADS} for cell in kc.CELLS},
+                       "make it", ("abc1234", []), lines)
+    assert page.index("\nFindings\n") < page.index("\nVoters\n") < page.index("\nRun\n")
+

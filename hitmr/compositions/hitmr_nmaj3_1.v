@@ -1,0 +1,5 @@
+module hitmr_nmaj3_1 (A, B, C, Y);
+  input A, B, C;
+  output Y;
+  assign Y = !(A & B | B & C | C & A);
+endmodule
