@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -523,3 +524,46 @@ def test_voter_section_names_the_wiring_and_the_check():
                        "make it", ("abc1234", []), lines)
     assert page.index("\nFindings\n") < page.index("\nVoters\n") < page.index("\nRun\n")
 
+
+def page_row(cell, figure, load):
+    """The voter's and the composition's figures and side states in one row of the page's table for cell."""
+    text = Path(kc.PAGE).read_text()
+    heading = f"\n{cell}\n{'~' * len(cell)}\n"
+    start = text.index(heading) + len(heading)
+    part = text[start:text.index("~~~\n", start)]
+    match = re.search(rf"   \* - {re.escape(figure)}\n     - {load:g}\n     - ns\n     - ([0-9.]+)\n"
+                      r"     - ([0-9.]+)\n     - [0-9.]+\n     - (.*)\n     - (.*)\n", part)
+    assert match, f"no row '{figure}' at {load:g} pF for {cell} on {kc.PAGE}"
+    return float(match.group(1)), float(match.group(2)), match.group(3), match.group(4)
+
+
+def test_composition_delay_against_a_deck_written_by_hand(tmp_path):
+    # The three kit cells of hitmr_maj3_1's composition as Yosys wires them, once for each side state of A, written
+    # out here rather than by the study's deck builder: A falls as in the bench and each X drives 0.0648 pF.
+    for cell in ("sg13g2_nand2_1", "sg13g2_o21ai_1"):
+        assert characterise.ports(kc.extract(cell), cell) == \
+            {"sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"], "sg13g2_o21ai_1": ["Y", "A1", "A2", "B1", "VDD", "VSS"]}[cell]
+    deck = "\n".join([
+        "maj3 composition by hand", spice.header(spice.corners()[kc.CORNER]),
+        f".include {Path('build/extracted/sg13g2_nand2_1.spice').resolve()}",
+        f".include {Path('build/extracted/sg13g2_o21ai_1.spice').resolve()}",
+        "vdd vdd 0 1.2", "vss vss 0 0", "va a 0 pwl(0 1.2 0.1n 1.2 0.261n 0)",
+        "vhigh high 0 1.2", "vlow low 0 0",
+        "* B high, C low",
+        "xinner1 n1 low a vdd vss sg13g2_nand2_1", "xside1 m1 low a high vdd vss sg13g2_o21ai_1",
+        "xout1 x1 n1 m1 vdd vss sg13g2_nand2_1", "c1 x1 0 0.0648p",
+        "* B low, C high",
+        "xinner2 n2 high a vdd vss sg13g2_nand2_1", "xside2 m2 high a low vdd vss sg13g2_o21ai_1",
+        "xout2 x2 n2 m2 vdd vss sg13g2_nand2_1", "c2 x2 0 0.0648p",
+        ".control", "tran 1p 3.353n 0 1p",
+        "meas tran b_high trig v(a) val=0.6 fall=1 targ v(x1) val=0.6 fall=1",
+        "meas tran c_high trig v(a) val=0.6 fall=1 targ v(x2) val=0.6 fall=1",
+        'echo "b_high_ns = $&b_high"', 'echo "c_high_ns = $&c_high"', ".endc", ".end", ""])
+    found = spice.figures(spice.run(deck, tmp_path))
+    by_hand = {"B=1 C=0": found["b_high_ns"] * 1e9, "B=0 C=1": found["c_high_ns"] * 1e9}
+    _, reported, _, side = page_row(MAJ3, "delay, A fall to X fall", 0.0648)
+    _, other_edge, _, _ = page_row(MAJ3, "delay, A rise to X rise", 0.0648)
+    # within 1%, and the rising edge's delay further than twice that, so that a swapped edge fails too
+    assert side == max(by_hand, key=by_hand.get)
+    assert reported == pytest.approx(by_hand[side], rel=0.01)
+    assert abs(other_edge - reported) > 0.02 * reported
