@@ -626,8 +626,3 @@ def main(argv=None, launcher=("hitmr.kitcompare",)):
               f"{each.tolerance:.0%}", file=sys.stderr)
     return 1 if failed else 0
 
-
-if __name__ == "__main__":
-    # run the package's copy of this module, whose errors are those that hitmr.votecompare raises
-    from hitmr import kitcompare
-    sys.exit(kitcompare.main())
