@@ -36,12 +36,12 @@ The plan was reviewed before design work began, and one finding (11) was added f
      - Characterisation does not fit CI. Three corners of 7 x 7 flip-flop tables and 4 x 4 constraint tables with 10 bisection steps need about 410 CPU minutes.
      - high
      - Liberty is made at tt and ss first and at ff once the measured cost fits. Flip-flop delay tables may drop to 5 x 5. Constraints use a 2 x 2 grid and 6 bisection steps from a bracket. One ngspice process runs every point of an arc.
-     - Liberty is made at typ_1p20V_25C and slow_1p08V_125C. One ngspice process runs the 49 points of one arc at one corner. For hitmr_stbuf_1 both corners cost 50 s of CPU (CI budget page). The flip-flop tables and constraint searches are open until the flip-flops are built.
+     - Liberty is made at typ_1p20V_25C and slow_1p08V_125C. One ngspice process runs the 49 points of one arc at one corner. For hitmr_stbuf_1 both corners cost 50 s of CPU, and for the two voters, whose arcs run from both side states, 1,400 s of CPU and 731 s of wall time under ``taskset -c 0,1`` at commit 2c975bf (CI budget page, Voters on two cores). The CI run of commit 67f8514 took 31 minutes on two cores. The flip-flop tables and constraint searches are open until the flip-flops are built.
    * - 6
      - Mismatch rows for upset masking do not fit CI. Five flip-flops with 200 samples of 2 to 5 s each need 1,000 transient runs, about 46 minutes on two cores.
      - high
      - Upset rows run at every corner without mismatch. Mismatch rows are kept for hysteresis (three cells) and voting (two voters). The locked specification has this form.
-     - The hysteresis mismatch rows of hitmr_stbuf_1 run 200 samples in 114 s of CPU at commit bc11eda (CI budget page). Upset rows, vote rows and their benches are open until the voters and flip-flops are built.
+     - The hysteresis mismatch rows of hitmr_stbuf_1 run 200 samples in 114 s of CPU at commit bc11eda, and the four vote rows of the two voters run 404 samples in 726 s of CPU, 370 s wall under ``taskset -c 0,1`` at commit 2c975bf (CI budget page). Upset rows and their benches are open until the flip-flops are built.
    * - 7
      - Every planted fault rebuilds and characterises the whole library, so three faults cost three full builds.
      - high
