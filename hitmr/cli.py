@@ -146,7 +146,7 @@ def main(argv=None):
     comparison.add_argument("rest", nargs=argparse.REMAINDER)
     args = parser.parse_args(argv)
     if args.command == "kitcompare":
-        return kitcompare.main(args.rest, launcher=("hitmr.cli", "kitcompare"))
+        return kitcompare.main(args.rest)
     if args.command == "schmitt":
         from hitmr import schmitt
         return schmitt.main(args.rest)

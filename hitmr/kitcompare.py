@@ -590,7 +590,7 @@ def summary(results, check, comparisons):
     return [(cell, each) for cell, each in checks if not each.passed]
 
 
-def main(argv=None, launcher=("hitmr.kitcompare",)):
+def main(argv=None, launcher=("hitmr.cli", "kitcompare")):
     """launcher is the module that was run and the arguments before argv, as the page names the command."""
     # imported here, since hitmr.votecompare reads this module's bench and helpers
     from hitmr import votecompare

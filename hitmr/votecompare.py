@@ -390,20 +390,17 @@ def simulate(cell, netlist, circuit, corner, runs=kit.RUNS):
 
 # figures
 
-def slowest(by_side):
-    """The side state whose delay is greatest, and its delay, transition and energy."""
-    if not by_side:
-        raise kit.CompareError("no side states to pick the slowest from")
-    side = max(sorted(by_side), key=lambda state: by_side[state][0])
-    return side, by_side[side]
-
-
-def worst(values):
-    """The key of the greatest value, and the value."""
+def worst(values, figure=lambda value: value):
+    """The key whose figure is greatest, the first in sorted order on a tie, and its value."""
     if not values:
         raise kit.CompareError("no values to pick the worst from")
-    key = max(sorted(values), key=lambda name: values[name])
+    key = max(sorted(values), key=lambda name: figure(values[name]))
     return key, values[key]
+
+
+def slowest(by_side):
+    """The side state whose delay is greatest, and its delay, transition and energy."""
+    return worst(by_side, lambda figures: figures[0])
 
 
 def timings(figures):
