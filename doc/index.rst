@@ -168,7 +168,7 @@ The Verilog model's specify delays are the typical tables at 0.0966 ns and 0.023
 Studies
 -------
 
-The Schmitt thresholds page compares the hand forms with the extracted sweeps, the Monte Carlo page lists every mismatch sample of the hysteresis rows, and the kit comparison page sets hitmr_stbuf_1 beside sg13g2_buf_1 and each voter beside its kit composition.
+The Schmitt thresholds page compares the hand forms with the extracted sweeps, the Monte Carlo page lists every mismatch sample of the hysteresis and vote rows, and the kit comparison page sets hitmr_stbuf_1 beside sg13g2_buf_1 and each voter beside its kit composition.
 
 Block
 -----
