@@ -8,7 +8,8 @@ from pathlib import Path
 
 from hitmr.characterise import arcs, spice
 from hitmr.studies import comparison, kitcompare
-from hitmr.views import circuits, liberty, netlists, verilog
+from hitmr import circuits
+from hitmr.views import liberty, netlists, verilog
 from hitmr.layout import abstract, assemble, tech
 
 BUILD = Path("build")
@@ -155,6 +156,19 @@ def copy_views():
         print(f"{built} -> {committed}")
 
 
+STUDIES = ("schmitt", "montecarlo", "kitcompare")
+
+
+def run_study(command, rest):
+    if command == "kitcompare":
+        return comparison.main(rest)
+    if command == "schmitt":
+        from hitmr.studies import schmitt
+        return schmitt.main(rest)
+    from hitmr.studies import montecarlo
+    return montecarlo.main(rest)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hitmr")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -173,15 +187,12 @@ def main(argv=None):
                                                 "nearest kit cells and their kit compositions, into "
                                                 "doc/kit_comparison.rst")
     compare.add_argument("rest", nargs=argparse.REMAINDER)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    # a study's own options (schmitt --doc FILE) are passed on whole, since argparse would take
+    # a leading option after the command for one of its own
+    if argv and argv[0] in STUDIES:
+        return run_study(argv[0], argv[1:])
     args = parser.parse_args(argv)
-    if args.command == "kitcompare":
-        return comparison.main(args.rest)
-    if args.command == "schmitt":
-        from hitmr.studies import schmitt
-        return schmitt.main(args.rest)
-    if args.command == "montecarlo":
-        from hitmr.studies import montecarlo
-        return montecarlo.main(args.rest)
     try:
         if args.command == "cell":
             layout([args.name], one_cell=True)

@@ -14,7 +14,7 @@ def at_root(monkeypatch):
 @pytest.fixture(scope="session")
 def generated(tmp_path_factory):
     """Every cell of the library generated once into a temporary build folder."""
-    from hitmr.views import circuits
+    from hitmr import circuits
     from hitmr.layout import assemble
     build = tmp_path_factory.mktemp("build")
     cells = {}

@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from hitmr.characterise import arcs as ch
-from hitmr.views import circuits, liberty
+from hitmr import circuits
+from hitmr.views import liberty
 
 CASE_CELL = """
 cell = "case_buf_1"

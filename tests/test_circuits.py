@@ -8,7 +8,9 @@ from pathlib import Path
 import pytest
 from circuits_list import CIRCUITS
 
-from hitmr.views import circuits, netlists, verilog
+from hitmr import circuits
+
+from hitmr.views import netlists, verilog
 
 PLAN_TABLE = {
     # device: (type, gate, drain, source), from the plan's table of hitmr_stbuf_1

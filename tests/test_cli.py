@@ -1,5 +1,5 @@
 from hitmr import cli
-from hitmr.views import circuits
+from hitmr import circuits
 
 
 def test_summary_sets_each_cell_beside_its_kit_cell(capsys):
@@ -21,3 +21,16 @@ def test_study_commands_reach_their_pages(monkeypatch):
     for name, module in (("kitcompare", comparison), ("schmitt", schmitt), ("montecarlo", montecarlo)):
         monkeypatch.setattr(module, "main", lambda rest, name=name: (name, rest))
         assert cli.main([name, "x"]) == (name, ["x"])
+
+
+def test_study_options_reach_the_study(monkeypatch):
+    from hitmr.studies import schmitt
+    monkeypatch.setattr(schmitt, "main", lambda rest: rest)
+    assert cli.main(["schmitt", "--doc", "page.rst"]) == ["--doc", "page.rst"]
+
+
+def test_layout_and_characterisation_read_no_view_writer():
+    from test_package import PACKAGE, imports
+    for module, found in imports(PACKAGE).items():
+        if module.startswith(("hitmr.layout", "hitmr.characterise")):
+            assert not [name for name in found if name.startswith("hitmr.views")], module

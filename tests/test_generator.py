@@ -5,7 +5,7 @@ import pytest
 
 from circuits_list import CIRCUITS
 from hitmr import cli
-from hitmr.views import circuits
+from hitmr import circuits
 from hitmr.layout import assemble, place, route, sites, tech, tracks
 
 CASES = Path(__file__).parent / "cases" / "circuits"

@@ -5,7 +5,8 @@ import pytest
 
 from hitmr.characterise import arcs, spice
 from hitmr.studies import comparison as page_command, kitcompare as kc
-from hitmr.views import circuits, liberty
+from hitmr import circuits
+from hitmr.views import liberty
 from hitmr.studies import votecompare as vc
 
 LIBRARY = Path("tests/cases/liberty_library.lib")

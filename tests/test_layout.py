@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from hitmr.layout import checks
-from hitmr.views import circuits, liberty, netlists, verilog
+from hitmr import circuits
+from hitmr.views import liberty, netlists, verilog
 from hitmr.layout import abstract, assemble, sites, tech
 
 

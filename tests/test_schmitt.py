@@ -4,7 +4,7 @@ import pytest
 
 from hitmr.characterise import spice
 from hitmr.studies import schmitt
-from hitmr.views import circuits
+from hitmr import circuits
 
 TYPICAL = {"process": "tt", "vdd": 1.2, "temp": 25}
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hitmr.characterise import spice
-from hitmr.views import circuits
+from hitmr import circuits
 
 # the kit's 7 x 7 grid: input transition in ns, output load in pF
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)

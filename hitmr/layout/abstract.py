@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from hitmr.layout import tech
-from hitmr.views.circuits import SUPPLIES
+from hitmr.circuits import SUPPLIES
 
 SITE = "hitmr_dbl"
 HEADER = "# hitmr LEF abstract, written by hitmr.layout.abstract from the drawn layout of each cell"

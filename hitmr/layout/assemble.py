@@ -1,7 +1,7 @@
 import time
 from pathlib import Path
 
-from hitmr.views import circuits
+from hitmr import circuits
 from hitmr.layout import draw, place, route, sites, tech, tracks
 
 # gate positions that a block may grow by beyond its first width

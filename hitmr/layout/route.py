@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import z3
 
-from hitmr.views.circuits import SUPPLIES
+from hitmr.circuits import SUPPLIES
 from hitmr.layout import tech
 from hitmr.layout.tracks import pin_sites, site_clearance, site_runs
 

@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from hitmr.layout import checks
-from hitmr.views.circuits import SUPPLIES
+from hitmr.circuits import SUPPLIES
 from hitmr.layout import tech
 
 GRID = tech.rule("grid")

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from hitmr.views.circuits import SUPPLIES
+from hitmr.circuits import SUPPLIES
 from hitmr.layout import tech
 from hitmr.layout.place import KINDS, SEED, PlacementError, Undecided
 

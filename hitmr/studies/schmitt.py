@@ -6,7 +6,7 @@ from pathlib import Path
 
 from hitmr.characterise import arcs, spice
 from hitmr.studies import pages
-from hitmr.views import circuits
+from hitmr import circuits
 from hitmr.layout import tech
 
 CELL = "hitmr_stbuf_1"

@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hitmr.characterise import arcs, spice
-from hitmr.views import circuits, liberty
+from hitmr import circuits
+from hitmr.views import liberty
 from hitmr.studies import kitcompare as kit
 
 # the kit cells of each voter's composition, as the specification's area goals name them

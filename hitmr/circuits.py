@@ -5,7 +5,7 @@ from pathlib import Path
 
 from hitmr.layout import tech
 
-CELL_FOLDER = Path(__file__).parents[1] / "cells"
+CELL_FOLDER = Path(__file__).parent / "cells"
 SUPPLIES = ("VDD", "VSS")
 DEVICE_TYPES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 BODY = {"nmos": "VSS", "pmos": "VDD"}
