@@ -283,7 +283,7 @@ def test_no_good_takes_finger_orders_as_one():
 
 
 def test_undecided_width_is_recorded_and_widened(monkeypatch):
-    real = place.placements
+    real = place.each_placement
     first = assemble.first_columns(place.fold(load("case_inv2_min")))
 
     def placements(circuit, columns, **options):
@@ -291,7 +291,7 @@ def test_undecided_width_is_recorded_and_widened(monkeypatch):
             options["limit"] = 0.0
         return real(circuit, columns, **options)
 
-    monkeypatch.setattr(place, "placements", placements)
+    monkeypatch.setattr(place, "each_placement", placements)
     *_, stats = assemble.layout(load("case_inv2_min"))
     assert [call["columns"] for call in stats["undecided"]] == [first]
     assert stats["undecided"][0]["status"] == "UNKNOWN"
@@ -333,3 +333,94 @@ def test_far_row_supplies_leave_the_tracks_open():
             y = tech.track_y(track) if p.half == 0 else tech.HEIGHT - tech.track_y(track)
             band = db.Box(x - 1, y - tech.rule("M1.a") // 2, x + 1, y + tech.rule("M1.a") // 2)
             assert (metal & db.Region(band)).is_empty(), (device, track)
+
+
+def mirrored(placement):
+    return place.Placement(placement.cell, placement.columns,
+                           [place.Placed(p.unit, 1 - p.half, p.slot, p.flipped) for p in placement.placed],
+                           dict(placement.crossings))
+
+
+def test_tied_pin_is_drawn_in_the_freer_half():
+    circuit = place.fold(load("case_nand3_kit"))
+    placement = place.placements(circuit, tech.columns_for(7), count=1)[0]
+    chosen = []
+    for arrangement in (placement, mirrored(placement)):
+        frame = tracks.build_frame(circuit, arrangement)
+        for net in frame.ports:
+            counts = [len(tracks.terminal_columns(frame, net, h)) for h in (0, 1)]
+            crowding = [tracks.crowded_nodes(frame, net, h) for h in (0, 1)]
+            if counts[0] != counts[1]:
+                assert frame.pin_half[net] == counts.index(max(counts)), net
+            elif crowding[0] != crowding[1]:
+                assert frame.pin_half[net] == crowding.index(min(crowding)), net
+                chosen.append((net, frame.pin_half[net]))
+    # the mirrored placement puts each tied pin in the other half
+    assert len(chosen) >= 2 and {half for _, half in chosen} == {0, 1}
+
+
+def test_block_that_cannot_route_stops_at_the_cap(monkeypatch):
+    monkeypatch.setattr(assemble, "attempt", lambda folded, placement, stats: assemble.failed(stats, "routing"))
+    monkeypatch.setattr(assemble, "MAX_WIDENING", 20)
+    with pytest.raises(assemble.GenerationError) as caught:
+        assemble.layout(load("case_nand3_min"))
+    message = str(caught.value)
+    # four placements at the first width that places, then five a width up to the cap
+    assert message.startswith("case_nand3_min: no placement could be routed up to 23 columns")
+    assert "after 40 placements (at most 40)" in message and "failed steps: routing 40" in message
+
+
+def test_first_width_takes_twenty_placements_and_wider_ones_five(monkeypatch):
+    seen = []
+
+    def attempt(folded, placement, stats):
+        seen.append(placement.columns)
+        return assemble.failed(stats, "routing")
+
+    monkeypatch.setattr(assemble, "attempt", attempt)
+    with pytest.raises(assemble.GenerationError):
+        assemble.layout(load("case_nand3_kit"))
+    widths = sorted(set(seen))
+    assert [seen.count(columns) for columns in widths] == [20, 5, 5, 5, 5]
+    assert all(b - a == 2 for a, b in zip(widths, widths[1:]))
+
+
+def test_placements_are_solved_as_they_are_asked_for():
+    calls = []
+    series = place.each_placement(place.fold(load("case_nand3_min")), tech.columns_for(7), calls=calls)
+    next(series)
+    next(series)
+    assert len(calls) == 2
+
+
+def inverter_status(tracks, pmos_flipped):
+    """CP-SAT status of one inverter in slot 0 of the lower half, its PMOS turned or not, with no
+    line through the rail that could take the contact of A to the upper half."""
+    circuit = place.fold(chain(1))
+    model = place.Model(circuit, 3, tracks, None)
+    for u, unit in enumerate(model.units):
+        model.model.Add(model.x[(u, 0, 0)] == 1)
+        model.model.Add(model.flip[u] == (pmos_flipped and unit.kind == "pmos"))
+    for crossing in model.cross.values():
+        model.model.Add(crossing == 0)
+    _, status = model.solve(place.PLACE_LIMIT)
+    return status
+
+
+def test_gate_column_leaves_a_track_for_its_contact():
+    # with the PMOS turned, Y joins both ends of the gate column and passes over it, so the column
+    # needs a track for Y and one for the contact of A
+    from ortools.sat.python import cp_model
+    assert inverter_status(1, pmos_flipped=False) == cp_model.OPTIMAL
+    assert inverter_status(1, pmos_flipped=True) == cp_model.INFEASIBLE
+    assert inverter_status(2, pmos_flipped=True) == cp_model.OPTIMAL
+
+
+def test_gate_contact_tracks_beside_kit_sized_devices():
+    # a 0.74 um NMOS and a 1.12 um PMOS on one gate leave two tracks for its contact, against the
+    # five that a contacted diffusion column between such rows leaves free
+    nmos = place.Unit("MN1", 0, "nmos", "A", "VSS", "Y", 740)
+    pmos = place.Unit("MP1", 0, "pmos", "A", "VDD", "Y", 1120)
+    placement = place.Placement("pair", 3, [place.Placed(nmos, 0, 0, False), place.Placed(pmos, 0, 0, False)], {})
+    assert tracks.pad_tracks(placement, 0, 0) == [3, 4]
+    assert place.default_tracks(load("case_aoi21_kit")) == 5

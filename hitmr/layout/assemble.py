@@ -22,42 +22,65 @@ def first_columns(circuit):
 
 def new_stats():
     return {"placements": 0, "track_assignments": 0, "routings": 0, "z3_checks": 0, "place_branches": 0,
-            "route_rlimit": 0, "attempts": [], "undecided": [], "unknown": [], "rerouted": 0}
+            "route_rlimit": 0, "attempts": [], "undecided": [], "unknown": [], "rerouted": 0,
+            "failed_steps": {}, "step": ""}
 
 
-def layout(circuit, first=None, widenings=None, placements=place.PLACEMENTS, fixed=None, port_halves=None):
+def layout(circuit, first=None, widenings=None, fixed=None, port_halves=None,
+           first_width=place.FIRST_WIDTH_PLACEMENTS, wider=place.WIDER_PLACEMENTS, cap=place.ALL_PLACEMENTS):
     """Place, route and draw one block; returns (circuit as folded, frame, routing, drawing, stats).
 
-    Each width is tried with up to five placements, and a width whose placements all fail, or
-    whose placement ends undecided, is widened by one gate position. A routing that ends unknown
-    fails its placement only. Every undecided or unknown call is kept in the statistics."""
+    The first width that places is tried with up to first_width placements and each wider one
+    with up to wider, at most cap in all; a width whose placements all fail, or whose placement
+    ends undecided, is widened by one gate position. A routing that ends unknown fails its
+    placement only. Every undecided or unknown call is kept in the statistics."""
     folded = place.fold(circuit)
     stats = new_stats()
     columns = first or first_columns(folded)
+    placed = False
     for _ in range(1 + (MAX_WIDENING if widenings is None else widenings)):
-        sites_wide = tech.sites_for(columns)
         calls = []
+        share = wider if placed else first_width
+        tried = 0
         try:
-            found = place.placements(folded, columns, count=placements, calls=calls, fixed=fixed,
-                                     port_halves=port_halves)
+            for index, placement in enumerate(place.each_placement(folded, columns, calls=calls, fixed=fixed,
+                                                                   port_halves=port_halves)):
+                placed = True
+                tried += 1
+                stats["placements"] += 1
+                stats["place_branches"] += placement.stats["branches"]
+                outcome = attempt(folded, placement, stats)
+                stats["attempts"].append((columns, index, "routed" if outcome else "failed"))
+                if outcome:
+                    frame, routing, drawing = outcome
+                    stats["sites"] = tech.sites_for(columns)
+                    stats["columns"] = columns
+                    stats["undecided"] += undecided(calls)
+                    return folded, frame, routing, drawing, stats
+                if tried >= share or stats["placements"] >= cap:
+                    break
         except place.Undecided:
-            found = []
-        stats["undecided"] += [call for call in calls if call["status"] == "UNKNOWN"]
-        for index, placement in enumerate(found):
-            stats["placements"] += 1
-            stats["place_branches"] += placement.stats["branches"]
-            outcome = attempt(folded, placement, stats)
-            stats["attempts"].append((columns, index, "routed" if outcome else "failed"))
-            if outcome:
-                frame, routing, drawing = outcome
-                stats["sites"] = sites_wide
-                stats["columns"] = columns
-                return folded, frame, routing, drawing, stats
+            failed(stats, "placement")
+        stats["undecided"] += undecided(calls)
+        if stats["placements"] >= cap:
+            break
         columns += 2
-    raise GenerationError(f"{circuit.name}: no placement could be routed up to {columns - 2} columns "
-                          f"({tech.sites_for(columns - 2)} sites) after {stats['placements']} placements, "
-                          f"{stats['routings']} routings, {len(stats['undecided'])} undecided and "
-                          f"{len(stats['unknown'])} unknown calls")
+    else:
+        columns -= 2
+    steps = ", ".join(f"{step} {count}" for step, count in sorted(stats["failed_steps"].items())) or "none"
+    raise GenerationError(f"{circuit.name}: no placement could be routed up to {columns} columns "
+                          f"({tech.sites_for(columns)} sites) after {stats['placements']} placements "
+                          f"(at most {cap}), {stats['routings']} routings, {len(stats['undecided'])} undecided and "
+                          f"{len(stats['unknown'])} unknown calls; failed steps: {steps}")
+
+
+def undecided(calls):
+    return [call for call in calls if call["status"] == "UNKNOWN"]
+
+
+def failed(stats, step):
+    stats["failed_steps"][step] = stats["failed_steps"].get(step, 0) + 1
+    return None
 
 
 def attempt(folded, placement, stats):
@@ -69,17 +92,17 @@ def attempt(folded, placement, stats):
     unknown = len(stats["unknown"])
     outcome = routed(folded, placement, stats, held=1)
     if outcome is None and len(stats["unknown"]) == unknown:
-        return None
+        return failed(stats, stats["step"])
     if outcome is not None and not short_pins(folded, outcome[2]):
         return outcome
     stats["rerouted"] += 1
     outcome = routed(folded, placement, stats, held=HELD_SITES)
     if outcome is None:
-        return None
+        return failed(stats, stats["step"])
     short = short_pins(folded, outcome[2])
     if short:
         stats.setdefault("drawing_failures", []).append(f"{folded.name}: pins {short} below {HELD_SITES} sites")
-        return None
+        return failed(stats, "pin sites")
     return outcome
 
 
@@ -93,7 +116,8 @@ def pin_sites(folded, drawing):
 
 
 def routed(folded, placement, stats, held):
-    name = folded.name
+    """The frame, routing and drawing, or None with the step that failed in stats["step"]."""
+    stats["step"] = "tracks"
     try:
         frame = tracks.build_frame(folded, placement, held)
         stats["track_assignments"] += 1
@@ -104,6 +128,7 @@ def routed(folded, placement, stats, held):
     except tracks.TrackError:
         return None
     stats["routings"] += 1
+    stats["step"] = "routing"
     try:
         routing = route.route(frame)
     except route.Unroutable:
@@ -118,6 +143,7 @@ def routed(folded, placement, stats, held):
     stats["route_rlimit"] += routing.stats["rlimit count"]
     stats["unknown"] += [{"step": call["purpose"], "columns": placement.columns, "held": held, "rlimit": call["rlimit"]}
                          for call in routing.stats["calls"] if call["answer"] == "unknown"]
+    stats["step"] = "drawing"
     try:
         return frame, routing, draw.draw(frame, routing)
     except draw.DrawError as error:

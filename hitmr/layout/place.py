@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -8,6 +9,10 @@ from hitmr.layout import tech
 SEED = 1
 PLACE_LIMIT = 20.0
 PLACEMENTS = 5
+# placements tried at the first width that places, at each wider one, and in all
+FIRST_WIDTH_PLACEMENTS = 20
+WIDER_PLACEMENTS = 5
+ALL_PLACEMENTS = 40
 CROSSING_COST = 2
 JUMPER_COST = 8
 ALIGN_COST = 20
@@ -327,6 +332,42 @@ class Model:
                 if crossing:
                     m.Add(sum(crossing) <= self.tracks)
                     self.cuts[(h, d)] = crossing
+        self.gate_columns_rule()
+
+    def gate_columns_rule(self):
+        """At a gate column the gate net needs a contact on one of the few tracks between the rows
+        that clear the diffusion, and the contact takes its track there, so the nets that pass over
+        the column must leave one track for it. The cuts between diffusion columns do not see this."""
+        m = self.model
+        for h in (0, 1):
+            for s in range(self.slots):
+                column = 2 * s + 1
+                # a gate line that runs on through the rail needs its contact in one half only
+                occupied = m.NewBoolVar(f"occupied_{h}_{s}")
+                for u, unit in enumerate(self.units):
+                    through = self.cross.get((unit.gate, s))
+                    m.AddBoolOr([self.x[(u, h, s)].Not(), occupied] + ([through] if through is not None else []))
+                passing = []
+                for net in self.nets:
+                    left = [lit for (n, half, c), lit in self.term.items() if n == net and half == h and c < column]
+                    right = [lit for (n, half, c), lit in self.term.items() if n == net and half == h and c > column]
+                    if not left or not right:
+                        continue
+                    has_left, has_right = m.NewBoolVar(""), m.NewBoolVar("")
+                    for lit in left:
+                        m.AddImplication(lit, has_left)
+                    for lit in right:
+                        m.AddImplication(lit, has_right)
+                    over = m.NewBoolVar(f"over_{net}_{h}_{s}")
+                    m.AddBoolOr([has_left.Not(), has_right.Not(), over])
+                    # the gate net's own wire can run on its contact's track
+                    gates = [self.x[(u, h, s)] for u, unit in enumerate(self.units) if unit.gate == net]
+                    own = m.NewBoolVar(f"own_{net}_{h}_{s}")
+                    m.AddBoolOr([own.Not()] + gates)
+                    m.AddImplication(own, over)
+                    passing.append((over, own))
+                if passing:
+                    m.Add(sum(over for over, _ in passing) - sum(own for _, own in passing) + occupied <= self.tracks)
 
     def objective(self):
         m = self.model
@@ -408,40 +449,44 @@ class Model:
         return placed, crossings
 
 
-def placements(circuit, columns, tracks=None, count=PLACEMENTS, limit=PLACE_LIMIT, port_halves=None, calls=None,
-               fixed=None):
-    """Up to count distinct placements at this many columns, best first; none if infeasible.
+def each_placement(circuit, columns, tracks=None, limit=PLACE_LIMIT, port_halves=None, calls=None, fixed=None):
+    """Distinct placements at this many columns, best first, each solved when the next is asked for.
 
     Every solve is appended to calls with its status and counts. A first solve that ends at its
-    limit raises Undecided; a later one ends the list with what was found. fixed maps a device's
+    limit raises Undecided; a later one ends the series with what was found. fixed maps a device's
     name to the (half, slot) of all its fingers, for layouts drawn to show one arrangement."""
     if tracks is None:
         tracks = default_tracks(circuit)
     if any(slot >= columns // 2 for _, slot in (fixed or {}).values()):
-        return []
+        return
     model = Model(circuit, columns, tracks, port_halves)
     for u, unit in enumerate(model.units):
         if unit.device in (fixed or {}):
             model.model.Add(model.x[(u,) + tuple(fixed[unit.device])] == 1)
     calls = [] if calls is None else calls
-    found = []
-    for _ in range(count):
+    found = 0
+    while True:
         engine, status = model.solve(limit)
         call = {"step": "placement", "columns": columns, "status": engine.StatusName(status),
                 "branches": engine.NumBranches(), "conflicts": engine.NumConflicts(),
                 "deterministic_time": round(engine.ResponseProto().deterministic_time, 2), "limit": limit}
         calls.append(call)
         if status == cp_model.INFEASIBLE:
-            break
+            return
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             if found:
-                break
+                return
             raise Undecided(f"{circuit.name}: placement at {columns} columns undecided at deterministic time "
                             f"{call['deterministic_time']} of {limit} ({call['branches']} branches)")
         placed, crossings = model.read(engine)
         stats = {"status": call["status"], "branches": call["branches"], "conflicts": call["conflicts"],
                  "objective": engine.ObjectiveValue(), "tracks": tracks}
         placement = Placement(circuit.name, columns, placed, crossings, stats)
-        found.append(placement)
+        found += 1
         model.exclude(placement.signature)
-    return found
+        yield placement
+
+
+def placements(circuit, columns, count=PLACEMENTS, **options):
+    """Up to count distinct placements at this many columns, best first; none if infeasible."""
+    return list(itertools.islice(each_placement(circuit, columns, **options), count))

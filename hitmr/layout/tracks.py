@@ -309,8 +309,20 @@ def build_frame(circuit, placement, held=1):
     build_groups(frame)
     for net in frame.ports:
         halves = [len(terminal_columns(frame, net, h)) for h in (0, 1)]
-        frame.pin_half[net] = 0 if halves[0] >= halves[1] else 1
+        if halves[0] != halves[1]:
+            frame.pin_half[net] = 0 if halves[0] > halves[1] else 1
+            continue
+        crowding = [crowded_nodes(frame, net, h) for h in (0, 1)]
+        frame.pin_half[net] = 0 if crowding[0] <= crowding[1] else 1
     return frame
+
+
+def crowded_nodes(frame, net, half):
+    """Metal1 nodes that stripes fix or block over a pin's columns in one half; a pin with as many
+    terminals in each half is drawn in the freer one, since a stack's half holds few tracks free."""
+    columns = terminal_columns(frame, net, 0) | terminal_columns(frame, net, 1)
+    low, high = min(columns) - 1, max(columns) + 1
+    return sum(1 for node in set(frame.fixed) | frame.blocked if node[0] == half and low <= node[1] <= high)
 
 
 def window_needs(frame):
