@@ -9,8 +9,10 @@ CELL_FOLDER = Path(__file__).parent / "cells"
 SUPPLIES = ("VDD", "VSS")
 DEVICE_TYPES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 BODY = {"nmos": "VSS", "pmos": "VDD"}
-KEYS = {"cell", "kit", "kit_cell", "inputs", "outputs", "function", "sequential", "clock", "nets", "sizes", "device"}
+KEYS = {"cell", "kit", "kit_cell", "inputs", "outputs", "function", "sequential", "clock", "nets", "sizes", "device",
+        "block", "joins", "halves", "reserve"}
 DEVICE_KEYS = {"name", "type", "gate", "drain", "source", "width", "fingers", "copy"}
+BLOCK_KEYS = {"name", "devices"}
 OPERATORS = ("&", "|", "^")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -43,6 +45,12 @@ class Device:
         return self.width // self.fingers
 
 
+@dataclass(frozen=True)
+class Block:
+    name: str
+    devices: tuple
+
+
 @dataclass
 class Circuit:
     name: str
@@ -55,6 +63,14 @@ class Circuit:
     devices: list = field(default_factory=list)
     # a flip-flop names its clock, and each output's function is then its next state
     clock: str = ""
+    # blocks of the layout, each the names of its devices in order; none for a cell of one block
+    blocks: list = field(default_factory=list)
+    # the half (0 lower, 1 upper) of a net between blocks or of a pin, where the description fixes it
+    halves: dict = field(default_factory=dict)
+    # ports of a block that are not pins of the cell, reached by the assembly on one Via1 site
+    inner: list = field(default_factory=list)
+    # Metal3 tracks a half that the nets between blocks leave free for nets of the level above
+    reserve: int = 0
 
     @property
     def sequential(self):
@@ -122,7 +138,85 @@ def parse(text, where="<text>"):
     for entry in data["device"]:
         circuit.devices.append(make_device(circuit, entry))
     validate(circuit)
+    read_blocks(circuit, data, where)
     return circuit
+
+
+def read_blocks(circuit, data, where):
+    entries = data.get("block", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CircuitError(f"{where}: 'block' must be an array of tables ([[block]])")
+    if not entries:
+        for key in ("joins", "halves", "reserve"):
+            if key in data:
+                raise CircuitError(f"{where}: '{key}' is given but the cell states no blocks")
+        return
+    placed = {}
+    for entry in entries:
+        for key in entry:
+            if key not in BLOCK_KEYS:
+                raise CircuitError(f"{where}: block {entry.get('name', '?')}: unknown key '{key}'")
+        name, devices = entry.get("name"), entry.get("devices")
+        if not (isinstance(name, str) and NAME.fullmatch(name)):
+            raise CircuitError(f"{where}: a block must have a name")
+        if any(block.name == name for block in circuit.blocks):
+            raise CircuitError(f"{where}: block {name} is stated twice")
+        if not (isinstance(devices, list) and devices and all(isinstance(d, str) for d in devices)):
+            raise CircuitError(f"{where}: block {name} must list its devices")
+        for device in devices:
+            try:
+                circuit.device(device)
+            except KeyError:
+                raise CircuitError(f"{where}: block {name}: no device {device}") from None
+            if device in placed:
+                raise CircuitError(f"{where}: device {device} is in blocks {placed[device]} and {name}")
+            placed[device] = name
+        circuit.blocks.append(Block(name, tuple(devices)))
+    missing = [device.name for device in circuit.devices if device.name not in placed]
+    if missing:
+        raise CircuitError(f"{where}: devices {', '.join(missing)} are in no block")
+    stated = data.get("joins")
+    if stated is not None and (not isinstance(stated, list) or sorted(stated) != joins(circuit)):
+        raise CircuitError(f"{where}: 'joins' names {stated}, but the blocks are joined by {joins(circuit)}")
+    halves = data.get("halves", {})
+    if not isinstance(halves, dict):
+        raise CircuitError(f"{where}: 'halves' must be a table of nets")
+    for net, half in halves.items():
+        if net not in joins(circuit) + circuit.inputs + circuit.outputs:
+            raise CircuitError(f"{where}: half of {net}, which is neither a pin nor a net between blocks")
+        if half not in (0, 1) or isinstance(half, bool):
+            raise CircuitError(f"{where}: half of {net} must be 0 (lower) or 1 (upper)")
+    circuit.halves = dict(halves)
+    reserve = data.get("reserve", 0)
+    if isinstance(reserve, bool) or not isinstance(reserve, int) or reserve < 0:
+        raise CircuitError(f"{where}: 'reserve' must be a whole number of Metal3 tracks")
+    circuit.reserve = reserve
+
+
+def nets_of(devices):
+    return {net for device in devices for net in (device.gate, device.drain, device.source)}
+
+
+def joins(circuit):
+    """Signal nets that reach devices in more than one block, sorted."""
+    seen = {}
+    for block in circuit.blocks:
+        for net in nets_of([circuit.device(name) for name in block.devices]):
+            seen.setdefault(net, set()).add(block.name)
+    return sorted(net for net, blocks in seen.items() if len(blocks) > 1 and net not in SUPPLIES)
+
+
+def block_circuit(circuit, block):
+    """One block as a circuit of its own: its ports are the cell's pins that it reaches and the nets
+    between blocks, which are inner ports."""
+    devices = [circuit.device(name) for name in block.devices]
+    reached = nets_of(devices)
+    inner = [net for net in joins(circuit) if net in reached]
+    inputs = [net for net in circuit.inputs if net in reached] + inner
+    outputs = [net for net in circuit.outputs if net in reached]
+    nets = [net for net in circuit.nets if net in reached and net not in inner]
+    return Circuit(name=f"{circuit.name}_{block.name}", kit_cell="", inputs=inputs, outputs=outputs, function={},
+                   nets=nets, sizes=dict(circuit.sizes), devices=devices, inner=inner)
 
 
 def check_types(data, where):

@@ -57,11 +57,12 @@ def macro(circuit, drawing):
             raise ValueError(f"{name}: pin {net} has no metal")
         lines += ["    PORT"] + body + ["    END", f"  END {net}"]
     ports = set(circuit.ports)
+    # Metal3 between blocks is an obstruction whatever its net, since the pins are the blocks' own
     inner = sorted({net for layer in ("Metal1", "Metal2") for net in drawing.nets(layer)} - ports)
     obstruction = []
-    for layer in ("Metal1", "Metal2"):
+    for layer in ("Metal1", "Metal2", "Metal3"):
         region = db.Region()
-        for net in inner:
+        for net in inner if layer != "Metal3" else drawing.nets(layer):
             region += drawing.region(layer, net)
         boxes = rectangles(region.merged())
         if boxes:

@@ -2,165 +2,102 @@ import time
 from pathlib import Path
 
 from hitmr import circuits
-from hitmr.layout import draw, place, route, sites, tech, tracks
+from hitmr.layout import bridge, draw, search, tech
 
-# gate positions that a block may grow by beyond its first width
-MAX_WIDENING = 8
-HELD_SITES = 2
+# layers of a block's drawing that the nets between blocks must avoid
+BLOCKING = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+COUNTS = ("placements", "track_assignments", "routings", "z3_checks", "place_branches", "route_rlimit", "rerouted")
 
 
-class GenerationError(RuntimeError):
+class AssemblyError(RuntimeError):
     pass
-
-
-def first_columns(circuit):
-    """The narrowest block that could hold every unit, two halves of slots."""
-    counts = {kind: sum(d.fingers for d in circuit.devices if d.kind == kind) for kind in place.KINDS}
-    slots = -(-max(counts.values()) // 2)
-    return 2 * slots + 1
-
-
-def new_stats():
-    return {"placements": 0, "track_assignments": 0, "routings": 0, "z3_checks": 0, "place_branches": 0,
-            "route_rlimit": 0, "attempts": [], "undecided": [], "unknown": [], "rerouted": 0,
-            "failed_steps": {}, "step": ""}
-
-
-def layout(circuit, first=None, widenings=None, fixed=None, port_halves=None,
-           first_width=place.FIRST_WIDTH_PLACEMENTS, wider=place.WIDER_PLACEMENTS, cap=place.ALL_PLACEMENTS):
-    """Place, route and draw one block; returns (circuit as folded, frame, routing, drawing, stats).
-
-    The first width that places is tried with up to first_width placements and each wider one
-    with up to wider, at most cap in all; a width whose placements all fail, or whose placement
-    ends undecided, is widened by one gate position. A routing that ends unknown fails its
-    placement only. Every undecided or unknown call is kept in the statistics."""
-    folded = place.fold(circuit)
-    stats = new_stats()
-    columns = first or first_columns(folded)
-    placed = False
-    for _ in range(1 + (MAX_WIDENING if widenings is None else widenings)):
-        calls = []
-        share = wider if placed else first_width
-        tried = 0
-        try:
-            for index, placement in enumerate(place.each_placement(folded, columns, calls=calls, fixed=fixed,
-                                                                   port_halves=port_halves)):
-                placed = True
-                tried += 1
-                stats["placements"] += 1
-                stats["place_branches"] += placement.stats["branches"]
-                outcome = attempt(folded, placement, stats)
-                stats["attempts"].append((columns, index, "routed" if outcome else "failed"))
-                if outcome:
-                    frame, routing, drawing = outcome
-                    stats["sites"] = tech.sites_for(columns)
-                    stats["columns"] = columns
-                    stats["undecided"] += undecided(calls)
-                    return folded, frame, routing, drawing, stats
-                if tried >= share or stats["placements"] >= cap:
-                    break
-        except place.Undecided:
-            failed(stats, "placement")
-        stats["undecided"] += undecided(calls)
-        if stats["placements"] >= cap:
-            break
-        columns += 2
-    else:
-        columns -= 2
-    steps = ", ".join(f"{step} {count}" for step, count in sorted(stats["failed_steps"].items())) or "none"
-    raise GenerationError(f"{circuit.name}: no placement could be routed up to {columns} columns "
-                          f"({tech.sites_for(columns)} sites) after {stats['placements']} placements "
-                          f"(at most {cap}), {stats['routings']} routings, {len(stats['undecided'])} undecided and "
-                          f"{len(stats['unknown'])} unknown calls; failed steps: {steps}")
-
-
-def undecided(calls):
-    return [call for call in calls if call["status"] == "UNKNOWN"]
-
-
-def failed(stats, step):
-    stats["failed_steps"][step] = stats["failed_steps"].get(step, 0) + 1
-    return None
-
-
-def attempt(folded, placement, stats):
-    """Frame, routing and drawing of one placement, or None where it cannot be routed and drawn.
-
-    The first routing holds one Via1 site a port. The sites are then counted on the drawing, and
-    where a port has fewer than two, or the first routing ended unknown, the block is routed again
-    with two held. A first routing that was unsat is final, since holding more cannot help."""
-    unknown = len(stats["unknown"])
-    outcome = routed(folded, placement, stats, held=1)
-    if outcome is None and len(stats["unknown"]) == unknown:
-        return failed(stats, stats["step"])
-    if outcome is not None and not short_pins(folded, outcome[2]):
-        return outcome
-    stats["rerouted"] += 1
-    outcome = routed(folded, placement, stats, held=HELD_SITES)
-    if outcome is None:
-        return failed(stats, stats["step"])
-    short = short_pins(folded, outcome[2])
-    if short:
-        stats.setdefault("drawing_failures", []).append(f"{folded.name}: pins {short} below {HELD_SITES} sites")
-        return failed(stats, "pin sites")
-    return outcome
-
-
-def short_pins(folded, drawing):
-    return [pin for pin, count in pin_sites(folded, drawing).items() if min(count.values()) < HELD_SITES]
-
-
-def pin_sites(folded, drawing):
-    layout = draw.to_layout(drawing, folded.name)
-    return sites.count(layout, layout.top_cell())
-
-
-def routed(folded, placement, stats, held):
-    """The frame, routing and drawing, or None with the step that failed in stats["step"]."""
-    stats["step"] = "tracks"
-    try:
-        frame = tracks.build_frame(folded, placement, held)
-        stats["track_assignments"] += 1
-        tracks.assign(frame)
-    except place.Undecided as error:
-        stats["undecided"].append({"step": "tracks", "columns": placement.columns, "message": str(error)})
-        return None
-    except tracks.TrackError:
-        return None
-    stats["routings"] += 1
-    stats["step"] = "routing"
-    try:
-        routing = route.route(frame)
-    except route.Unroutable:
-        return None
-    except route.RouteUndecided as error:
-        stats["unknown"].append({"step": "routing", "columns": placement.columns, "held": held,
-                                 "rlimit": error.rlimit, "checks": error.checks})
-        stats["z3_checks"] += error.checks
-        stats["route_rlimit"] += error.count
-        return None
-    stats["z3_checks"] += routing.stats["checks"]
-    stats["route_rlimit"] += routing.stats["rlimit count"]
-    stats["unknown"] += [{"step": call["purpose"], "columns": placement.columns, "held": held, "rlimit": call["rlimit"]}
-                         for call in routing.stats["calls"] if call["answer"] == "unknown"]
-    stats["step"] = "drawing"
-    try:
-        return frame, routing, draw.draw(frame, routing)
-    except draw.DrawError as error:
-        stats.setdefault("drawing_failures", []).append(str(error))
-        return None
 
 
 def generate(name, build="build", folder=None, circuit=None, **options):
     """Generate one cell into build/gds/NAME.gds; returns the circuit, the drawing and the solver counts."""
     circuit = circuit or circuits.load(name, folder)
     start = time.process_time()
-    folded, frame, routing, drawing, stats = layout(circuit, **options)
+    if circuit.blocks:
+        drawing, stats = assemble(circuit)
+    else:
+        _, _, _, drawing, stats = search.layout(circuit, **options)
     gds = Path(build) / "gds" / f"{circuit.name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     draw.write_gds(drawing, circuit.name, gds)
-    stats["pin_sites"] = {pin: count["N"] for pin, count in pin_sites(folded, drawing).items()}
+    stats["pin_sites"] = {pin: count["N"] for pin, count in search.pin_sites(circuit, drawing).items()}
     stats["cpu_seconds"] = round(time.process_time() - start, 1)
     stats["width_um"] = drawing.width / 1000
     stats["devices"] = len(circuit.devices)
     return circuit, drawing, stats
+
+
+def fixed_halves(circuit):
+    """The half of every net between blocks, fixed before any block is placed: as the description
+    states it, or the lower and upper halves in turn by name."""
+    halves = dict(circuit.halves)
+    for index, net in enumerate(net for net in circuits.joins(circuit) if net not in circuit.halves):
+        halves[net] = index % 2
+    return halves
+
+
+def assemble(circuit):
+    """Each block placed, routed and drawn alone, the blocks side by side in the order stated, and
+    the nets between them routed on Metal3 by one call of the bridge router."""
+    halves = fixed_halves(circuit)
+    inner = circuits.joins(circuit)
+    stats = {"blocks": {}, "sites": 0, **{key: 0 for key in COUNTS}, "undecided": [], "unknown": []}
+    drawing = draw.Drawing(0)
+    terminals = {net: [] for net in inner}
+    for block in circuit.blocks:
+        part = circuits.block_circuit(circuit, block)
+        port_halves = {net: halves[net] for net in part.inputs + part.outputs if net in halves}
+        start = time.process_time()
+        try:
+            _, frame, routing, shapes, counts = search.layout(part, port_halves=port_halves)
+        except search.GenerationError as error:
+            raise AssemblyError(f"{circuit.name}: block {block.name} failed: {error}") from error
+        offset = drawing.width
+        place_block(drawing, shapes, offset, set(inner))
+        for net in part.inner:
+            half = frame.pin_half[net]
+            sites = [(offset + tech.M2_OFFSET + k * tech.M2_PITCH, draw.Half(drawing, half).y(tech.track_y(t)))
+                     for _, t, k in routing.pins[net]]
+            terminals[net].append(sites)
+        counts = {key: value for key, value in counts.items() if key not in ("attempts", "step")}
+        counts["cpu_seconds"] = round(time.process_time() - start, 1)
+        counts["offset_um"] = offset / 1000
+        stats["blocks"][block.name] = counts
+        for key in COUNTS:
+            stats[key] += counts[key]
+        stats["undecided"] += [dict(call, block=block.name) for call in counts["undecided"]]
+        stats["unknown"] += [dict(call, block=block.name) for call in counts["unknown"]]
+    drawing.add("prBoundary", 0, 0, drawing.width, tech.HEIGHT)
+    for net, y in (("VSS", 0), ("VDD", tech.ROW), ("VSS", tech.HEIGHT)):
+        drawing.labels.append((net, drawing.width // 2, y))
+    blockages = [(layer, box, net) for layer, box, net in drawing.shapes if layer in BLOCKING]
+    start = time.process_time()
+    try:
+        joined = bridge.route(circuit.name, drawing.width, terminals, {net: halves[net] for net in inner}, blockages,
+                              reserve=circuit.reserve)
+    except (bridge.BridgeError, bridge.BridgeUndecided) as error:
+        raise AssemblyError(f"{circuit.name}: nets between blocks: {error}") from error
+    for layer, box, net in joined.shapes:
+        drawing.add(layer, box.left, box.bottom, box.right, box.top, net)
+    stats["assembly"] = dict(joined.stats, cpu_seconds=round(time.process_time() - start, 1),
+                             tracks=joined.tracks, free=joined.free, halves=halves)
+    stats["sites"] = drawing.width // tech.SITE_WIDTH
+    return drawing, stats
+
+
+def place_block(drawing, shapes, offset, inner):
+    """A block's shapes moved right by offset; its own boundary and rail labels are left out, and
+    inner ports lose their pin shapes and labels, since the cell's pins are its own."""
+    for layer, box, net in shapes.shapes:
+        if layer == "prBoundary" or (layer == "Metal1.pin" and net in inner):
+            continue
+        drawing.shapes.append((layer, box.moved(offset, 0), net))
+    for text, x, y in shapes.labels:
+        if text in inner or text in circuits.SUPPLIES:
+            continue
+        drawing.labels.append((text, x + offset, y))
+    drawing.width = offset + shapes.width

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from hitmr.layout import tech
 
-ABOVE_METAL1 = ("Via1", "Metal2")
+ABOVE_METAL1 = ("Via1", "Metal2", "Via2", "Metal3")
 RAIL_CENTRES = (0, tech.ROW, tech.HEIGHT)
 
 

@@ -66,6 +66,8 @@ class Placement:
     placed: list
     crossings: dict
     stats: dict = field(default_factory=dict)
+    # halves of ports that the assembly fixed before placing the block
+    port_halves: dict = field(default_factory=dict)
 
     @property
     def slots(self):
@@ -481,7 +483,7 @@ def each_placement(circuit, columns, tracks=None, limit=PLACE_LIMIT, port_halves
         placed, crossings = model.read(engine)
         stats = {"status": call["status"], "branches": call["branches"], "conflicts": call["conflicts"],
                  "objective": engine.ObjectiveValue(), "tracks": tracks}
-        placement = Placement(circuit.name, columns, placed, crossings, stats)
+        placement = Placement(circuit.name, columns, placed, crossings, stats, dict(port_halves or {}))
         found += 1
         model.exclude(placement.signature)
         yield placement

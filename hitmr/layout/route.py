@@ -281,10 +281,11 @@ class Problem:
                                         self.solver.add(z3.Implies(literal, z3.Not(second)))
                             self.sites[(net, j, t, k, direction)] = literal
                             by_site.setdefault(k, []).append(literal)
-            if len(by_site) < self.held:
-                raise Unroutable(f"{frame.circuit.name}: pin {net} has fewer than {self.held} Via1 sites in reach")
+            need = frame.held_at(net)
+            if len(by_site) < need:
+                raise Unroutable(f"{frame.circuit.name}: pin {net} has fewer than {need} Via1 sites in reach")
             held = [z3.Or(*literals) for literals in by_site.values()]
-            self.solver.add(z3.AtLeast(*held, self.held))
+            self.solver.add(z3.AtLeast(*held, need))
 
     def links(self, net):
         """(a, b, literal) for every way that metal of this net can join two things."""

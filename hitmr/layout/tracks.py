@@ -73,6 +73,10 @@ class Frame:
     stats: dict = field(default_factory=dict)
     held: int = 1
 
+    def held_at(self, net):
+        """Via1 sites that a port must offer: an inner port, which the assembly reaches, needs one."""
+        return 1 if net in self.circuit.inner else self.held
+
     @property
     def nodes(self):
         return [(h, j, t) for h in (0, 1) for j in range(self.columns) for t in range(tech.TRACKS)]
@@ -309,6 +313,9 @@ def build_frame(circuit, placement, held=1):
     build_groups(frame)
     for net in frame.ports:
         halves = [len(terminal_columns(frame, net, h)) for h in (0, 1)]
+        if net in placement.port_halves:
+            frame.pin_half[net] = placement.port_halves[net]
+            continue
         if halves[0] != halves[1]:
             frame.pin_half[net] = 0 if halves[0] > halves[1] else 1
             continue
