@@ -10,7 +10,7 @@ from hitmr.characterise import arcs, spice
 from hitmr.studies import comparison, kitcompare
 from hitmr import circuits
 from hitmr.views import liberty, netlists, verilog
-from hitmr.layout import abstract, assemble, tech
+from hitmr.layout import abstract, assemble, search, tech
 
 BUILD = Path("build")
 # views that make library writes into build/, and make views copies into the repository
@@ -64,7 +64,8 @@ CASES = Path("tests/cases/circuits")
 # test circuits drawn for signoff's drc and lvs (signoff/cases.toml), and arrangements that the
 # width search does not reach by itself, each a circuit with every device fixed to a half and slot
 SIGNED_CASES = ["case_inv2_min", "case_inv2_kit", "case_nand2_min", "case_nand2_kit", "case_nand3_min",
-                "case_nmaj3_min", "case_maj3_min", "case_stbuf_min", "case_mux2_min"]
+                "case_nmaj3_min", "case_maj3_min", "case_stbuf_min", "case_mux2_min", "case_dff_copy_min",
+                "case_dff_copy_kit"]
 ARRANGED_CASES = {
     "case_jumper_over_nmos": ("case_inv2_min", {"MN1": (0, 1), "MP1": (0, 0), "MN2": (1, 0), "MP2": (1, 0)},
                               {"A": 0, "Y": 1}),
@@ -206,7 +207,7 @@ def main(argv=None):
             draw_cases()
         else:
             copy_views()
-    except (assemble.GenerationError, circuits.CircuitError, arcs.MeasureError, spice.SpiceError,
+    except (search.GenerationError, assemble.AssemblyError, circuits.CircuitError, arcs.MeasureError, spice.SpiceError,
             liberty.LibertyError, kitcompare.CompareError, FileNotFoundError, ValueError) as error:
         print(f"hitmr: {error}", file=sys.stderr)
         return 1

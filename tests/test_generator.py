@@ -6,7 +6,7 @@ import pytest
 from circuits_list import CIRCUITS
 from hitmr import cli
 from hitmr import circuits
-from hitmr.layout import assemble, place, route, sites, tech, tracks
+from hitmr.layout import assemble, place, route, search, sites, tech, tracks
 
 CASES = Path(__file__).parent / "cases" / "circuits"
 
@@ -105,9 +105,9 @@ def test_unsat_writes_no_layout(tmp_path, monkeypatch):
         return result
 
     monkeypatch.setattr(tracks, "assign", assign)
-    with pytest.raises(assemble.GenerationError, match="no placement could be routed"):
-        assemble.layout(load("case_nand2_min"), widenings=1)
-    with pytest.raises(assemble.GenerationError):
+    with pytest.raises(search.GenerationError, match="no placement could be routed"):
+        search.layout(load("case_nand2_min"), widenings=1)
+    with pytest.raises(search.GenerationError):
         assemble.generate("case_nand2_min", tmp_path, CASES)
     assert not any(Path(tmp_path).rglob("*.gds"))
 
@@ -115,8 +115,8 @@ def test_unsat_writes_no_layout(tmp_path, monkeypatch):
 def test_unknown_everywhere_names_cell_and_counts(tmp_path, monkeypatch):
     real_route = route.route
     monkeypatch.setattr(route, "route", lambda frame, **options: real_route(frame, rlimit=1000))
-    monkeypatch.setattr(assemble, "MAX_WIDENING", 1)
-    with pytest.raises(assemble.GenerationError, match=r"case_nmaj3_min: no placement .* [1-9]\d* unknown calls"):
+    monkeypatch.setattr(search, "MAX_WIDENING", 1)
+    with pytest.raises(search.GenerationError, match=r"case_nmaj3_min: no placement .* [1-9]\d* unknown calls"):
         assemble.generate("case_nmaj3_min", tmp_path, CASES)
     assert not any(Path(tmp_path).rglob("*.gds"))
 
@@ -141,7 +141,7 @@ def test_circuit_width_and_counts(name, tmp_path):
     assert len(stats["undecided"]) == expected["undecided"] and len(stats["unknown"]) == expected["unknown"]
     assert stats["route_rlimit"] <= route.RLIMIT * stats["z3_checks"]
     counts = sites.count_gds(tmp_path / "gds" / f"{name}.gds")
-    assert all(min(count.values()) >= assemble.HELD_SITES for count in counts.values()), counts
+    assert all(min(count.values()) >= search.HELD_SITES for count in counts.values()), counts
 
 
 INVERTERS = """
@@ -236,7 +236,7 @@ def test_fixed_slot_outside_the_block_has_no_placement():
 def test_jumper_over_an_nmos_is_drawn_above_its_gate_contact():
     circuit = place.fold(load("case_inv2_min"))
     placement = forced(circuit, 5, JUMPER_OVER_NMOS, JUMPER_HALVES)
-    frame, routing, drawing = assemble.attempt(circuit, placement, assemble.new_stats())
+    frame, routing, drawing = search.attempt(circuit, placement, search.new_stats())
     pads = {net: track for (h, column, track), net, _ in routing.pads if h == 0 and column == 3}
     assert set(pads) == {"A", "Y1"} and pads["Y1"] >= pads["A"] + 2
     poly = drawing.region("GatPoly")
@@ -261,7 +261,7 @@ def test_site_runs_stay_inside_the_keepout():
 
 
 def test_block_spreads_over_both_halves():
-    folded, frame, routing, drawing, stats = assemble.layout(chain(3))
+    folded, frame, routing, drawing, stats = search.layout(chain(3))
     halves = {p.half for p in frame.placement.placed}
     assert halves == {0, 1}
     assert stats["columns"] == 5 < 2 * 3 + 1
@@ -284,7 +284,7 @@ def test_no_good_takes_finger_orders_as_one():
 
 def test_undecided_width_is_recorded_and_widened(monkeypatch):
     real = place.each_placement
-    first = assemble.first_columns(place.fold(load("case_inv2_min")))
+    first = search.first_columns(place.fold(load("case_inv2_min")))
 
     def placements(circuit, columns, **options):
         if columns == first:
@@ -292,7 +292,7 @@ def test_undecided_width_is_recorded_and_widened(monkeypatch):
         return real(circuit, columns, **options)
 
     monkeypatch.setattr(place, "each_placement", placements)
-    *_, stats = assemble.layout(load("case_inv2_min"))
+    *_, stats = search.layout(load("case_inv2_min"))
     assert [call["columns"] for call in stats["undecided"]] == [first]
     assert stats["undecided"][0]["status"] == "UNKNOWN"
     assert stats["columns"] == first + 2
@@ -310,14 +310,14 @@ def test_unknown_routing_fails_only_its_placement(monkeypatch):
         return real(frame, **options)
 
     monkeypatch.setattr(route, "route", first_unknown)
-    *_, stats = assemble.layout(load("case_nmaj3_min"))
+    *_, stats = search.layout(load("case_nmaj3_min"))
     assert [(call["step"], call["held"], call["rlimit"]) for call in stats["unknown"][:2]] == [
         ("routing", 1, 1000), ("routing", 2, 1000)]
     assert stats["attempts"][0][2] == "failed" and stats["attempts"][-1][2] == "routed"
 
 
 def test_far_row_supplies_leave_the_tracks_open():
-    folded, frame, routing, drawing, stats = assemble.layout(circuits.load("hitmr_stbuf_1"))
+    folded, frame, routing, drawing, stats = search.layout(circuits.load("hitmr_stbuf_1"))
     placement = frame.placement
     for device, supply in (("M3", "VDD"), ("M6", "VSS")):
         p = next(p for p in placement.placed if p.unit.device == device)
@@ -360,10 +360,10 @@ def test_tied_pin_is_drawn_in_the_freer_half():
 
 
 def test_block_that_cannot_route_stops_at_the_cap(monkeypatch):
-    monkeypatch.setattr(assemble, "attempt", lambda folded, placement, stats: assemble.failed(stats, "routing"))
-    monkeypatch.setattr(assemble, "MAX_WIDENING", 20)
-    with pytest.raises(assemble.GenerationError) as caught:
-        assemble.layout(load("case_nand3_min"))
+    monkeypatch.setattr(search, "attempt", lambda folded, placement, stats: search.failed(stats, "routing"))
+    monkeypatch.setattr(search, "MAX_WIDENING", 20)
+    with pytest.raises(search.GenerationError) as caught:
+        search.layout(load("case_nand3_min"))
     message = str(caught.value)
     # four placements at the first width that places, then five a width up to the cap
     assert message.startswith("case_nand3_min: no placement could be routed up to 23 columns")
@@ -375,11 +375,11 @@ def test_first_width_takes_twenty_placements_and_wider_ones_five(monkeypatch):
 
     def attempt(folded, placement, stats):
         seen.append(placement.columns)
-        return assemble.failed(stats, "routing")
+        return search.failed(stats, "routing")
 
-    monkeypatch.setattr(assemble, "attempt", attempt)
-    with pytest.raises(assemble.GenerationError):
-        assemble.layout(load("case_nand3_kit"))
+    monkeypatch.setattr(search, "attempt", attempt)
+    with pytest.raises(search.GenerationError):
+        search.layout(load("case_nand3_kit"))
     widths = sorted(set(seen))
     assert [seen.count(columns) for columns in widths] == [20, 5, 5, 5, 5]
     assert all(b - a == 2 for a, b in zip(widths, widths[1:]))

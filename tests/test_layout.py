@@ -6,7 +6,7 @@ import pytest
 from hitmr.layout import checks
 from hitmr import circuits
 from hitmr.views import liberty, netlists, verilog
-from hitmr.layout import abstract, assemble, sites, tech
+from hitmr.layout import abstract, assemble, search, sites, tech
 
 
 def test_generation_is_repeatable(generated, tmp_path):
@@ -27,7 +27,7 @@ def test_every_pin_offers_two_sites(generated):
         counts = sites.count_gds(path)
         assert set(counts) == set(circuits.load(name).inputs + circuits.load(name).outputs), name
         for pin, count in counts.items():
-            assert min(count.values()) >= assemble.HELD_SITES, (name, pin, count)
+            assert min(count.values()) >= search.HELD_SITES, (name, pin, count)
         assert stats["pin_sites"] == {pin: count["N"] for pin, count in counts.items()}
 
 

@@ -1,6 +1,8 @@
 import time
 from pathlib import Path
 
+import klayout.db as db
+
 from hitmr import circuits
 from hitmr.layout import bridge, draw, search, tech
 
@@ -48,6 +50,7 @@ def assemble(circuit):
     stats = {"blocks": {}, "sites": 0, **{key: 0 for key in COUNTS}, "undecided": [], "unknown": []}
     drawing = draw.Drawing(0)
     terminals = {net: [] for net in inner}
+    kept = []
     for block in circuit.blocks:
         part = circuits.block_circuit(circuit, block)
         port_halves = {net: halves[net] for net in part.inputs + part.outputs if net in halves}
@@ -58,14 +61,18 @@ def assemble(circuit):
             raise AssemblyError(f"{circuit.name}: block {block.name} failed: {error}") from error
         offset = drawing.width
         place_block(drawing, shapes, offset, set(inner))
-        for net in part.inner:
-            half = frame.pin_half[net]
-            sites = [(offset + tech.M2_OFFSET + k * tech.M2_PITCH, draw.Half(drawing, half).y(tech.track_y(t)))
-                     for _, t, k in routing.pins[net]]
-            terminals[net].append(sites)
+        for net in part.inputs + part.outputs:
+            half = draw.Half(drawing, frame.pin_half[net])
+            sites = [(offset + tech.M2_OFFSET + k * tech.M2_PITCH, half.y(tech.track_y(t))) for _, t, k in routing.pins[net]]
+            if net in part.inner:
+                terminals[net].append(sites)
+            else:
+                kept += [("Metal2", site_run(drawing, net, x, y), net) for x, y in sites]
         counts = {key: value for key, value in counts.items() if key not in ("attempts", "step")}
         counts["cpu_seconds"] = round(time.process_time() - start, 1)
         counts["offset_um"] = offset / 1000
+        counts["pin_half"] = dict(frame.pin_half)
+        counts["held_sites"] = {net: len(sites) for net, sites in routing.pins.items()}
         stats["blocks"][block.name] = counts
         for key in COUNTS:
             stats[key] += counts[key]
@@ -74,7 +81,7 @@ def assemble(circuit):
     drawing.add("prBoundary", 0, 0, drawing.width, tech.HEIGHT)
     for net, y in (("VSS", 0), ("VDD", tech.ROW), ("VSS", tech.HEIGHT)):
         drawing.labels.append((net, drawing.width // 2, y))
-    blockages = [(layer, box, net) for layer, box, net in drawing.shapes if layer in BLOCKING]
+    blockages = [(layer, box, net) for layer, box, net in drawing.shapes if layer in BLOCKING] + kept
     start = time.process_time()
     try:
         joined = bridge.route(circuit.name, drawing.width, terminals, {net: halves[net] for net in inner}, blockages,
@@ -87,6 +94,27 @@ def assemble(circuit):
                              tracks=joined.tracks, free=joined.free, halves=halves)
     stats["sites"] = drawing.width // tech.SITE_WIDTH
     return drawing, stats
+
+
+def site_run(drawing, net, x, y):
+    """The Metal2 run of the minimum area that a pin's access site keeps free, so that the nets
+    between blocks leave the cell's pins their sites: of the two ways from its landing that the
+    block left free, the one toward the nearer rail, where it is least in the way of drops."""
+    half = 0 if y < tech.ROW else 1
+    low, high = half * tech.ROW + tech.RAIL_KEEPOUT, (half + 1) * tech.ROW - tech.RAIL_KEEPOUT
+    runs = [(y - tech.VIA_REACH, y - tech.VIA_REACH + tech.METAL2_LENGTH),
+            (y + tech.VIA_REACH - tech.METAL2_LENGTH, y + tech.VIA_REACH)]
+    runs.sort(key=lambda run: min(run[0] - low, high - run[1]))
+    width = tech.rule("M2.a") // 2
+    others = db.Region()
+    for layer, box, owner in drawing.shapes:
+        if layer == "Metal2" and owner != net:
+            others.insert(box)
+    for bottom, top in runs:
+        box = db.Box(x - width, bottom, x + width, top)
+        if bottom >= low and top <= high and (others & db.Region(box.enlarged(0, tech.rule("M2.b")))).is_empty():
+            return box
+    raise AssemblyError(f"pin {net}: no free Metal2 run at its site ({x}, {y})")
 
 
 def place_block(drawing, shapes, offset, inner):

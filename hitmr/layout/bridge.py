@@ -244,9 +244,13 @@ def drop_choices(net, half, terminal, site, width, blockages):
         for lower, upper in stretched(bottom, top, METAL2_LENGTH):
             if lower < low or upper > high or x - METAL2_HALF < SIDE or x + METAL2_HALF > width - SIDE:
                 continue
-            shapes = [("Via1", (x - VIA1_HALF, y - VIA1_HALF, x + VIA1_HALF, y + VIA1_HALF)),
-                      ("Metal2", (x - METAL2_HALF, lower, x + METAL2_HALF, upper)),
+            metal2 = (x - METAL2_HALF, lower, x + METAL2_HALF, upper)
+            shapes = [("Metal2", metal2),
                       ("Via2", (x - VIA2_HALF, track - VIA2_HALF, x + VIA2_HALF, track + VIA2_HALF))]
+            # the net's own Via1 under the drop joins it already, and a second one beside it
+            # would break the cut spacing
+            if not any(net == owner and overlap(metal2, other) for other, owner, _ in blockages.near("Via1", metal2, 0)):
+                shapes.insert(0, ("Via1", (x - VIA1_HALF, y - VIA1_HALF, x + VIA1_HALF, y + VIA1_HALF)))
             choice = Choice("drop", net, track, shapes, terminal=terminal, site=site, length=(upper - lower) // GRID)
             if not blocked(choice, blockages):
                 choices.append(choice)

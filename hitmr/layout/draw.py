@@ -208,7 +208,7 @@ def draw_routing(drawing, frame, routing):
         x, y = tech.M2_OFFSET + k * tech.M2_PITCH, tech.track_y(t)
         half = Half(drawing, h)
         half.add("Metal1", x - PIN_PAD_HALF_X, y - PIN_PAD_HALF_Y, x + PIN_PAD_HALF_X, y + PIN_PAD_HALF_Y, net)
-        half.add("Via1", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+        half.add("Via1", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2, net)
     draw_metal2(drawing, routing)
     for net, sites in sorted(routing.pins.items()):
         half = Half(drawing, frame.pin_half[net])
