@@ -64,8 +64,8 @@ CASES = Path("tests/cases/circuits")
 # test circuits drawn for signoff's drc and lvs (signoff/cases.toml), and arrangements that the
 # width search does not reach by itself, each a circuit with every device fixed to a half and slot
 SIGNED_CASES = ["case_inv2_min", "case_inv2_kit", "case_nand2_min", "case_nand2_kit", "case_nand3_min",
-                "case_nmaj3_min", "case_maj3_min", "case_stbuf_min", "case_mux2_min", "case_dff_copy_min",
-                "case_dff_copy_kit"]
+                "case_nand3_kit", "case_aoi21_kit", "case_nmaj3_min", "case_maj3_min", "case_stbuf_min",
+                "case_stbuf_kit", "case_mux2_min", "case_dff_copy_min", "case_dff_copy_kit"]
 ARRANGED_CASES = {
     "case_jumper_over_nmos": ("case_inv2_min", {"MN1": (0, 1), "MP1": (0, 0), "MN2": (1, 0), "MP2": (1, 0)},
                               {"A": 0, "Y": 1}),

@@ -45,7 +45,7 @@ library (hitmr_slow_1p08V_125C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (hitmr_maj3_1) {
-    area : 32.6592;
+    area : 25.4016;
     cell_footprint : "hitmr_maj3_1";
     cell_leakage_power : 803.106;
     leakage_power () {
@@ -92,52 +92,52 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.158161, 0.272185, 0.340575, 0.452314, 0.638501, 0.948115, 1.46357", \
-            "0.188141, 0.302051, 0.370445, 0.482188, 0.668356, 0.977926, 1.49332", \
-            "0.219199, 0.332911, 0.40132, 0.513089, 0.699295, 1.00889, 1.52429", \
-            "0.28165, 0.395727, 0.464124, 0.575944, 0.762189, 1.07183, 1.58727", \
-            "0.377899, 0.499604, 0.5685, 0.680269, 0.866496, 1.17614, 1.69159", \
-            "0.509018, 0.646802, 0.716099, 0.828271, 1.01519, 1.32501, 1.84036", \
-            "0.681295, 0.849496, 0.921253, 1.03358, 1.21993, 1.52998, 2.0464" \
+            "0.166924, 0.281476, 0.350092, 0.462007, 0.648329, 0.958047, 1.47359", \
+            "0.1969, 0.311329, 0.379947, 0.491866, 0.678169, 0.987843, 1.50332", \
+            "0.227898, 0.342114, 0.410735, 0.522683, 0.709028, 1.01873, 1.53422", \
+            "0.290888, 0.405133, 0.473743, 0.58573, 0.772129, 1.08189, 1.59743", \
+            "0.390116, 0.511305, 0.580289, 0.692183, 0.878545, 1.1883, 1.70386", \
+            "0.525877, 0.662344, 0.731765, 0.844056, 1.03107, 1.34087, 1.85629", \
+            "0.704671, 0.870822, 0.942614, 1.05496, 1.24129, 1.55134, 2.06776" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0383745, 0.165687, 0.258996, 0.415516, 0.678914, 1.11836, 1.85089", \
-            "0.0383589, 0.165651, 0.258937, 0.41543, 0.678797, 1.11821, 1.85072", \
-            "0.0383643, 0.165668, 0.258932, 0.415413, 0.678772, 1.11817, 1.85067", \
-            "0.040792, 0.16587, 0.258978, 0.415401, 0.678746, 1.11815, 1.85063", \
-            "0.0520121, 0.170067, 0.261327, 0.416464, 0.678949, 1.1182, 1.85065", \
-            "0.0708453, 0.179151, 0.266825, 0.420215, 0.681734, 1.11997, 1.85114", \
-            "0.0979367, 0.201511, 0.280566, 0.426737, 0.685233, 1.12344, 1.85444" \
+            "0.0412616, 0.168693, 0.261931, 0.418371, 0.681715, 1.12113, 1.85364", \
+            "0.0412441, 0.168656, 0.261869, 0.41828, 0.681592, 1.12098, 1.85347", \
+            "0.041243, 0.168673, 0.261865, 0.418263, 0.681567, 1.12094, 1.85342", \
+            "0.0431406, 0.168827, 0.261891, 0.418242, 0.68154, 1.12091, 1.85337", \
+            "0.054737, 0.172937, 0.264143, 0.4192, 0.681697, 1.12095, 1.85338", \
+            "0.0746664, 0.182488, 0.270068, 0.423266, 0.684554, 1.12268, 1.85381", \
+            "0.103768, 0.205763, 0.284534, 0.43033, 0.688474, 1.12641, 1.85725" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.195871, 0.310363, 0.371376, 0.468235, 0.628025, 0.893036, 1.3338", \
-            "0.22241, 0.336791, 0.39778, 0.494612, 0.654352, 0.91929, 1.35997", \
-            "0.25116, 0.365409, 0.426408, 0.523264, 0.68302, 0.947961, 1.38863", \
-            "0.311059, 0.425268, 0.486312, 0.583205, 0.743008, 1.00798, 1.44867", \
-            "0.408046, 0.529904, 0.591819, 0.688949, 0.848753, 1.11372, 1.55441", \
-            "0.536003, 0.673572, 0.737187, 0.835657, 0.996812, 1.2625, 1.703", \
-            "0.696466, 0.862018, 0.929667, 1.0298, 1.19073, 1.45657, 1.89886" \
+            "0.203436, 0.318129, 0.379373, 0.476388, 0.636239, 0.901255, 1.342", \
+            "0.229916, 0.345857, 0.408023, 0.505267, 0.664675, 0.928982, 1.36897", \
+            "0.258612, 0.373583, 0.435768, 0.533038, 0.69247, 0.956793, 1.39679", \
+            "0.318527, 0.432853, 0.494138, 0.591213, 0.75111, 1.01613, 1.45681", \
+            "0.417136, 0.538559, 0.600589, 0.697867, 0.857765, 1.12278, 1.56348", \
+            "0.547693, 0.684251, 0.748063, 0.846705, 1.00795, 1.27356, 1.71403", \
+            "0.711774, 0.87576, 0.94358, 1.04385, 1.2048, 1.47057, 1.91278" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0442274, 0.148179, 0.220702, 0.344054, 0.554544, 0.9082, 1.49878", \
-            "0.0442051, 0.148121, 0.220608, 0.343919, 0.554362, 0.907972, 1.49851", \
-            "0.0442095, 0.148152, 0.220611, 0.3439, 0.554328, 0.907919, 1.49844", \
-            "0.0450444, 0.148357, 0.220704, 0.34392, 0.554315, 0.907888, 1.49839", \
-            "0.0558115, 0.153866, 0.224274, 0.345693, 0.554835, 0.90801, 1.49842", \
-            "0.074437, 0.166094, 0.233483, 0.352847, 0.56007, 0.911183, 1.49963", \
-            "0.101459, 0.19123, 0.251839, 0.363623, 0.566017, 0.916271, 1.50483" \
+            "0.0473353, 0.151402, 0.223907, 0.347147, 0.557503, 0.911084, 1.50165", \
+            "0.0473155, 0.154827, 0.226136, 0.347629, 0.556364, 0.909043, 1.49937", \
+            "0.0473235, 0.154827, 0.226132, 0.347623, 0.556362, 0.909043, 1.49937", \
+            "0.0480314, 0.151616, 0.223951, 0.347066, 0.557331, 0.910833, 1.50132", \
+            "0.0591408, 0.157103, 0.22747, 0.348759, 0.557839, 0.910957, 1.50135", \
+            "0.0790137, 0.170076, 0.237356, 0.356477, 0.563286, 0.914161, 1.50251", \
+            "0.108192, 0.196529, 0.256826, 0.368102, 0.569927, 0.91974, 1.50798" \
           );
         }
       }
@@ -147,26 +147,26 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00522199, 0.00554443, 0.00561385, 0.00565791, 0.00566054, 0.00559785, 0.00543458", \
-            "0.00501705, 0.00532278, 0.00539477, 0.00544416, 0.00545189, 0.00539298, 0.00523222", \
-            "0.00491018, 0.00518481, 0.00525874, 0.00531498, 0.00533297, 0.00528321, 0.00512914", \
-            "0.00485014, 0.00506976, 0.00514385, 0.00521037, 0.0052436, 0.00521209, 0.00507332", \
-            "0.00499132, 0.00512881, 0.00519478, 0.00526437, 0.00531704, 0.00531386, 0.00520526", \
-            "0.00555972, 0.00558111, 0.0056307, 0.00569238, 0.00575623, 0.00579176, 0.00574018", \
-            "0.00700238, 0.00685366, 0.00687497, 0.00691529, 0.00697068, 0.00702822, 0.00704923" \
+            "0.00551363, 0.00588408, 0.00596633, 0.00601991, 0.00602847, 0.00596905, 0.00580756", \
+            "0.00530902, 0.00566167, 0.00574646, 0.00580568, 0.00581971, 0.00576433, 0.00560543", \
+            "0.00519883, 0.00551764, 0.00560339, 0.00567012, 0.00569498, 0.00564944, 0.00549774", \
+            "0.00512805, 0.00538728, 0.0054732, 0.00555023, 0.00559271, 0.00556702, 0.00543186", \
+            "0.0052556, 0.00542757, 0.00550454, 0.00558541, 0.00564825, 0.00565248, 0.00554894", \
+            "0.0058107, 0.00586043, 0.00591977, 0.00599233, 0.00606701, 0.00611173, 0.00606673", \
+            "0.00724104, 0.00711277, 0.00714201, 0.00719178, 0.00725774, 0.00732575, 0.00735534" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0115655, 0.0119221, 0.0120114, 0.0120908, 0.0121625, 0.0122285, 0.0122909", \
-            "0.0113532, 0.0116857, 0.0117714, 0.011847, 0.0119137, 0.0119742, 0.0120315", \
-            "0.0112683, 0.0115721, 0.0116576, 0.0117356, 0.011804, 0.0118648, 0.0119211", \
-            "0.0112525, 0.0114971, 0.0115835, 0.0116662, 0.0117415, 0.0118072, 0.0118656", \
-            "0.0114487, 0.0115919, 0.0116699, 0.0117531, 0.0118335, 0.0119055, 0.0119682", \
-            "0.0120509, 0.0120512, 0.0121091, 0.0121819, 0.0122606, 0.0123367, 0.0124037", \
-            "0.0134759, 0.0132749, 0.0132994, 0.0133472, 0.0134121, 0.0134834, 0.0135533" \
+            "0.0120708, 0.0124701, 0.0125675, 0.0126516, 0.0127251, 0.0127907, 0.0128511", \
+            "0.0118575, 0.0116819, 0.0117405, 0.011779, 0.0118019, 0.0118145, 0.0118206", \
+            "0.0117696, 0.0115748, 0.0116366, 0.01168, 0.011707, 0.0117223, 0.0117302", \
+            "0.0117456, 0.0120271, 0.012123, 0.0122137, 0.0122942, 0.0123623, 0.0124204", \
+            "0.0119318, 0.012107, 0.0121946, 0.0122869, 0.0123747, 0.0124515, 0.0125163", \
+            "0.0125247, 0.0125508, 0.0126178, 0.0127, 0.0127872, 0.0128703, 0.0129417", \
+            "0.0139443, 0.0137593, 0.0137914, 0.0138482, 0.0139224, 0.0140018, 0.014078" \
           );
         }
       }
@@ -178,52 +178,52 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.161561, 0.275555, 0.343942, 0.455681, 0.641864, 0.951469, 1.46691", \
-            "0.194423, 0.307647, 0.375741, 0.487153, 0.67307, 0.982639, 1.49803", \
-            "0.225187, 0.338288, 0.406399, 0.517848, 0.703722, 1.013, 1.52811", \
-            "0.283847, 0.397435, 0.465583, 0.57708, 0.763013, 1.07234, 1.58748", \
-            "0.376589, 0.497415, 0.56611, 0.677701, 0.863647, 1.17302, 1.68821", \
-            "0.50785, 0.642515, 0.712167, 0.824282, 1.01077, 1.3204, 1.83576", \
-            "0.68924, 0.850051, 0.922175, 1.03506, 1.22168, 1.53173, 2.04774" \
+            "0.169369, 0.283871, 0.352471, 0.464373, 0.650681, 0.960384, 1.47591", \
+            "0.200709, 0.315144, 0.383742, 0.495645, 0.681935, 0.9916, 1.50707", \
+            "0.230576, 0.344847, 0.413453, 0.525384, 0.711707, 1.0214, 1.53687", \
+            "0.289376, 0.403601, 0.472234, 0.584201, 0.770582, 1.08033, 1.59584", \
+            "0.384655, 0.504998, 0.573978, 0.685958, 0.872342, 1.1821, 1.69767", \
+            "0.522296, 0.655405, 0.725094, 0.83749, 1.02429, 1.33408, 1.8495", \
+            "0.709908, 0.868562, 0.940744, 1.05369, 1.24034, 1.55038, 2.06635" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0383657, 0.165665, 0.258965, 0.415476, 0.678862, 1.1183, 1.85082", \
-            "0.0374676, 0.164845, 0.258032, 0.41448, 0.678775, 1.11818, 1.85068", \
-            "0.0374869, 0.164864, 0.258038, 0.414484, 0.677868, 1.11732, 1.84984", \
-            "0.0392985, 0.165114, 0.258142, 0.414519, 0.677882, 1.11733, 1.84985", \
-            "0.0474933, 0.169046, 0.260335, 0.41549, 0.678129, 1.11741, 1.8499", \
-            "0.0631664, 0.178408, 0.266241, 0.419054, 0.680337, 1.1195, 1.85111", \
-            "0.0874661, 0.196686, 0.278506, 0.426053, 0.684624, 1.1224, 1.85353" \
+            "0.0412504, 0.168672, 0.261901, 0.41833, 0.681663, 1.12107, 1.85358", \
+            "0.0412428, 0.168647, 0.261859, 0.418266, 0.681569, 1.12095, 1.85343", \
+            "0.0401646, 0.168663, 0.26186, 0.41826, 0.681562, 1.12093, 1.8534", \
+            "0.0418177, 0.168818, 0.261906, 0.418264, 0.681553, 1.12092, 1.85339", \
+            "0.050836, 0.172281, 0.263775, 0.419044, 0.681727, 1.12099, 1.85342", \
+            "0.0665037, 0.180726, 0.269222, 0.422456, 0.683835, 1.12219, 1.85379", \
+            "0.0922979, 0.200348, 0.282111, 0.429458, 0.687751, 1.12525, 1.85626" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.199831, 0.314266, 0.375266, 0.472106, 0.631867, 0.896838, 1.33756", \
-            "0.228696, 0.343087, 0.40407, 0.500899, 0.660634, 0.925562, 1.36622", \
-            "0.256039, 0.369824, 0.430593, 0.527291, 0.687041, 0.951976, 1.39263", \
-            "0.30922, 0.423188, 0.484009, 0.580534, 0.739895, 1.00441, 1.44505", \
-            "0.393379, 0.514996, 0.576927, 0.673872, 0.833323, 1.09787, 1.53814", \
-            "0.509139, 0.643962, 0.708094, 0.806751, 0.967542, 1.23314, 1.67374", \
-            "0.66141, 0.820783, 0.888937, 0.989975, 1.15152, 1.41739, 1.85909" \
+            "0.206486, 0.321106, 0.382331, 0.479325, 0.639149, 0.904125, 1.34482", \
+            "0.237725, 0.35216, 0.413253, 0.50998, 0.669418, 0.933971, 1.37423", \
+            "0.265988, 0.380355, 0.441468, 0.538205, 0.697657, 0.962224, 1.40249", \
+            "0.319615, 0.434033, 0.495196, 0.59199, 0.751504, 1.01611, 1.4564", \
+            "0.406053, 0.527448, 0.58957, 0.686725, 0.846336, 1.11098, 1.55129", \
+            "0.52314, 0.659353, 0.723968, 0.822891, 0.983668, 1.24884, 1.68902", \
+            "0.674957, 0.832821, 0.901557, 1.00374, 1.16547, 1.43096, 1.87213" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0442087, 0.148128, 0.220632, 0.343959, 0.554421, 0.908054, 1.49862", \
-            "0.044199, 0.148104, 0.220588, 0.343891, 0.554324, 0.907917, 1.49844", \
-            "0.0433047, 0.147422, 0.219703, 0.343891, 0.554315, 0.907901, 1.49841", \
-            "0.0442328, 0.147672, 0.219838, 0.342809, 0.55303, 0.906563, 1.4984", \
-            "0.0521396, 0.153174, 0.22358, 0.344822, 0.553725, 0.906758, 1.49719", \
-            "0.0666744, 0.164384, 0.233485, 0.352043, 0.559355, 0.910629, 1.49959", \
-            "0.0900696, 0.186266, 0.249878, 0.363365, 0.565862, 0.915197, 1.50354" \
+            "0.0473203, 0.151369, 0.223857, 0.347074, 0.557403, 0.910957, 1.5015", \
+            "0.0465915, 0.150956, 0.223244, 0.346168, 0.556242, 0.909676, 1.50019", \
+            "0.0465984, 0.150984, 0.223258, 0.346172, 0.556245, 0.909677, 1.50019", \
+            "0.0472876, 0.1512, 0.223376, 0.346224, 0.556266, 0.909686, 1.50019", \
+            "0.0553502, 0.156431, 0.226872, 0.348053, 0.5569, 0.909868, 1.50027", \
+            "0.0709266, 0.169454, 0.237295, 0.355676, 0.561807, 0.912494, 1.50133", \
+            "0.0957161, 0.190869, 0.258704, 0.370137, 0.570226, 0.917813, 1.50542" \
           );
         }
       }
@@ -233,26 +233,26 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00463233, 0.00495299, 0.00502295, 0.00506811, 0.00507183, 0.00500995, 0.0048472", \
-            "0.0039571, 0.00425161, 0.0043094, 0.00434118, 0.00488174, 0.00482283, 0.00466211", \
-            "0.00388528, 0.00415959, 0.00421998, 0.00425824, 0.00425575, 0.00418582, 0.0040121", \
-            "0.00381599, 0.00405184, 0.00411646, 0.00416559, 0.00417883, 0.00412594, 0.0039668", \
-            "0.00382169, 0.00399182, 0.00405601, 0.00411619, 0.0041513, 0.00412855, 0.00400002", \
-            "0.00467824, 0.00414074, 0.00419334, 0.00425341, 0.00430888, 0.00496717, 0.0049144", \
-            "0.00578839, 0.00570058, 0.00573018, 0.00577717, 0.00583742, 0.00589859, 0.00592077" \
+            "0.00490193, 0.00526764, 0.00534847, 0.00540143, 0.00540992, 0.00535061, 0.00518924", \
+            "0.0047204, 0.00507439, 0.00515646, 0.00521303, 0.00522528, 0.00516896, 0.00500953", \
+            "0.00420143, 0.00497057, 0.00505417, 0.00511713, 0.00513833, 0.0050903, 0.00493721", \
+            "0.00413169, 0.00485307, 0.00493968, 0.0050129, 0.00505063, 0.00502065, 0.00488282", \
+            "0.00460528, 0.00481016, 0.00489133, 0.00497324, 0.00503324, 0.00503374, 0.00492758", \
+            "0.00493954, 0.00503432, 0.00509933, 0.00517627, 0.00525314, 0.00529738, 0.00524997", \
+            "0.00603587, 0.00597149, 0.00600947, 0.00606597, 0.0061366, 0.00620786, 0.00623815" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0121395, 0.0124904, 0.0125787, 0.0126571, 0.0127277, 0.0127925, 0.0128535", \
-            "0.0119936, 0.0123282, 0.012413, 0.0124879, 0.0125535, 0.0126125, 0.0126676", \
-            "0.0116588, 0.011947, 0.0120134, 0.0124099, 0.0124771, 0.0125365, 0.0125912", \
-            "0.0116108, 0.0118602, 0.0119298, 0.0119895, 0.0120377, 0.0120748, 0.0125238", \
-            "0.0116301, 0.0118066, 0.0118768, 0.0119426, 0.0119989, 0.0120435, 0.0120785", \
-            "0.0122905, 0.0123512, 0.0119881, 0.0120538, 0.0125759, 0.0126513, 0.0127184", \
-            "0.0133936, 0.0132739, 0.0133101, 0.0133668, 0.013438, 0.0135131, 0.0135846" \
+            "0.012624, 0.0130145, 0.0131091, 0.0131907, 0.0132617, 0.0133248, 0.0133828", \
+            "0.0125161, 0.0128684, 0.0129435, 0.0130018, 0.0130458, 0.0130791, 0.0131054", \
+            "0.0124561, 0.0127917, 0.0128686, 0.0129297, 0.0129762, 0.0130114, 0.0130389", \
+            "0.0124056, 0.0126999, 0.0127806, 0.0128489, 0.0129032, 0.0129443, 0.0129757", \
+            "0.0124172, 0.0126346, 0.0127163, 0.0127924, 0.0128565, 0.0129067, 0.0129449", \
+            "0.0126396, 0.012731, 0.012802, 0.0128791, 0.0129526, 0.0130132, 0.0130607", \
+            "0.0138628, 0.0137639, 0.0134976, 0.0135578, 0.0136277, 0.0136954, 0.0137522" \
           );
         }
       }
@@ -264,52 +264,52 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.143939, 0.257486, 0.32563, 0.43685, 0.622487, 0.93175, 1.44685", \
-            "0.174413, 0.287593, 0.355776, 0.467064, 0.652925, 0.962202, 1.47731", \
-            "0.205839, 0.318854, 0.387073, 0.4984, 0.684276, 0.993591, 1.50872", \
-            "0.266725, 0.380719, 0.448828, 0.560323, 0.746279, 1.05565, 1.57082", \
-            "0.356792, 0.479029, 0.547802, 0.659285, 0.845137, 1.15445, 1.66962", \
-            "0.47765, 0.617171, 0.686637, 0.798606, 0.984943, 1.29424, 1.80917", \
-            "0.634358, 0.806593, 0.881054, 0.994236, 1.18, 1.48931, 2.00496" \
+            "0.150693, 0.264219, 0.332449, 0.44395, 0.629858, 0.939164, 1.45429", \
+            "0.181292, 0.294694, 0.362949, 0.474487, 0.660421, 0.969743, 1.48487", \
+            "0.212699, 0.325887, 0.394156, 0.505747, 0.691739, 1.00111, 1.51627", \
+            "0.274298, 0.388133, 0.4564, 0.568015, 0.754068, 1.0635, 1.57872", \
+            "0.366781, 0.488306, 0.557127, 0.668653, 0.854579, 1.16396, 1.67918", \
+            "0.491377, 0.62952, 0.698728, 0.810583, 0.997103, 1.30653, 1.82148", \
+            "0.653295, 0.823484, 0.896304, 1.00939, 1.19503, 1.50419, 2.01969" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0374658, 0.166294, 0.25844, 0.414172, 0.677867, 1.11732, 1.84984", \
-            "0.0374687, 0.166323, 0.258448, 0.414482, 0.677867, 1.11732, 1.84984", \
-            "0.0375212, 0.166394, 0.258472, 0.414181, 0.677867, 1.11732, 1.84984", \
-            "0.0411849, 0.165264, 0.25815, 0.414485, 0.677856, 1.11731, 1.84984", \
-            "0.0530201, 0.170116, 0.260943, 0.415769, 0.678049, 1.1173, 1.84983", \
-            "0.0726367, 0.179953, 0.270703, 0.420814, 0.680727, 1.11855, 1.85029", \
-            "0.101041, 0.204695, 0.291725, 0.431381, 0.685386, 1.12196, 1.85275" \
+            "0.0401387, 0.167631, 0.260777, 0.417164, 0.680509, 1.11994, 1.85246", \
+            "0.0401444, 0.167647, 0.260782, 0.417164, 0.680509, 1.11994, 1.85246", \
+            "0.0401954, 0.167681, 0.260791, 0.417168, 0.68051, 1.11994, 1.85246", \
+            "0.0434822, 0.168015, 0.260889, 0.41717, 0.680501, 1.11994, 1.85245", \
+            "0.0558252, 0.17284, 0.263591, 0.418355, 0.680649, 1.11992, 1.85245", \
+            "0.0766709, 0.183249, 0.269954, 0.42248, 0.683525, 1.12161, 1.85284", \
+            "0.10719, 0.209118, 0.295403, 0.434787, 0.688439, 1.12469, 1.85532" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.176315, 0.293262, 0.355169, 0.452134, 0.611351, 0.875557, 1.31549", \
-            "0.203677, 0.320316, 0.382249, 0.479236, 0.638467, 0.902682, 1.34262", \
-            "0.232968, 0.3496, 0.411571, 0.508599, 0.667867, 0.932108, 1.37206", \
-            "0.292371, 0.408774, 0.470845, 0.567945, 0.727274, 0.991558, 1.43154", \
-            "0.382655, 0.507222, 0.570779, 0.668377, 0.827701, 1.09193, 1.53188", \
-            "0.499987, 0.641901, 0.708044, 0.807628, 0.968488, 1.23358, 1.67319", \
-            "0.645948, 0.818878, 0.89131, 0.994278, 1.15571, 1.4207, 1.86192" \
+            "0.184459, 0.302456, 0.364726, 0.46201, 0.621427, 0.885739, 1.32573", \
+            "0.211722, 0.32941, 0.391707, 0.489014, 0.648448, 0.912769, 1.35277", \
+            "0.241002, 0.358646, 0.420984, 0.518336, 0.677809, 0.942159, 1.38218", \
+            "0.300696, 0.418002, 0.480438, 0.57787, 0.737414, 1.00182, 1.44188", \
+            "0.393405, 0.518235, 0.581987, 0.679835, 0.839373, 1.10372, 1.54375", \
+            "0.514437, 0.656087, 0.72242, 0.82227, 0.983331, 1.2484, 1.68804", \
+            "0.665435, 0.837626, 0.910114, 1.01327, 1.17483, 1.43984, 1.88103" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0432952, 0.152246, 0.223051, 0.34433, 0.553088, 0.905868, 1.49625", \
-            "0.0432983, 0.152281, 0.223064, 0.344333, 0.553089, 0.905868, 1.49625", \
-            "0.0433221, 0.152368, 0.223103, 0.344347, 0.553092, 0.905869, 1.49625", \
-            "0.0452434, 0.153036, 0.223462, 0.3445, 0.553142, 0.905881, 1.49625", \
-            "0.0568322, 0.161209, 0.228965, 0.347453, 0.554075, 0.906034, 1.49627", \
-            "0.0762092, 0.178127, 0.24172, 0.356786, 0.56057, 0.909587, 1.49753", \
-            "0.104315, 0.211533, 0.267549, 0.373047, 0.569207, 0.915326, 1.50248" \
+            "0.0465912, 0.155809, 0.226691, 0.347882, 0.556445, 0.909056, 1.49937", \
+            "0.0465923, 0.155848, 0.226705, 0.347887, 0.556446, 0.909057, 1.49937", \
+            "0.0466175, 0.155942, 0.226752, 0.347901, 0.55645, 0.909057, 1.49937", \
+            "0.0481705, 0.156552, 0.227084, 0.348045, 0.556497, 0.909069, 1.49937", \
+            "0.0602035, 0.1645, 0.232374, 0.350836, 0.557379, 0.909216, 1.49939", \
+            "0.0808472, 0.18195, 0.245668, 0.360671, 0.564067, 0.912803, 1.50059", \
+            "0.111143, 0.2164, 0.272388, 0.377686, 0.573419, 0.919068, 1.50579" \
           );
         }
       }
@@ -319,49 +319,49 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00510664, 0.00501294, 0.00505578, 0.00507178, 0.00547236, 0.00539318, 0.00521254", \
-            "0.00497073, 0.00483154, 0.00488135, 0.00534407, 0.00533834, 0.00526581, 0.0050903", \
-            "0.00490152, 0.00472757, 0.00478327, 0.00481938, 0.00526211, 0.00520015, 0.00503286", \
-            "0.00488927, 0.00508521, 0.00514895, 0.00520325, 0.00522524, 0.00518188, 0.00503101", \
-            "0.00507074, 0.00518806, 0.00524551, 0.00530435, 0.00534554, 0.00533117, 0.00521162", \
-            "0.00566826, 0.00567168, 0.00535687, 0.00540285, 0.00544817, 0.00546347, 0.00578132", \
-            "0.00714007, 0.00697345, 0.00668051, 0.0067047, 0.00674169, 0.00677931, 0.00677948" \
+            "0.00526989, 0.00561401, 0.00567757, 0.00571214, 0.00570221, 0.00562448, 0.00544432", \
+            "0.00514052, 0.00546586, 0.00553444, 0.00557693, 0.0055751, 0.00550419, 0.00532909", \
+            "0.00506936, 0.00536028, 0.00543237, 0.00548472, 0.0054954, 0.00543595, 0.00526963", \
+            "0.00504771, 0.00528196, 0.00535644, 0.00542012, 0.00544942, 0.00541038, 0.00526173", \
+            "0.00521859, 0.00536949, 0.00543744, 0.00550676, 0.00555666, 0.00554875, 0.0054331", \
+            "0.00580544, 0.00583722, 0.00588872, 0.00595173, 0.00601488, 0.0060476, 0.00599097", \
+            "0.00726713, 0.00712149, 0.00682946, 0.00686366, 0.00691145, 0.00695933, 0.00696774" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00938284, 0.00952389, 0.00956944, 0.00960036, 0.00962012, 0.00963199, 0.00963856", \
-            "0.00921552, 0.00932217, 0.00937157, 0.00940611, 0.00942839, 0.00944174, 0.00944912", \
-            "0.00915349, 0.00923318, 0.0092876, 0.00932927, 0.00935779, 0.00937571, 0.00938611", \
-            "0.00916121, 0.00919604, 0.00925438, 0.00930444, 0.0093427, 0.00936863, 0.00938467", \
-            "0.00936888, 0.00932694, 0.00938004, 0.00943286, 0.00947841, 0.00951262, 0.00953571", \
-            "0.009977, 0.0098258, 0.00986039, 0.00990528, 0.00995112, 0.00999059, 0.0100198", \
-            "0.0114252, 0.0111254, 0.0111242, 0.0111436, 0.0111766, 0.011213, 0.0112448" \
+            "0.0101073, 0.0103308, 0.0103863, 0.0104245, 0.0104493, 0.0104644, 0.0104729", \
+            "0.00994529, 0.0101333, 0.0101928, 0.0102349, 0.0102624, 0.0102791, 0.0102886", \
+            "0.00988423, 0.0100409, 0.0101056, 0.0101556, 0.0101901, 0.0102119, 0.0102248", \
+            "0.0098866, 0.00999275, 0.0100624, 0.0101224, 0.0101684, 0.0101998, 0.0102194", \
+            "0.0100874, 0.01011, 0.0101746, 0.0102385, 0.0102938, 0.0103352, 0.0103634", \
+            "0.0106889, 0.0105936, 0.0106387, 0.0106949, 0.0107516, 0.0108002, 0.0108363", \
+            "0.0121316, 0.011875, 0.0118825, 0.0119125, 0.0119567, 0.0120034, 0.012044" \
           );
         }
       }
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00366612;
-      rise_capacitance : 0.00364163;
-      fall_capacitance : 0.00369061;
+      capacitance : 0.00364571;
+      rise_capacitance : 0.0036213;
+      fall_capacitance : 0.00367012;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : "input";
-      capacitance : 0.00417893;
-      rise_capacitance : 0.00422434;
-      fall_capacitance : 0.00413353;
+      capacitance : 0.00413517;
+      rise_capacitance : 0.00418049;
+      fall_capacitance : 0.00408986;
       max_transition : 2.5074;
     }
     pin (C) {
       direction : "input";
-      capacitance : 0.00182772;
-      rise_capacitance : 0.00175682;
-      fall_capacitance : 0.00189862;
+      capacitance : 0.00187331;
+      rise_capacitance : 0.00180804;
+      fall_capacitance : 0.00193859;
       max_transition : 2.5074;
     }
   }
@@ -710,52 +710,52 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.17298, 0.282678, 0.350411, 0.461827, 0.648149, 0.958593, 1.476", \
-            "0.20997, 0.319709, 0.387473, 0.498927, 0.685274, 0.995725, 1.51313", \
-            "0.253438, 0.363112, 0.430863, 0.542345, 0.728732, 1.03921, 1.55663", \
-            "0.344687, 0.454219, 0.521948, 0.633444, 0.819894, 1.13043, 1.6479", \
-            "0.523352, 0.63402, 0.701714, 0.813207, 0.999688, 1.31032, 1.82782", \
-            "0.841753, 0.95874, 1.0269, 1.13851, 1.32481, 1.63537, 2.15295", \
-            "1.41436, 1.53874, 1.60723, 1.71895, 1.90578, 2.21673, 2.7341" \
+            "0.184003, 0.295391, 0.363528, 0.475237, 0.661767, 0.972351, 1.48985", \
+            "0.219538, 0.330911, 0.399057, 0.510801, 0.697355, 1.00794, 1.52543", \
+            "0.261283, 0.37254, 0.440653, 0.552421, 0.739021, 1.04965, 1.56717", \
+            "0.350703, 0.461752, 0.529774, 0.641524, 0.828202, 1.13893, 1.65652", \
+            "0.527813, 0.639756, 0.70773, 0.819425, 1.0061, 1.31692, 1.83458", \
+            "0.844334, 0.962846, 1.03136, 1.1431, 1.3295, 1.64016, 2.15793", \
+            "1.41821, 1.54432, 1.61325, 1.72522, 1.91217, 2.22315, 2.74051" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0386205, 0.166738, 0.261419, 0.420181, 0.68703, 1.13185, 1.87309", \
-            "0.038804, 0.166794, 0.261445, 0.420187, 0.68703, 1.13185, 1.87309", \
-            "0.0388692, 0.166825, 0.261458, 0.42019, 0.687031, 1.13185, 1.87309", \
-            "0.0389805, 0.16687, 0.261473, 0.420195, 0.687034, 1.13185, 1.87309", \
-            "0.0423008, 0.167287, 0.261599, 0.420204, 0.687027, 1.13184, 1.87309", \
-            "0.0503144, 0.171529, 0.264127, 0.421372, 0.687347, 1.13179, 1.87306", \
-            "0.0591698, 0.176619, 0.267536, 0.423875, 0.689508, 1.13339, 1.8737" \
+            "0.041373, 0.169726, 0.264191, 0.422733, 0.689447, 1.13421, 1.87543", \
+            "0.0415262, 0.169772, 0.264212, 0.422737, 0.689446, 1.13421, 1.87543", \
+            "0.0415805, 0.169801, 0.264223, 0.42274, 0.689447, 1.13421, 1.87542", \
+            "0.0416654, 0.169851, 0.264242, 0.422746, 0.689451, 1.13421, 1.87542", \
+            "0.0450274, 0.170272, 0.264377, 0.42276, 0.689444, 1.1342, 1.87543", \
+            "0.0539912, 0.175089, 0.267253, 0.424085, 0.689794, 1.13415, 1.8754", \
+            "0.0636961, 0.180978, 0.271421, 0.427188, 0.692316, 1.1359, 1.87607" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.224145, 0.33395, 0.393869, 0.489597, 0.648293, 0.912262, 1.35199", \
-            "0.255081, 0.364855, 0.424791, 0.520534, 0.679238, 0.943207, 1.38294", \
-            "0.29408, 0.403766, 0.463682, 0.559432, 0.718154, 0.982138, 1.42188", \
-            "0.381663, 0.49118, 0.551077, 0.646827, 0.805607, 1.06966, 1.50943", \
-            "0.560957, 0.670598, 0.730475, 0.826217, 0.985026, 1.24916, 1.68899", \
-            "0.88894, 1.00534, 1.0663, 1.16231, 1.32092, 1.58496, 2.02484", \
-            "1.48482, 1.60884, 1.67094, 1.76805, 1.92768, 2.19253, 2.63201" \
+            "0.229635, 0.340012, 0.40002, 0.49577, 0.65445, 0.918398, 1.35811", \
+            "0.261963, 0.372309, 0.432359, 0.528135, 0.686831, 0.950784, 1.3905", \
+            "0.302788, 0.413054, 0.473096, 0.568874, 0.727587, 0.991553, 1.43127", \
+            "0.392817, 0.502939, 0.562937, 0.658741, 0.817514, 1.08154, 1.52128", \
+            "0.575814, 0.685932, 0.745926, 0.841753, 1.00056, 1.26467, 1.70447", \
+            "0.912799, 1.02888, 1.08977, 1.18569, 1.34439, 1.60844, 2.04832", \
+            "1.51755, 1.64138, 1.70352, 1.80064, 1.96024, 2.22487, 2.66435" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0448117, 0.147846, 0.220347, 0.343872, 0.5547, 0.908706, 1.4995", \
-            "0.0449504, 0.147901, 0.220376, 0.343885, 0.554703, 0.908706, 1.4995", \
-            "0.0450026, 0.147943, 0.220399, 0.343893, 0.554706, 0.908706, 1.4995", \
-            "0.0450603, 0.148017, 0.22044, 0.343907, 0.554711, 0.908706, 1.4995", \
-            "0.0462769, 0.148294, 0.220587, 0.343962, 0.554719, 0.908713, 1.49951", \
-            "0.0546849, 0.154008, 0.224498, 0.346022, 0.555277, 0.908699, 1.49947", \
-            "0.0635404, 0.161266, 0.230692, 0.351218, 0.559641, 0.911345, 1.50058" \
+            "0.047263, 0.150214, 0.222671, 0.346136, 0.556934, 0.910964, 1.50179", \
+            "0.0474608, 0.15029, 0.222714, 0.346154, 0.556938, 0.910964, 1.50179", \
+            "0.04753, 0.150336, 0.222739, 0.346161, 0.556942, 0.910964, 1.50179", \
+            "0.0476039, 0.150407, 0.222781, 0.346178, 0.556946, 0.910967, 1.50179", \
+            "0.0482888, 0.15061, 0.222884, 0.346218, 0.556953, 0.910965, 1.5018", \
+            "0.0566663, 0.15563, 0.226143, 0.347808, 0.5573, 0.910951, 1.50177", \
+            "0.0662391, 0.16351, 0.232856, 0.353291, 0.56148, 0.913277, 1.50263" \
           );
         }
       }
@@ -765,35 +765,35 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00683037, 0.00716587, 0.0072348, 0.00727039, 0.00725438, 0.00716051, 0.006948", \
-            "0.00660088, 0.00692424, 0.00699788, 0.00704125, 0.00703254, 0.00694366, 0.00673405", \
-            "0.00704929, 0.00735384, 0.00742589, 0.00747527, 0.00747511, 0.0073936, 0.00718929", \
-            "0.00829832, 0.00856835, 0.00863745, 0.00869157, 0.0087034, 0.00863548, 0.0084436", \
-            "0.0107732, 0.0110008, 0.0110683, 0.0111276, 0.0111544, 0.0111099, 0.0109355", \
-            "0.0154094, 0.015588, 0.0156527, 0.0157177, 0.0157629, 0.0157498, 0.0156175", \
-            "0.0238724, 0.0239979, 0.0240585, 0.0241239, 0.0241868, 0.024219, 0.0241588" \
+            "0.00672943, 0.00710554, 0.00719344, 0.00724442, 0.00723711, 0.0071458, 0.00693155", \
+            "0.00640714, 0.00677005, 0.00686127, 0.00692006, 0.00692042, 0.00683421, 0.00662271", \
+            "0.00671999, 0.00705924, 0.00714608, 0.00721091, 0.00722153, 0.00714475, 0.00694013", \
+            "0.00782087, 0.00811807, 0.00819421, 0.00826034, 0.00828588, 0.0082287, 0.00804066", \
+            "0.0101266, 0.0103747, 0.0104471, 0.0105131, 0.0105502, 0.010517, 0.0103526", \
+            "0.0145789, 0.014774, 0.0148458, 0.0149148, 0.0149645, 0.0149583, 0.014839", \
+            "0.0230469, 0.0231879, 0.0232548, 0.023327, 0.0233953, 0.0234309, 0.0233745" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0114913, 0.0118504, 0.0119381, 0.0120092, 0.0120653, 0.01211, 0.0121475", \
-            "0.0110264, 0.0113687, 0.0114579, 0.0115304, 0.0115869, 0.0116312, 0.0116678", \
-            "0.0112067, 0.0115281, 0.0116149, 0.0116899, 0.0117495, 0.0117961, 0.0118342", \
-            "0.0122032, 0.0124854, 0.0125667, 0.0126431, 0.0127116, 0.0127673, 0.012811", \
-            "0.0145134, 0.0147428, 0.0148165, 0.0148903, 0.0149643, 0.0150298, 0.0150829", \
-            "0.0190269, 0.0191938, 0.0192633, 0.0193316, 0.0193998, 0.019468, 0.0195305", \
-            "0.0277148, 0.0278195, 0.027883, 0.0279527, 0.0280204, 0.0280845, 0.0281468" \
+            "0.0124897, 0.0129038, 0.0129948, 0.013066, 0.0131217, 0.0131669, 0.0132061", \
+            "0.0120799, 0.0124715, 0.0125659, 0.0126397, 0.0126967, 0.0127419, 0.0127806", \
+            "0.0123805, 0.0127505, 0.0128438, 0.0129194, 0.0129793, 0.0130266, 0.0130663", \
+            "0.0135492, 0.0138825, 0.013969, 0.0140481, 0.0141159, 0.0141703, 0.0142143", \
+            "0.0160999, 0.0163829, 0.0164656, 0.0165461, 0.0166203, 0.0166839, 0.0167357", \
+            "0.0209015, 0.0211167, 0.0211999, 0.0212785, 0.021354, 0.0214221, 0.0214837", \
+            "0.0297748, 0.0299184, 0.0299946, 0.0300764, 0.0301544, 0.0302253, 0.0302896" \
           );
         }
       }
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00465743;
-      rise_capacitance : 0.00465846;
-      fall_capacitance : 0.00465641;
+      capacitance : 0.00477501;
+      rise_capacitance : 0.00480829;
+      fall_capacitance : 0.00474173;
       max_transition : 2.5074;
     }
   }

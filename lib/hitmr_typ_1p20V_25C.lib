@@ -45,7 +45,7 @@ library (hitmr_typ_1p20V_25C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (hitmr_maj3_1) {
-    area : 32.6592;
+    area : 25.4016;
     cell_footprint : "hitmr_maj3_1";
     cell_leakage_power : 190.097;
     leakage_power () {
@@ -92,52 +92,52 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0968736, 0.169162, 0.2126, 0.283574, 0.401856, 0.598593, 0.926189", \
-            "0.126527, 0.198644, 0.242092, 0.313096, 0.4314, 0.628139, 0.955716", \
-            "0.156756, 0.228865, 0.27232, 0.343344, 0.461687, 0.658461, 0.986062", \
-            "0.204653, 0.280314, 0.323877, 0.394887, 0.513232, 0.710027, 1.03765", \
-            "0.270572, 0.353427, 0.39727, 0.468599, 0.587352, 0.7841, 1.11172", \
-            "0.357916, 0.454716, 0.499262, 0.570388, 0.688846, 0.886064, 1.21412", \
-            "0.473258, 0.592542, 0.640426, 0.712484, 0.830923, 1.02792, 1.35591" \
+            "0.102151, 0.174783, 0.218365, 0.289448, 0.407812, 0.604609, 0.93225", \
+            "0.131769, 0.204215, 0.247802, 0.318916, 0.437304, 0.634105, 0.961728", \
+            "0.162183, 0.234503, 0.278093, 0.349229, 0.467662, 0.664503, 0.992157", \
+            "0.21159, 0.287055, 0.330686, 0.401793, 0.520226, 0.717095, 1.04478", \
+            "0.279861, 0.362139, 0.406076, 0.477487, 0.59626, 0.793059, 1.12073", \
+            "0.370454, 0.466307, 0.510902, 0.58206, 0.700541, 0.897783, 1.22583", \
+            "0.490148, 0.608089, 0.65598, 0.727986, 0.846317, 1.04324, 1.3712" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0238105, 0.105881, 0.165923, 0.26662, 0.436088, 0.718856, 1.19025", \
-            "0.023797, 0.105885, 0.165903, 0.266584, 0.436035, 0.718786, 1.19016", \
-            "0.0246908, 0.105964, 0.165924, 0.266585, 0.436029, 0.718779, 1.19015", \
-            "0.0301867, 0.107822, 0.166909, 0.266909, 0.436093, 0.718805, 1.19016", \
-            "0.0394505, 0.111914, 0.169549, 0.268849, 0.437418, 0.719507, 1.19026", \
-            "0.0527317, 0.121452, 0.174916, 0.271299, 0.43905, 0.721252, 1.19188", \
-            "0.0712408, 0.142299, 0.189494, 0.279376, 0.442802, 0.72343, 1.19413" \
+            "0.0256456, 0.107743, 0.167733, 0.268372, 0.437799, 0.720549, 1.19193", \
+            "0.0256386, 0.107744, 0.167712, 0.268332, 0.437745, 0.720474, 1.19183", \
+            "0.0262542, 0.107806, 0.167727, 0.268329, 0.437739, 0.720465, 1.19182", \
+            "0.0319055, 0.109584, 0.168633, 0.268599, 0.437792, 0.720488, 1.19183", \
+            "0.0417102, 0.113921, 0.171494, 0.27064, 0.439115, 0.721146, 1.19193", \
+            "0.0559885, 0.123877, 0.177182, 0.273363, 0.440947, 0.722998, 1.19357", \
+            "0.0759633, 0.145589, 0.192422, 0.281868, 0.444922, 0.725351, 1.19597" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.124205, 0.194867, 0.231816, 0.290006, 0.385621, 0.544037, 0.807479", \
-            "0.150181, 0.220719, 0.257672, 0.315866, 0.411471, 0.569862, 0.833261", \
-            "0.17856, 0.248996, 0.285967, 0.344188, 0.439821, 0.598232, 0.861643", \
-            "0.227635, 0.301358, 0.338589, 0.396904, 0.492564, 0.650992, 0.914415", \
-            "0.293788, 0.374967, 0.413308, 0.47257, 0.569181, 0.727676, 0.991055", \
-            "0.378753, 0.47318, 0.51327, 0.573189, 0.669623, 0.828847, 1.09354", \
-            "0.487232, 0.601759, 0.646235, 0.708778, 0.806072, 0.96515, 1.2293" \
+            "0.128818, 0.199619, 0.236729, 0.295038, 0.390708, 0.549137, 0.812571", \
+            "0.154734, 0.225403, 0.262521, 0.321108, 0.416668, 0.574932, 0.838337", \
+            "0.183083, 0.253632, 0.290768, 0.349122, 0.444826, 0.603269, 0.866691", \
+            "0.232878, 0.306377, 0.343741, 0.402182, 0.497915, 0.65638, 0.91982", \
+            "0.300305, 0.381029, 0.419518, 0.478918, 0.575562, 0.734053, 0.99743", \
+            "0.387041, 0.480713, 0.520937, 0.580981, 0.677468, 0.83669, 1.10135", \
+            "0.497961, 0.611386, 0.656005, 0.718669, 0.815956, 0.974931, 1.23897" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0273381, 0.0906985, 0.134213, 0.208173, 0.334644, 0.547583, 0.903524", \
-            "0.027332, 0.0906989, 0.134186, 0.208118, 0.33456, 0.547469, 0.903378", \
-            "0.027497, 0.0907777, 0.134226, 0.208131, 0.334559, 0.54746, 0.903364", \
-            "0.0323333, 0.093025, 0.135558, 0.208719, 0.334753, 0.547518, 0.903379", \
-            "0.0414508, 0.099271, 0.140682, 0.212922, 0.337505, 0.548966, 0.903688", \
-            "0.0547352, 0.110943, 0.148998, 0.217801, 0.340749, 0.552274, 0.906745", \
-            "0.0731177, 0.132776, 0.166929, 0.230126, 0.347608, 0.555355, 0.909523" \
+            "0.0293032, 0.0927153, 0.136228, 0.210121, 0.336498, 0.549373, 0.905299", \
+            "0.0292976, 0.092731, 0.136218, 0.21085, 0.336214, 0.549293, 0.905188", \
+            "0.0294483, 0.0928172, 0.136262, 0.210103, 0.336443, 0.549289, 0.90518", \
+            "0.03437, 0.095, 0.137531, 0.210673, 0.336644, 0.549347, 0.905195", \
+            "0.0440903, 0.10164, 0.143013, 0.215069, 0.339454, 0.550787, 0.905483", \
+            "0.0584322, 0.113939, 0.151853, 0.220411, 0.343072, 0.554325, 0.908642", \
+            "0.0783932, 0.136894, 0.170774, 0.233504, 0.350438, 0.55773, 0.911645" \
           );
         }
       }
@@ -147,26 +147,26 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00619093, 0.00657347, 0.00665975, 0.0067268, 0.00677806, 0.00681771, 0.00684909", \
-            "0.00584299, 0.00617528, 0.00626556, 0.00634318, 0.0064035, 0.00644793, 0.00648076", \
-            "0.00575359, 0.0060192, 0.0061108, 0.00619639, 0.00626896, 0.00632441, 0.00636466", \
-            "0.00587606, 0.0060371, 0.00611972, 0.00620749, 0.00628976, 0.0063579, 0.0064094", \
-            "0.00649397, 0.00650407, 0.00656582, 0.00664321, 0.00672585, 0.00680276, 0.00686668", \
-            "0.00814107, 0.00793272, 0.00795846, 0.00800939, 0.00807824, 0.00815357, 0.00822458", \
-            "0.0119124, 0.0113663, 0.0113355, 0.011338, 0.0113721, 0.0114279, 0.0114934" \
+            "0.00655323, 0.00699557, 0.00709886, 0.00717967, 0.00724088, 0.00728728, 0.00732302", \
+            "0.00620095, 0.00658907, 0.00669548, 0.00678715, 0.0068584, 0.00691055, 0.0069485", \
+            "0.0060995, 0.00641607, 0.0065232, 0.0066234, 0.00670872, 0.00677378, 0.00682063", \
+            "0.00620591, 0.00641058, 0.00650768, 0.00661039, 0.00670672, 0.00678656, 0.00684689", \
+            "0.00680646, 0.0068522, 0.00692655, 0.00701803, 0.00711527, 0.00720537, 0.00728019", \
+            "0.00843611, 0.00825353, 0.00828954, 0.00835273, 0.00843528, 0.00852435, 0.0086078", \
+            "0.0121958, 0.0116587, 0.0116353, 0.0116474, 0.0116931, 0.0117619, 0.0118404" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0144839, 0.014879, 0.0149795, 0.0150655, 0.0151399, 0.0152062, 0.0152673", \
-            "0.0141432, 0.0144926, 0.0145919, 0.0146777, 0.01475, 0.0148119, 0.0148675", \
-            "0.0141078, 0.0143995, 0.0145005, 0.0145939, 0.0146745, 0.0147419, 0.0147998", \
-            "0.0143251, 0.0144973, 0.0145925, 0.0146897, 0.0147789, 0.0148553, 0.0149195", \
-            "0.0150415, 0.0150362, 0.0151102, 0.0151995, 0.015292, 0.0153758, 0.0154477", \
-            "0.0167642, 0.0165044, 0.0165412, 0.0166048, 0.0166858, 0.0167701, 0.0168477", \
-            "0.0205519, 0.0199152, 0.0198915, 0.0199073, 0.0199557, 0.0200242, 0.0200985" \
+            "0.0150942, 0.0155434, 0.0156555, 0.0157491, 0.0158274, 0.0158944, 0.0159545", \
+            "0.0147515, 0.0151533, 0.0152651, 0.0146623, 0.0146975, 0.0155013, 0.0155557", \
+            "0.0147079, 0.0150482, 0.0151622, 0.0152665, 0.0153544, 0.0154257, 0.0154845", \
+            "0.0149144, 0.0151292, 0.0152374, 0.0153469, 0.0154458, 0.0155288, 0.0155963", \
+            "0.0156219, 0.0156507, 0.0157369, 0.0158388, 0.0159426, 0.0160353, 0.0161129", \
+            "0.017341, 0.0171021, 0.0171493, 0.0172248, 0.0173178, 0.0174124, 0.0174979", \
+            "0.0211368, 0.0204981, 0.0204819, 0.0205079, 0.0205675, 0.0206471, 0.0207308" \
           );
         }
       }
@@ -178,52 +178,52 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0988352, 0.171105, 0.21454, 0.285514, 0.403795, 0.600527, 0.928112", \
-            "0.128903, 0.200625, 0.243917, 0.314742, 0.432881, 0.629474, 0.956919", \
-            "0.156336, 0.22819, 0.271501, 0.34236, 0.460531, 0.657151, 0.984616", \
-            "0.200246, 0.275542, 0.319058, 0.389956, 0.50816, 0.704814, 1.0323", \
-            "0.26223, 0.344591, 0.388588, 0.459805, 0.578331, 0.774988, 1.10249", \
-            "0.348953, 0.442983, 0.48792, 0.559356, 0.677887, 0.87497, 1.20287", \
-            "0.465814, 0.580521, 0.628589, 0.701332, 0.820247, 1.01742, 1.34538" \
+            "0.103536, 0.176137, 0.219706, 0.290781, 0.409137, 0.605925, 0.933553", \
+            "0.132126, 0.204505, 0.248089, 0.319189, 0.437565, 0.63436, 0.961981", \
+            "0.159594, 0.231782, 0.275376, 0.346506, 0.464918, 0.661744, 0.989387", \
+            "0.204444, 0.2797, 0.323403, 0.394545, 0.512981, 0.709844, 1.03751", \
+            "0.270146, 0.351301, 0.395393, 0.466776, 0.585454, 0.78228, 1.10996", \
+            "0.359917, 0.452948, 0.497936, 0.569438, 0.688, 0.885098, 1.21297", \
+            "0.48093, 0.594085, 0.642124, 0.714849, 0.833712, 1.03084, 1.35875" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0238063, 0.10587, 0.165906, 0.266596, 0.436056, 0.718815, 1.1902", \
-            "0.0232396, 0.105414, 0.165413, 0.266103, 0.435597, 0.718396, 1.1898", \
-            "0.0240269, 0.105526, 0.165461, 0.26612, 0.435605, 0.718398, 1.1898", \
-            "0.0280071, 0.107313, 0.166424, 0.266485, 0.435692, 0.718438, 1.18982", \
-            "0.0357583, 0.111594, 0.169167, 0.26822, 0.436746, 0.719004, 1.18993", \
-            "0.0476608, 0.119856, 0.174434, 0.271149, 0.438692, 0.720725, 1.19147", \
-            "0.0645035, 0.13816, 0.187609, 0.279016, 0.442811, 0.723175, 1.19353" \
+            "0.0256383, 0.107732, 0.167716, 0.268347, 0.437766, 0.720507, 1.19188", \
+            "0.0249383, 0.107741, 0.167711, 0.268332, 0.437743, 0.72047, 1.19183", \
+            "0.0256378, 0.107816, 0.167737, 0.268338, 0.437745, 0.720469, 1.19183", \
+            "0.0302216, 0.109373, 0.168548, 0.268621, 0.437816, 0.720503, 1.19184", \
+            "0.0378006, 0.11329, 0.171112, 0.270263, 0.438797, 0.721014, 1.19195", \
+            "0.050417, 0.122023, 0.17654, 0.273133, 0.440516, 0.722421, 1.19311", \
+            "0.0685097, 0.140833, 0.190125, 0.281311, 0.444853, 0.725034, 1.19527" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.126681, 0.197312, 0.234254, 0.292437, 0.388038, 0.546432, 0.809844", \
-            "0.152037, 0.222286, 0.259238, 0.31743, 0.413034, 0.571424, 0.834823", \
-            "0.17652, 0.246746, 0.283594, 0.341618, 0.436998, 0.595304, 0.858713", \
-            "0.21645, 0.290212, 0.327471, 0.385687, 0.481127, 0.63931, 0.902556", \
-            "0.272567, 0.35271, 0.39121, 0.450501, 0.546951, 0.705538, 0.968958", \
-            "0.348851, 0.4404, 0.480843, 0.54127, 0.637947, 0.797035, 1.0613", \
-            "0.447797, 0.557522, 0.602056, 0.665444, 0.763729, 0.923327, 1.18749" \
+            "0.130743, 0.201503, 0.238602, 0.296904, 0.392563, 0.550974, 0.814383", \
+            "0.158215, 0.22883, 0.265885, 0.32407, 0.41954, 0.577743, 0.84095", \
+            "0.182898, 0.253471, 0.290553, 0.348767, 0.444262, 0.602482, 0.8657", \
+            "0.223935, 0.29762, 0.335046, 0.393433, 0.488989, 0.647241, 0.910474", \
+            "0.280421, 0.361214, 0.400064, 0.459525, 0.555888, 0.714271, 0.97748", \
+            "0.356131, 0.446981, 0.487564, 0.548507, 0.64532, 0.804212, 1.06825", \
+            "0.457393, 0.566008, 0.610662, 0.674191, 0.772536, 0.932078, 1.19614" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0273275, 0.0906756, 0.134179, 0.208127, 0.33458, 0.5475, 0.903424", \
-            "0.0267381, 0.0906886, 0.134179, 0.208113, 0.334556, 0.547463, 0.903369", \
-            "0.0269774, 0.0903659, 0.133732, 0.207512, 0.33385, 0.547463, 0.903366", \
-            "0.0307011, 0.0927831, 0.135317, 0.208299, 0.334144, 0.546832, 0.9034", \
-            "0.037662, 0.0985136, 0.140265, 0.212533, 0.337208, 0.548826, 0.903773", \
-            "0.0486654, 0.108668, 0.148185, 0.217703, 0.340523, 0.55154, 0.906039", \
-            "0.0648143, 0.127515, 0.164335, 0.229791, 0.348245, 0.555692, 0.909036" \
+            "0.0292955, 0.0927049, 0.13621, 0.210092, 0.336454, 0.549312, 0.905218", \
+            "0.0288203, 0.0925088, 0.135921, 0.209648, 0.335872, 0.548676, 0.904598", \
+            "0.0289927, 0.0925883, 0.135964, 0.209667, 0.33588, 0.548679, 0.904599", \
+            "0.0327124, 0.0948072, 0.137388, 0.210367, 0.336147, 0.548761, 0.90463", \
+            "0.0400271, 0.101322, 0.142837, 0.214598, 0.338748, 0.550072, 0.904973", \
+            "0.0517948, 0.111324, 0.150803, 0.221283, 0.34297, 0.553143, 0.907326", \
+            "0.0692206, 0.130938, 0.167637, 0.232845, 0.350904, 0.55797, 0.911042" \
           );
         }
       }
@@ -233,26 +233,26 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0053915, 0.00577032, 0.00585661, 0.00592507, 0.00597825, 0.00601964, 0.00605227", \
-            "0.00452277, 0.00486771, 0.0049462, 0.00500648, 0.00504854, 0.00507566, 0.00509189", \
-            "0.00444088, 0.00473852, 0.0048209, 0.00488978, 0.0049418, 0.00497709, 0.00499899", \
-            "0.00443684, 0.00465216, 0.00473461, 0.004812, 0.00487594, 0.00492336, 0.00495473", \
-            "0.00544365, 0.00480243, 0.00487163, 0.00494878, 0.00502194, 0.00508298, 0.00512785", \
-            "0.00675863, 0.00663165, 0.00667008, 0.00673067, 0.00680573, 0.00688416, 0.00695601", \
-            "0.0100632, 0.00963887, 0.00962625, 0.00964467, 0.00969045, 0.0097537, 0.00982361" \
+            "0.00572658, 0.0061615, 0.00626231, 0.00634235, 0.00640392, 0.00645103, 0.00648743", \
+            "0.00491204, 0.00585394, 0.00595818, 0.00604552, 0.00611332, 0.00616374, 0.00620107", \
+            "0.00482974, 0.00571205, 0.00581829, 0.00591406, 0.00599287, 0.00605277, 0.00609664", \
+            "0.00539081, 0.0056414, 0.00574314, 0.00584525, 0.00593642, 0.00601019, 0.00606543", \
+            "0.00576785, 0.00587753, 0.00596099, 0.00605781, 0.00615583, 0.00624326, 0.00631381", \
+            "0.00706388, 0.00696661, 0.00701586, 0.00708891, 0.00717751, 0.00726914, 0.00735213", \
+            "0.0103498, 0.00994285, 0.0099384, 0.00996711, 0.0100249, 0.0101011, 0.0101835" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0152332, 0.0156194, 0.0157182, 0.0158028, 0.0158758, 0.0159404, 0.0159999", \
-            "0.0146627, 0.015364, 0.015463, 0.0155479, 0.0156195, 0.0156807, 0.0157354", \
-            "0.0145989, 0.0149039, 0.0149891, 0.01506, 0.0151147, 0.0155983, 0.0156554", \
-            "0.0146184, 0.0148394, 0.014926, 0.0150043, 0.0150687, 0.0151186, 0.0156481", \
-            "0.0154181, 0.0154958, 0.0155811, 0.015675, 0.0157673, 0.0158493, 0.0159203", \
-            "0.0167789, 0.0166357, 0.0166886, 0.0167649, 0.0168519, 0.0169387, 0.0170164", \
-            "0.02015, 0.0196825, 0.0196826, 0.019718, 0.019781, 0.0198574, 0.0199352" \
+            "0.0158222, 0.0162589, 0.0163672, 0.0164576, 0.0165326, 0.0165963, 0.0166533", \
+            "0.015654, 0.0160557, 0.0161495, 0.0162228, 0.0162775, 0.016318, 0.0163492", \
+            "0.0155869, 0.015948, 0.016047, 0.0161286, 0.016191, 0.0162374, 0.0162726", \
+            "0.0155963, 0.0158695, 0.015971, 0.0160617, 0.0161357, 0.0161918, 0.0162341", \
+            "0.0158676, 0.0159896, 0.0160823, 0.0161778, 0.0162627, 0.0163323, 0.0163858", \
+            "0.017355, 0.0172394, 0.0173033, 0.0170348, 0.0171224, 0.0172014, 0.0172669", \
+            "0.0207276, 0.0202711, 0.0202799, 0.020326, 0.0204005, 0.0204874, 0.0205736" \
           );
         }
       }
@@ -264,52 +264,52 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0882603, 0.160168, 0.203499, 0.274222, 0.392244, 0.588826, 0.916268", \
-            "0.118411, 0.190025, 0.233392, 0.304176, 0.422327, 0.61894, 0.946401", \
-            "0.148057, 0.21993, 0.263227, 0.334093, 0.452291, 0.648938, 0.976424", \
-            "0.192812, 0.268587, 0.312109, 0.38293, 0.501098, 0.697749, 1.02525", \
-            "0.25349, 0.336991, 0.380728, 0.451877, 0.570503, 0.767034, 1.09447", \
-            "0.33276, 0.431211, 0.476647, 0.547969, 0.666093, 0.862931, 1.1907", \
-            "0.434448, 0.557969, 0.609266, 0.683159, 0.801781, 0.998396, 1.32588" \
+            "0.0923545, 0.164345, 0.20771, 0.278578, 0.39674, 0.59335, 0.920809", \
+            "0.122538, 0.194323, 0.237721, 0.30864, 0.426851, 0.623496, 0.950976", \
+            "0.152479, 0.224351, 0.267748, 0.338694, 0.456949, 0.653636, 0.981147", \
+            "0.198456, 0.27392, 0.317464, 0.388349, 0.506571, 0.70327, 1.0308", \
+            "0.26101, 0.343875, 0.387658, 0.458828, 0.577423, 0.77397, 1.10143", \
+            "0.342877, 0.440348, 0.484978, 0.556245, 0.674326, 0.871112, 1.19884", \
+            "0.448175, 0.570276, 0.620279, 0.69404, 0.812484, 1.00894, 1.33629" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0232376, 0.1063, 0.165714, 0.265998, 0.435597, 0.718396, 1.1898", \
-            "0.0232565, 0.10543, 0.165734, 0.266002, 0.435598, 0.718396, 1.1898", \
-            "0.0248032, 0.105575, 0.165462, 0.266109, 0.435594, 0.718394, 1.1898", \
-            "0.0305755, 0.107768, 0.16665, 0.266547, 0.435626, 0.718388, 1.1898", \
-            "0.0401873, 0.11212, 0.169415, 0.268534, 0.436995, 0.719083, 1.18982", \
-            "0.0540775, 0.122648, 0.17963, 0.272952, 0.438853, 0.720523, 1.19114", \
-            "0.0743507, 0.146676, 0.20161, 0.286273, 0.445045, 0.723246, 1.19323" \
+            "0.02493, 0.107128, 0.167104, 0.267755, 0.437225, 0.720013, 1.19141", \
+            "0.0249468, 0.107156, 0.167115, 0.267758, 0.437225, 0.720013, 1.19141", \
+            "0.0262817, 0.107291, 0.167155, 0.267763, 0.437224, 0.720011, 1.19141", \
+            "0.0323044, 0.109426, 0.168283, 0.268144, 0.437249, 0.72001, 1.19141", \
+            "0.0425271, 0.114063, 0.171246, 0.270198, 0.43857, 0.72065, 1.19142", \
+            "0.0574519, 0.125101, 0.177667, 0.274896, 0.440617, 0.722143, 1.19295", \
+            "0.079307, 0.150138, 0.204375, 0.288678, 0.44708, 0.725044, 1.1949" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.111511, 0.183347, 0.220982, 0.27942, 0.374831, 0.532856, 0.795891", \
-            "0.138343, 0.21007, 0.247738, 0.306208, 0.401645, 0.559689, 0.822735", \
-            "0.166789, 0.238316, 0.276033, 0.334549, 0.430019, 0.588084, 0.851146", \
-            "0.212598, 0.287647, 0.325869, 0.384576, 0.480079, 0.638139, 0.901195", \
-            "0.273233, 0.356308, 0.396073, 0.456019, 0.552644, 0.710803, 0.973736", \
-            "0.350568, 0.448361, 0.490881, 0.55229, 0.649005, 0.807802, 1.07203", \
-            "0.448375, 0.569645, 0.618564, 0.684491, 0.783321, 0.942259, 1.20569" \
+            "0.116504, 0.189026, 0.226905, 0.285567, 0.381126, 0.539228, 0.802306", \
+            "0.143303, 0.215687, 0.253598, 0.312295, 0.407884, 0.566006, 0.829096", \
+            "0.171803, 0.243979, 0.281938, 0.340685, 0.436312, 0.594462, 0.857571", \
+            "0.218782, 0.294082, 0.332468, 0.391383, 0.487046, 0.645191, 0.908299", \
+            "0.281286, 0.364375, 0.404298, 0.464447, 0.56119, 0.719378, 0.982349", \
+            "0.361131, 0.458682, 0.501295, 0.562866, 0.659719, 0.818569, 1.08279", \
+            "0.46236, 0.583021, 0.631942, 0.697948, 0.796826, 0.955712, 1.21907" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0267309, 0.0933911, 0.136018, 0.208789, 0.334166, 0.54649, 0.90229", \
-            "0.0267395, 0.0934551, 0.136048, 0.208798, 0.334168, 0.54649, 0.90229", \
-            "0.0271859, 0.0937104, 0.136189, 0.208867, 0.334191, 0.546494, 0.902291", \
-            "0.0327303, 0.097278, 0.13848, 0.20995, 0.334551, 0.546565, 0.902301", \
-            "0.0421903, 0.105561, 0.145131, 0.2153, 0.337956, 0.548264, 0.902564", \
-            "0.0559122, 0.12103, 0.156813, 0.222522, 0.342383, 0.551889, 0.905549", \
-            "0.0759854, 0.149353, 0.181462, 0.240662, 0.353007, 0.556458, 0.908379" \
+            "0.0288145, 0.0956236, 0.138307, 0.211031, 0.336277, 0.548473, 0.904211", \
+            "0.0288251, 0.0956932, 0.13834, 0.211042, 0.336279, 0.548474, 0.904211", \
+            "0.0291721, 0.0959317, 0.138473, 0.211101, 0.336299, 0.548479, 0.904213", \
+            "0.0347999, 0.0993168, 0.140615, 0.212111, 0.336647, 0.548556, 0.904221", \
+            "0.0448748, 0.107891, 0.147541, 0.217624, 0.340089, 0.550218, 0.904471", \
+            "0.0596706, 0.123859, 0.159651, 0.22527, 0.3449, 0.554117, 0.907547", \
+            "0.0813635, 0.153069, 0.185054, 0.244002, 0.355959, 0.558982, 0.910628" \
           );
         }
       }
@@ -319,49 +319,49 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00607747, 0.00601843, 0.00608014, 0.00612086, 0.00660759, 0.0066316, 0.00664661", \
-            "0.00586375, 0.00617748, 0.00579339, 0.00585224, 0.00637317, 0.0064062, 0.00642676", \
-            "0.00584283, 0.00608948, 0.00617171, 0.00624676, 0.00630815, 0.00635232, 0.00638111", \
-            "0.00603061, 0.00617368, 0.00624842, 0.00632596, 0.00639691, 0.00645351, 0.00649335", \
-            "0.00669514, 0.00668835, 0.00674316, 0.00681157, 0.00688349, 0.00694871, 0.00700046", \
-            "0.00837692, 0.00814863, 0.00786885, 0.00790091, 0.00794907, 0.00800294, 0.00805191", \
-            "0.0122329, 0.0116523, 0.0114134, 0.0113875, 0.0113941, 0.0114235, 0.0114642" \
+            "0.00628129, 0.00671023, 0.00679547, 0.00685754, 0.00690034, 0.00692857, 0.00694617", \
+            "0.00606967, 0.00643763, 0.0065317, 0.00660929, 0.00666647, 0.00670482, 0.00672864", \
+            "0.00603896, 0.00633492, 0.00643106, 0.00651925, 0.00659101, 0.0066425, 0.00667598", \
+            "0.00621407, 0.00640034, 0.0064888, 0.00658025, 0.00666349, 0.0067299, 0.0067766", \
+            "0.00686568, 0.0068949, 0.00696219, 0.00704419, 0.00712967, 0.00720668, 0.00726764", \
+            "0.00853418, 0.00833244, 0.00836285, 0.0080988, 0.00816086, 0.00822798, 0.00863789", \
+            "0.0123788, 0.0118087, 0.0115663, 0.0115523, 0.0115724, 0.0116157, 0.0116695" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0116535, 0.0118487, 0.0119089, 0.0119501, 0.0119769, 0.0119935, 0.0120037", \
-            "0.0114113, 0.0115549, 0.0116244, 0.0116766, 0.0117125, 0.0117356, 0.0117499", \
-            "0.0114176, 0.0115158, 0.0115904, 0.0116531, 0.0116996, 0.011731, 0.0117512", \
-            "0.0116642, 0.011675, 0.0117442, 0.0118112, 0.0118672, 0.0119081, 0.0119356", \
-            "0.012396, 0.0122778, 0.0123268, 0.0123852, 0.0124429, 0.0124907, 0.0125262", \
-            "0.01414, 0.0138366, 0.0138425, 0.0138736, 0.0139178, 0.0139638, 0.0140032", \
-            "0.0180287, 0.0174396, 0.0173705, 0.0173429, 0.0173482, 0.0173731, 0.0174049" \
+            "0.0125493, 0.0128455, 0.0129185, 0.0129694, 0.0130026, 0.0130235, 0.0130363", \
+            "0.0123122, 0.0125512, 0.0126338, 0.0126965, 0.01274, 0.0127679, 0.0127854", \
+            "0.0123121, 0.0125001, 0.0125888, 0.0126638, 0.0127198, 0.0127577, 0.012782", \
+            "0.0125501, 0.012643, 0.0127267, 0.0128075, 0.0128751, 0.0129247, 0.0129581", \
+            "0.0132744, 0.0132271, 0.0132897, 0.0133625, 0.0134336, 0.0134922, 0.0135356", \
+            "0.015013, 0.0147643, 0.0147816, 0.0148263, 0.0148846, 0.0149432, 0.0149926", \
+            "0.0188998, 0.01834, 0.0182795, 0.0182636, 0.0182825, 0.0183211, 0.0183649" \
           );
         }
       }
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00380494;
-      rise_capacitance : 0.00377844;
-      fall_capacitance : 0.00383144;
+      capacitance : 0.00378447;
+      rise_capacitance : 0.0037581;
+      fall_capacitance : 0.00381084;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : "input";
-      capacitance : 0.00436005;
-      rise_capacitance : 0.00440461;
-      fall_capacitance : 0.00431549;
+      capacitance : 0.00431624;
+      rise_capacitance : 0.00436078;
+      fall_capacitance : 0.00427171;
       max_transition : 2.5074;
     }
     pin (C) {
       direction : "input";
-      capacitance : 0.00187616;
-      rise_capacitance : 0.00180088;
-      fall_capacitance : 0.00195145;
+      capacitance : 0.00192234;
+      rise_capacitance : 0.00185309;
+      fall_capacitance : 0.00199159;
       max_transition : 2.5074;
     }
   }
@@ -710,52 +710,52 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.106729, 0.176727, 0.21999, 0.291128, 0.410066, 0.608208, 0.938419", \
-            "0.146412, 0.21637, 0.259645, 0.330816, 0.449787, 0.64795, 0.978169", \
-            "0.190933, 0.260797, 0.304059, 0.375258, 0.494265, 0.692462, 1.02271", \
-            "0.279336, 0.349443, 0.392699, 0.4639, 0.582955, 0.781189, 1.11147", \
-            "0.438759, 0.512066, 0.555567, 0.626719, 0.745716, 0.943986, 1.27412", \
-            "0.725427, 0.802387, 0.846011, 0.917414, 1.03679, 1.23509, 1.56523", \
-            "1.23178, 1.31332, 1.35719, 1.4285, 1.54768, 1.74627, 2.07723" \
+            "0.113247, 0.184289, 0.227809, 0.299135, 0.418202, 0.616431, 0.946698", \
+            "0.151029, 0.221985, 0.265499, 0.336853, 0.455958, 0.654213, 0.984491", \
+            "0.194512, 0.265325, 0.308798, 0.380174, 0.499321, 0.697625, 1.02794", \
+            "0.281912, 0.352842, 0.39628, 0.46763, 0.586809, 0.78515, 1.11552", \
+            "0.440227, 0.514453, 0.558104, 0.629355, 0.74844, 0.946806, 1.27704", \
+            "0.727398, 0.805372, 0.849257, 0.920783, 1.04025, 1.23855, 1.56881", \
+            "1.23985, 1.32237, 1.36655, 1.43803, 1.55731, 1.75596, 2.08696" \
           );
         }
         rise_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0240289, 0.107201, 0.168515, 0.271259, 0.443918, 0.731718, 1.21131", \
-            "0.0241406, 0.107242, 0.168532, 0.271265, 0.44392, 0.731717, 1.2113", \
-            "0.0241888, 0.107266, 0.168542, 0.271268, 0.443922, 0.73172, 1.2113", \
-            "0.0254498, 0.107402, 0.16858, 0.271269, 0.44392, 0.731717, 1.2113", \
-            "0.0296292, 0.109372, 0.16964, 0.27168, 0.443925, 0.731705, 1.21131", \
-            "0.0341842, 0.111852, 0.171394, 0.273099, 0.445017, 0.73233, 1.21136", \
-            "0.0393237, 0.115202, 0.173426, 0.27408, 0.445927, 0.73363, 1.21267" \
+            "0.025695, 0.109014, 0.170191, 0.272797, 0.44537, 0.733133, 1.2127", \
+            "0.0257877, 0.109046, 0.170206, 0.272802, 0.445372, 0.733132, 1.2127", \
+            "0.025825, 0.109074, 0.170216, 0.272805, 0.445374, 0.733135, 1.2127", \
+            "0.0270564, 0.109213, 0.17026, 0.272809, 0.445372, 0.733136, 1.2127", \
+            "0.031722, 0.1114, 0.171444, 0.273267, 0.445382, 0.733114, 1.21269", \
+            "0.0367194, 0.114294, 0.173569, 0.274959, 0.446611, 0.733792, 1.21274", \
+            "0.0421961, 0.118014, 0.17596, 0.276248, 0.447782, 0.73528, 1.21419" \
           );
         }
         cell_fall (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.143032, 0.211105, 0.247436, 0.304971, 0.399964, 0.557824, 0.820746", \
-            "0.175752, 0.243723, 0.280058, 0.337605, 0.432611, 0.590479, 0.853405", \
-            "0.217828, 0.285703, 0.322005, 0.379574, 0.4746, 0.632491, 0.895432", \
-            "0.306348, 0.374135, 0.410421, 0.467985, 0.56307, 0.721015, 0.98399", \
-            "0.474426, 0.545233, 0.581811, 0.639404, 0.734457, 0.892391, 1.15535", \
-            "0.781303, 0.856093, 0.893604, 0.951981, 1.04773, 1.20574, 1.46857", \
-            "1.3241, 1.40343, 1.44173, 1.50055, 1.59625, 1.75477, 2.01867" \
+            "0.146421, 0.21487, 0.251268, 0.308828, 0.403811, 0.561657, 0.824567", \
+            "0.18097, 0.249307, 0.285716, 0.343293, 0.438291, 0.596147, 0.859063", \
+            "0.224468, 0.292731, 0.329126, 0.386728, 0.481746, 0.639619, 0.902547", \
+            "0.315048, 0.38323, 0.41963, 0.477233, 0.572313, 0.730224, 0.993178", \
+            "0.487717, 0.558315, 0.594896, 0.652541, 0.747616, 0.905571, 1.16839", \
+            "0.798559, 0.873306, 0.910852, 0.96926, 1.06498, 1.22288, 1.48556", \
+            "1.34305, 1.42257, 1.46095, 1.51983, 1.61552, 1.774, 2.03781" \
           );
         }
         fall_transition (hitmr_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0277822, 0.0906268, 0.13411, 0.208172, 0.334886, 0.548123, 0.904284", \
-            "0.0278697, 0.0906779, 0.134139, 0.208182, 0.334891, 0.548123, 0.904283", \
-            "0.0279038, 0.0907201, 0.134163, 0.208193, 0.334891, 0.548125, 0.904285", \
-            "0.0281009, 0.0908112, 0.134213, 0.208211, 0.334903, 0.54813, 0.904289", \
-            "0.0320723, 0.0930779, 0.135633, 0.208817, 0.335038, 0.548137, 0.904283", \
-            "0.0365937, 0.0971776, 0.13933, 0.212106, 0.337226, 0.549238, 0.904436", \
-            "0.0416941, 0.101776, 0.142996, 0.214517, 0.339209, 0.551551, 0.906756" \
+            "0.0293415, 0.0921115, 0.135564, 0.209572, 0.336252, 0.549495, 0.905687", \
+            "0.0294671, 0.0921762, 0.135602, 0.209588, 0.336258, 0.549495, 0.905686", \
+            "0.0295069, 0.0922183, 0.135623, 0.2096, 0.33626, 0.549497, 0.905687", \
+            "0.0296317, 0.0922911, 0.135667, 0.209617, 0.336266, 0.549499, 0.905691", \
+            "0.0333086, 0.0940882, 0.136709, 0.210028, 0.33636, 0.549503, 0.90569", \
+            "0.0382345, 0.0985488, 0.140644, 0.213308, 0.338353, 0.550409, 0.905736", \
+            "0.0439519, 0.103634, 0.144715, 0.216086, 0.340628, 0.552867, 0.907978" \
           );
         }
       }
@@ -765,35 +765,35 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00832024, 0.00872324, 0.00881121, 0.00887521, 0.00891949, 0.00895061, 0.008973", \
-            "0.00870026, 0.0090701, 0.00916103, 0.00923416, 0.009288, 0.00932459, 0.00934903", \
-            "0.0100916, 0.0104239, 0.0105101, 0.0105897, 0.0106528, 0.0106993, 0.0107311", \
-            "0.0129334, 0.0132128, 0.0132981, 0.0133792, 0.013452, 0.0135099, 0.0135525", \
-            "0.0183632, 0.0185793, 0.0186626, 0.0187461, 0.0188234, 0.0188911, 0.0189175", \
-            "0.028418, 0.0285667, 0.028644, 0.0287278, 0.0288112, 0.0288891, 0.028937", \
-            "0.0449416, 0.0450082, 0.0450752, 0.0451536, 0.0452367, 0.0453179, 0.0453987" \
+            "0.00817655, 0.00863534, 0.00875059, 0.00883841, 0.00889919, 0.00893924, 0.00896465", \
+            "0.00826386, 0.0086837, 0.00879769, 0.00889386, 0.00896568, 0.00901305, 0.00904186", \
+            "0.00948011, 0.0098506, 0.00995415, 0.0100551, 0.0101384, 0.0102004, 0.0102405", \
+            "0.0121168, 0.0124229, 0.0125173, 0.012613, 0.0127026, 0.0127775, 0.0128348", \
+            "0.017325, 0.017563, 0.0176495, 0.0177403, 0.0178284, 0.0179118, 0.0179554", \
+            "0.0273734, 0.0275404, 0.0276279, 0.0277179, 0.0278087, 0.0278938, 0.0279605", \
+            "0.0443933, 0.0444766, 0.0445521, 0.0446404, 0.0447326, 0.0448229, 0.0449097" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0143242, 0.0147367, 0.0148396, 0.0149205, 0.0149819, 0.0150289, 0.0150666", \
-            "0.0139843, 0.0143616, 0.0144656, 0.0145507, 0.0146163, 0.0146658, 0.0147048", \
-            "0.0149707, 0.0153098, 0.0154069, 0.0154984, 0.015572, 0.0156291, 0.0156735", \
-            "0.0174942, 0.0177759, 0.0178644, 0.0179557, 0.0180414, 0.0181122, 0.0181681", \
-            "0.0227053, 0.0229133, 0.0229958, 0.0230796, 0.0231634, 0.0232404, 0.0233009", \
-            "0.032932, 0.0330654, 0.0331492, 0.0332333, 0.0333159, 0.0333929, 0.0334588", \
-            "0.0500682, 0.0501056, 0.0501788, 0.0502626, 0.0503485, 0.0504301, 0.0505047" \
+            "0.0155819, 0.016051, 0.0161568, 0.0162371, 0.0162971, 0.0163435, 0.0163822", \
+            "0.0154398, 0.0158691, 0.0159772, 0.0160628, 0.0161277, 0.016177, 0.016217", \
+            "0.0166166, 0.0170126, 0.0171172, 0.0172093, 0.0172811, 0.0173364, 0.0173805", \
+            "0.0194227, 0.0197686, 0.0198705, 0.0199646, 0.0200473, 0.0201139, 0.0201669", \
+            "0.0249673, 0.0252353, 0.0253353, 0.025432, 0.0255199, 0.0255973, 0.0256406", \
+            "0.035346, 0.0355288, 0.0356279, 0.0357287, 0.0358242, 0.0359065, 0.0359551", \
+            "0.0523706, 0.0524422, 0.0525294, 0.0526278, 0.0527272, 0.0528186, 0.0528981" \
           );
         }
       }
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.004848;
-      rise_capacitance : 0.00484331;
-      fall_capacitance : 0.00485269;
+      capacitance : 0.00496715;
+      rise_capacitance : 0.00499209;
+      fall_capacitance : 0.0049422;
       max_transition : 2.5074;
     }
   }

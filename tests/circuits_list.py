@@ -18,4 +18,7 @@ CIRCUITS = [
     ("case_mux2_kit", "2-to-1 data mux as sg13g2_mux2_1, five PMOS in two fingers"),
     ("case_latch_reset_min", "master latch with active-low reset, fourteen devices on D, two clock phases and RESET_B"),
     ("case_latch_reset_kit", "master latch with reset as the master of sg13g2_dfrbpq_1, one PMOS in two fingers"),
+    ("case_aoi21_kit", "AOI21 as sg13g2_a21oi_1, each PMOS in two fingers"),
+    ("case_dff_copy_min", "the flip-flop core as a copy of two blocks, master and slave, joined on Metal3"),
+    ("case_dff_copy_kit", "the copy of two blocks at the sizes of case_dff_core_kit"),
 ]

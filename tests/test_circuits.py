@@ -118,6 +118,10 @@ NAND2 = {
     "MN1": (N, "A", "Y", "n1", 740), "MN2": (N, "B", "n1", "VSS", 740),
     "MP1": (P, "A", "Y", "VDD", 1120), "MP2": (P, "B", "Y", "VDD", 1120),
 }
+AOI21 = {
+    "MN1": (N, "A1", "Y", "n1", 740), "MN2": (N, "A2", "n1", "VSS", 740), "MN3": (N, "B1", "Y", "VSS", 740),
+    "MP1": (P, "A1", "p1", "VDD", 1120), "MP2": (P, "A2", "p1", "VDD", 1120), "MP3": (P, "B1", "Y", "p1", 1120),
+}
 NAND3 = {
     "MN1": (N, "A", "Y", "n1", 740), "MN2": (N, "B", "n1", "n2", 740), "MN3": (N, "C", "n2", "VSS", 740),
     "MP1": (P, "A", "Y", "VDD", 1120), "MP2": (P, "B", "Y", "VDD", 1120), "MP3": (P, "C", "Y", "VDD", 1120),
@@ -200,8 +204,9 @@ RESET_LATCH = {
     "MP7": (P, "RESET_B", "master", "VDD", 420),  # MP7
 }
 TABLES = {"inv2": INVERTER_PAIR, "nand2": NAND2, "nand3": NAND3, "nmaj3": INVERTED_MAJORITY, "maj3": MAJORITY,
-          "stbuf": SCHMITT, "dff_core": FLIPFLOP, "mux2": MUX2, "latch_reset": RESET_LATCH}
-SEQUENTIAL = {"dff_core", "latch_reset"}
+          "stbuf": SCHMITT, "dff_core": FLIPFLOP, "dff_copy": FLIPFLOP, "mux2": MUX2, "latch_reset": RESET_LATCH,
+          "aoi21": AOI21}
+SEQUENTIAL = {"dff_core", "dff_copy", "latch_reset"}
 CELL_TABLES = {"hitmr_nmaj3_1": INVERTED_MAJORITY, "hitmr_maj3_1": MAJORITY, "hitmr_stbuf_1": SCHMITT}
 NEW_CELLS = ["hitmr_nmaj3_1", "hitmr_maj3_1"]
 
@@ -402,7 +407,7 @@ def test_voters_are_in_the_library():
     assert "Y" not in circuits.load("hitmr_maj3_1").ports
 
 
-@pytest.mark.parametrize("name", ["case_dff_core_min", "case_dff_core_kit"])
+@pytest.mark.parametrize("name", ["case_dff_core_min", "case_dff_core_kit", "case_dff_copy_min", "case_dff_copy_kit"])
 def test_flip_flop_takes_d_at_the_rising_edge(name):
     circuit = circuits.load(name, CASES)
     assert circuit.sequential and circuit.clock == "CLK"

@@ -15,26 +15,25 @@ CASES = Path(__file__).parent / "cases" / "circuits"
 # its limits
 COUNTS = ("placements", "routings", "rerouted", "z3_checks", "place_branches", "route_rlimit")
 RECORDED = {
+    "case_aoi21_kit": {"sites": 9, "placements": 2, "routings": 4, "rerouted": 2, "z3_checks": 11, "place_branches": 95308, "route_rlimit": 81720924, "undecided": 0, "unknown": 6},
+    "case_dff_copy_kit": {"sites": 18, "placements": 2, "routings": 3, "rerouted": 1, "z3_checks": 12, "place_branches": 572237, "route_rlimit": 56539898, "undecided": 0, "unknown": 6},
+    "case_dff_copy_min": {"sites": 17, "placements": 2, "routings": 3, "rerouted": 1, "z3_checks": 9, "place_branches": 344739, "route_rlimit": 28666233, "undecided": 0, "unknown": 4},
     "case_inv2_kit": {"sites": 6, "placements": 1, "routings": 2, "rerouted": 1, "z3_checks": 6, "place_branches": 2007, "route_rlimit": 14148598, "undecided": 0, "unknown": 2},
     "case_inv2_min": {"sites": 4, "placements": 3, "routings": 6, "rerouted": 3, "z3_checks": 12, "place_branches": 1748, "route_rlimit": 11028616, "undecided": 0, "unknown": 2},
-    "case_maj3_min": {"sites": 7, "placements": 1, "routings": 2, "rerouted": 1, "z3_checks": 6, "place_branches": 17687, "route_rlimit": 12194404, "undecided": 0, "unknown": 2},
-    "case_mux2_min": {"sites": 7, "placements": 2, "routings": 4, "rerouted": 2, "z3_checks": 11, "place_branches": 41489, "route_rlimit": 47394467, "undecided": 0, "unknown": 5},
-    "case_nand2_kit": {"sites": 6, "placements": 1, "routings": 2, "rerouted": 1, "z3_checks": 7, "place_branches": 2486, "route_rlimit": 16006664, "undecided": 0, "unknown": 3},
+    "case_maj3_min": {"sites": 7, "placements": 1, "routings": 2, "rerouted": 1, "z3_checks": 6, "place_branches": 25808, "route_rlimit": 11921832, "undecided": 0, "unknown": 2},
+    "case_mux2_min": {"sites": 7, "placements": 2, "routings": 4, "rerouted": 2, "z3_checks": 11, "place_branches": 68960, "route_rlimit": 47394467, "undecided": 0, "unknown": 5},
+    "case_nand2_kit": {"sites": 6, "placements": 1, "routings": 2, "rerouted": 1, "z3_checks": 6, "place_branches": 2486, "route_rlimit": 10972416, "undecided": 0, "unknown": 2},
     "case_nand2_min": {"sites": 6, "placements": 5, "routings": 10, "rerouted": 5, "z3_checks": 13, "place_branches": 4129, "route_rlimit": 6328205, "undecided": 0, "unknown": 0},
-    "case_nand3_min": {"sites": 7, "placements": 5, "routings": 10, "rerouted": 5, "z3_checks": 15, "place_branches": 17706, "route_rlimit": 20161772, "undecided": 0, "unknown": 1},
-    "case_nmaj3_kit": {"sites": 11, "placements": 2, "routings": 3, "rerouted": 1, "z3_checks": 8, "place_branches": 925400, "route_rlimit": 31674521, "undecided": 0, "unknown": 4},
-    "case_nmaj3_min": {"sites": 7, "placements": 1, "routings": 2, "rerouted": 1, "z3_checks": 6, "place_branches": 10791, "route_rlimit": 11476996, "undecided": 0, "unknown": 2},
-    "case_stbuf_min": {"sites": 7, "placements": 1, "routings": 2, "rerouted": 1, "z3_checks": 8, "place_branches": 21800, "route_rlimit": 42980016, "undecided": 0, "unknown": 3},
+    "case_nand3_kit": {"sites": 7, "placements": 1, "routings": 2, "rerouted": 1, "z3_checks": 6, "place_branches": 13884, "route_rlimit": 11482590, "undecided": 0, "unknown": 2},
+    "case_nand3_min": {"sites": 7, "placements": 5, "routings": 10, "rerouted": 5, "z3_checks": 12, "place_branches": 22951, "route_rlimit": 15369532, "undecided": 0, "unknown": 2},
+    "case_nmaj3_kit": {"sites": 11, "placements": 4, "routings": 6, "rerouted": 2, "z3_checks": 10, "place_branches": 1874553, "route_rlimit": 56734264, "undecided": 0, "unknown": 5},
+    "case_nmaj3_min": {"sites": 7, "placements": 1, "routings": 2, "rerouted": 1, "z3_checks": 6, "place_branches": 20185, "route_rlimit": 11476996, "undecided": 0, "unknown": 2},
+    "case_stbuf_kit": {"sites": 7, "placements": 14, "routings": 15, "rerouted": 1, "z3_checks": 8, "place_branches": 203266, "route_rlimit": 22998625, "undecided": 0, "unknown": 2},
+    "case_stbuf_min": {"sites": 7, "placements": 3, "routings": 4, "rerouted": 1, "z3_checks": 7, "place_branches": 41413, "route_rlimit": 22889629, "undecided": 0, "unknown": 2},
 }
 MISSES = {
-    "case_dff_core_kit": "no placement routed up to 35 columns after 40 placements, 65 routings, 1 undecided and 57 unknown calls",
-    "case_dff_core_min": "no placement routed up to 29 columns after 35 placements, 64 routings, 1 undecided and 60 unknown calls",
-    "case_latch_reset_kit": "no placement routed up to 25 columns after 35 placements, 70 routings and 45 unknown calls",
-    "case_latch_reset_min": "no placement routed up to 25 columns after 40 placements, 56 routings and 30 unknown calls",
-    "case_maj3_kit": "routes at 17 sites only after 696 s of CPU, above the plan's 60 s a block",
-    "case_mux2_kit": "routes at 21 sites only after 1215 s of CPU, above the plan's 60 s a block",
-    "case_nand3_kit": "no placement routed up to 23 columns after 40 placements, 80 routings and 94 unknown calls",
-    "case_stbuf_kit": "no placement routed up to 23 columns after 40 placements, 43 routings and 4 unknown calls",
+    "case_latch_reset_kit": "routes at 10 sites after 9 placements and 213 s of CPU, above the plan's 60 s a block",
+    "case_maj3_kit": "routes at 11 sites after 7 placements and 151 s of CPU, above the plan's 60 s a block",
 }
 
 

@@ -12,9 +12,9 @@ module hitmr_maj3_1 (X, A, B, C);
   assign X = A&B | B&C | C&A;
 
   specify
-    (A => X) = (0.199, 0.221);
-    (B => X) = (0.201, 0.222);
-    (C => X) = (0.190, 0.210);
+    (A => X) = (0.204, 0.225);
+    (B => X) = (0.205, 0.229);
+    (C => X) = (0.194, 0.216);
   endspecify
 endmodule
 `endcelldefine
@@ -44,7 +44,7 @@ module hitmr_stbuf_1 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.216, 0.244);
+    (A => X) = (0.222, 0.249);
   endspecify
 endmodule
 `endcelldefine
