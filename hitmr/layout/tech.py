@@ -63,6 +63,8 @@ RULES = {rule.name: rule for rule in [
     Rule("M1.c1", 50, layout_rules("5.16 Metal1")),
     Rule("M1.d", 90000, layout_rules("5.16 Metal1")),
     Rule("M1.e", 220, layout_rules("5.16 Metal1")),
+    Rule("M1.e.width", 300, layout_rules("5.16 Metal1")),
+    Rule("M1.e.run", 1000, layout_rules("5.16 Metal1")),
     Rule("Act.c", 230, layout_rules("5.5 Activ")),
     Rule("pSD.k", 250000, layout_rules("5.10 pSD")),
     Rule("M2.a", 200, layout_rules("5.17 Metal(n=2-5)")),
