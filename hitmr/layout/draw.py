@@ -18,6 +18,9 @@ PIN_PAD_HALF_Y = tech.rule("V1.a") // 2 + tech.rule("V1.c")
 RAIL_NETS = {"VSS": 0, "VDD": tech.ROW}
 VIA = tech.rule("V1.a")
 METAL2_HALF = tech.rule("M2.a") // 2
+WIDE_HALF = tech.rule("M1.e.width") // 2
+# the kit's deck flags a parallel run from one nm past M1.e.run, as its projection_limits do
+WIDE_RUN = tech.rule("M1.e.run") + 1
 
 
 class DrawError(RuntimeError):
@@ -84,6 +87,7 @@ def draw(frame, routing):
     draw_routing(drawing, frame, routing)
     fill_notches(drawing)
     check_metal_area(drawing)
+    check_wide_metal(drawing)
     return drawing
 
 
@@ -265,6 +269,56 @@ def check_metal_area(drawing):
         for polygon in drawing.region("Metal1", net).each():
             if polygon.area() < tech.rule("M1.d"):
                 raise DrawError(f"Metal1 of {net} at {polygon.bbox()} is below the minimum area")
+
+
+@dataclass(order=True, frozen=True)
+class WideConflict:
+    gap: int
+    nets: tuple
+    wide_nets: tuple
+    box: tuple
+
+    def describe(self):
+        left, bottom, right, top = (value / 1000 for value in self.box)
+        return (f"Metal1 of {', '.join(self.nets)} is {self.gap} nm from a piece of {', '.join(self.wide_nets)} "
+                f"wider than {tech.rule('M1.e.width')} nm over more than {tech.rule('M1.e.run')} nm, "
+                f"at ({left:.3f}, {bottom:.3f}) to ({right:.3f}, {top:.3f}) um")
+
+
+def wide_metal_conflicts(drawing):
+    """Places where Metal1 is closer than M1.e to Metal1 wider than M1.e.width over a parallel run
+    longer than M1.e.run, measured as the kit's deck does, the narrowest gap first."""
+    unowned = [box for layer, box, net in drawing.shapes if layer == "Metal1" and not net]
+    if unowned:
+        raise DrawError(f"Metal1 at {unowned[0]} has no net, so M1.e cannot be checked")
+    metal = drawing.region("Metal1")
+    if metal.is_empty():
+        raise DrawError("no Metal1 to check for M1.e")
+    # shrinking and growing back by half the width leaves only the pieces wider than it, as in the deck
+    wide = metal.sized(-WIDE_HALF).sized(WIDE_HALF)
+    pairs = metal.separation_check(wide, tech.rule("M1.e"), False, db.Metrics.Euclidian, None, WIDE_RUN, None)
+    by_net = {net: drawing.region("Metal1", net) for net in drawing.nets("Metal1")}
+    found = set()
+    for pair in pairs.each():
+        box = pair.bbox()
+        found.add(WideConflict(pair.distance(), nets_at(by_net, pair.first), nets_at(by_net, pair.second),
+                               (box.left, box.bottom, box.right, box.top)))
+    return sorted(found)
+
+
+def nets_at(by_net, edge):
+    touched = db.Edges([edge])
+    nets = tuple(net for net, region in by_net.items() if not region.interacting(touched).is_empty())
+    if not nets:
+        raise DrawError(f"Metal1 edge {edge} belongs to no net")
+    return nets
+
+
+def check_wide_metal(drawing):
+    conflicts = wide_metal_conflicts(drawing)
+    if conflicts:
+        more = f", and {len(conflicts) - 1} more" if len(conflicts) > 1 else ""
+        raise DrawError(f"M1.e: {conflicts[0].describe()}{more}")
 
 
 def to_layout(drawing, name):
