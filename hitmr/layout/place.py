@@ -317,24 +317,28 @@ class Model:
         self.cuts = {}
         for h in (0, 1):
             for d in range(2, self.columns - 2, 2):
-                crossing = []
-                for net in self.nets:
-                    left = [lit for (n, half, c), lit in self.term.items() if n == net and half == h and c < d]
-                    right = [lit for (n, half, c), lit in self.term.items() if n == net and half == h and c > d]
-                    if not left or not right:
-                        continue
-                    has_left, has_right = m.NewBoolVar(""), m.NewBoolVar("")
-                    for lit in left:
-                        m.AddImplication(lit, has_left)
-                    for lit in right:
-                        m.AddImplication(lit, has_right)
-                    cut = m.NewBoolVar(f"cut_{net}_{h}_{d}")
-                    m.AddBoolOr([has_left.Not(), has_right.Not(), cut])
-                    crossing.append(cut)
+                crossing = [cut for cut in (self.spans(net, h, d, "cut") for net in self.nets) if cut is not None]
                 if crossing:
                     m.Add(sum(crossing) <= self.tracks)
                     self.cuts[(h, d)] = crossing
         self.gate_columns_rule()
+
+    def spans(self, net, h, column, label):
+        """A literal true where the net has terminals on both sides of the column in the half, or
+        None where it cannot."""
+        m = self.model
+        left = [lit for (n, half, c), lit in self.term.items() if n == net and half == h and c < column]
+        right = [lit for (n, half, c), lit in self.term.items() if n == net and half == h and c > column]
+        if not left or not right:
+            return None
+        has_left, has_right = m.NewBoolVar(""), m.NewBoolVar("")
+        for lit in left:
+            m.AddImplication(lit, has_left)
+        for lit in right:
+            m.AddImplication(lit, has_right)
+        spanning = m.NewBoolVar(f"{label}_{net}_{h}_{column}")
+        m.AddBoolOr([has_left.Not(), has_right.Not(), spanning])
+        return spanning
 
     def gate_columns_rule(self):
         """At a gate column the gate net needs a contact on one of the few tracks between the rows
@@ -351,17 +355,9 @@ class Model:
                     m.AddBoolOr([self.x[(u, h, s)].Not(), occupied] + ([through] if through is not None else []))
                 passing = []
                 for net in self.nets:
-                    left = [lit for (n, half, c), lit in self.term.items() if n == net and half == h and c < column]
-                    right = [lit for (n, half, c), lit in self.term.items() if n == net and half == h and c > column]
-                    if not left or not right:
+                    over = self.spans(net, h, column, "over")
+                    if over is None:
                         continue
-                    has_left, has_right = m.NewBoolVar(""), m.NewBoolVar("")
-                    for lit in left:
-                        m.AddImplication(lit, has_left)
-                    for lit in right:
-                        m.AddImplication(lit, has_right)
-                    over = m.NewBoolVar(f"over_{net}_{h}_{s}")
-                    m.AddBoolOr([has_left.Not(), has_right.Not(), over])
                     # the gate net's own wire can run on its contact's track
                     gates = [self.x[(u, h, s)] for u, unit in enumerate(self.units) if unit.gate == net]
                     own = m.NewBoolVar(f"own_{net}_{h}_{s}")
