@@ -32,8 +32,12 @@ RECORDED = {
     "case_stbuf_min": {"sites": 7, "placements": 3, "routings": 4, "rerouted": 1, "z3_checks": 7, "place_branches": 41413, "route_rlimit": 22889629, "undecided": 0, "unknown": 2},
 }
 MISSES = {
+    "case_dff_core_kit": "no placement could be routed up to 29 columns (21 sites) after 40 placements (at most 40), 55 routings, 1 undecided and 45 unknown calls; failed steps: placement 1, routing 31, tracks 9",
+    "case_dff_core_min": "no placement could be routed up to 29 columns (21 sites) after 37 placements (at most 40), 65 routings, 1 undecided and 59 unknown calls; failed steps: routing 34, tracks 3",
     "case_latch_reset_kit": "routes at 10 sites after 9 placements and 213 s of CPU, above the plan's 60 s a block",
+    "case_latch_reset_min": "no placement could be routed up to 19 columns (14 sites) after 40 placements (at most 40), 69 routings, 0 undecided and 47 unknown calls; failed steps: routing 40",
     "case_maj3_kit": "routes at 11 sites after 7 placements and 151 s of CPU, above the plan's 60 s a block",
+    "case_mux2_kit": "no placement could be routed up to 23 columns (17 sites) after 40 placements (at most 40), 69 routings, 0 undecided and 43 unknown calls; failed steps: routing 40",
 }
 
 
