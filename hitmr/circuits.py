@@ -6,11 +6,13 @@ from pathlib import Path
 from hitmr.layout import tech
 
 CELL_FOLDER = Path(__file__).parent / "cells"
+# circuits that a cell places more than once, such as the flip-flop copy of the TMR cells
+PART_FOLDER = CELL_FOLDER / "parts"
 SUPPLIES = ("VDD", "VSS")
 DEVICE_TYPES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 BODY = {"nmos": "VSS", "pmos": "VDD"}
 KEYS = {"cell", "kit", "kit_cell", "inputs", "outputs", "function", "sequential", "clock", "nets", "sizes", "device",
-        "block", "joins", "halves", "reserve"}
+        "block", "joins", "halves", "reserve", "copy", "copies", "copy_pins", "order", "ties"}
 DEVICE_KEYS = {"name", "type", "gate", "drain", "source", "width", "fingers", "copy"}
 BLOCK_KEYS = {"name", "devices"}
 OPERATORS = ("&", "|", "^")
@@ -51,6 +53,25 @@ class Block:
     devices: tuple
 
 
+@dataclass(frozen=True)
+class Copies:
+    """A part placed as several copies: its description, the copies' names, the cell net of each of
+    its pins ({copy} stands for the copy's name), the layout order from left to right of the
+    copies, the cell's own blocks and the tie strip, and the tie strip's width in sites."""
+    part: object
+    names: tuple
+    pins: dict
+    order: tuple
+    ties: int
+
+    def net(self, copy, net):
+        if net in SUPPLIES:
+            return net
+        if net in self.pins:
+            return self.pins[net].replace("{copy}", copy)
+        return f"{net}_{copy}"
+
+
 @dataclass
 class Circuit:
     name: str
@@ -71,6 +92,8 @@ class Circuit:
     inner: list = field(default_factory=list)
     # Metal3 tracks a half that the nets between blocks leave free for nets of the level above
     reserve: int = 0
+    # the copies of a part that the cell places, for the TMR cells
+    copies: Copies | None = None
 
     @property
     def sequential(self):
@@ -137,9 +160,39 @@ def parse(text, where="<text>"):
     )
     for entry in data["device"]:
         circuit.devices.append(make_device(circuit, entry))
+    read_copies(circuit, data, where)
     validate(circuit)
     read_blocks(circuit, data, where)
     return circuit
+
+
+def read_copies(circuit, data, where):
+    keys = ("copy", "copies", "copy_pins", "order", "ties")
+    if "copy" not in data:
+        for key in keys[1:]:
+            if key in data:
+                raise CircuitError(f"{where}: '{key}' is given but the cell places no copies")
+        return
+    for key in keys:
+        if key not in data:
+            raise CircuitError(f"{where}: a cell of copies must give '{key}'")
+    part = load(data["copy"], PART_FOLDER)
+    names, pins, order, ties = data["copies"], data["copy_pins"], data["order"], data["ties"]
+    if not (isinstance(names, list) and names and all(isinstance(n, str) and NAME.fullmatch(n) for n in names)
+            and len(set(names)) == len(names)):
+        raise CircuitError(f"{where}: 'copies' must list distinct names")
+    if not isinstance(pins, dict) or sorted(pins) != sorted(part.inputs + part.outputs):
+        raise CircuitError(f"{where}: 'copy_pins' must give a cell net for each pin of {part.name}")
+    if isinstance(ties, bool) or not isinstance(ties, int) or ties < 1:
+        raise CircuitError(f"{where}: 'ties' must be a whole number of sites")
+    copies = Copies(part, tuple(names), dict(pins), tuple(order) if isinstance(order, list) else (), ties)
+    for name in names:
+        circuit.nets += [copies.net(name, net) for net in part.nets]
+        for device in part.devices:
+            circuit.devices.append(Device(f"{device.name}_{name}", device.model, copies.net(name, device.gate),
+                                          copies.net(name, device.drain), copies.net(name, device.source),
+                                          device.width, device.fingers, name))
+    circuit.copies = copies
 
 
 def read_blocks(circuit, data, where):
@@ -172,7 +225,7 @@ def read_blocks(circuit, data, where):
                 raise CircuitError(f"{where}: device {device} is in blocks {placed[device]} and {name}")
             placed[device] = name
         circuit.blocks.append(Block(name, tuple(devices)))
-    missing = [device.name for device in circuit.devices if device.name not in placed]
+    missing = [device.name for device in circuit.devices if device.name not in placed and not device.copy]
     if missing:
         raise CircuitError(f"{where}: devices {', '.join(missing)} are in no block")
     stated = data.get("joins")
@@ -182,8 +235,8 @@ def read_blocks(circuit, data, where):
     if not isinstance(halves, dict):
         raise CircuitError(f"{where}: 'halves' must be a table of nets")
     for net, half in halves.items():
-        if net not in joins(circuit) + circuit.inputs + circuit.outputs:
-            raise CircuitError(f"{where}: half of {net}, which is neither a pin nor a net between blocks")
+        if net not in joins(circuit) + circuit.inputs + circuit.outputs + circuit.nets:
+            raise CircuitError(f"{where}: half of {net}, which is no net of the cell")
         if half not in (0, 1) or isinstance(half, bool):
             raise CircuitError(f"{where}: half of {net} must be 0 (lower) or 1 (upper)")
     circuit.halves = dict(halves)
@@ -191,6 +244,10 @@ def read_blocks(circuit, data, where):
     if isinstance(reserve, bool) or not isinstance(reserve, int) or reserve < 0:
         raise CircuitError(f"{where}: 'reserve' must be a whole number of Metal3 tracks")
     circuit.reserve = reserve
+    if circuit.copies is not None:
+        parts = list(circuit.copies.names) + [block.name for block in circuit.blocks] + ["ties"]
+        if sorted(circuit.copies.order) != sorted(parts):
+            raise CircuitError(f"{where}: 'order' must name each of {', '.join(parts)} once")
 
 
 def nets_of(devices):
@@ -198,11 +255,14 @@ def nets_of(devices):
 
 
 def joins(circuit):
-    """Signal nets that reach devices in more than one block, sorted."""
+    """Signal nets that reach devices in more than one block or copy, sorted."""
     seen = {}
-    for block in circuit.blocks:
-        for net in nets_of([circuit.device(name) for name in block.devices]):
-            seen.setdefault(net, set()).add(block.name)
+    parts = [(block.name, [circuit.device(name) for name in block.devices]) for block in circuit.blocks]
+    if circuit.copies is not None:
+        parts += [(name, [d for d in circuit.devices if d.copy == name]) for name in circuit.copies.names]
+    for part, devices in parts:
+        for net in nets_of(devices):
+            seen.setdefault(net, set()).add(part)
     return sorted(net for net, blocks in seen.items() if len(blocks) > 1 and net not in SUPPLIES)
 
 
