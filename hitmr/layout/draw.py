@@ -296,7 +296,10 @@ def wide_metal_conflicts(drawing):
         raise DrawError("no Metal1 to check for M1.e")
     # shrinking and growing back by half the width leaves only the pieces wider than it, as in the deck
     wide = metal.sized(-WIDE_HALF).sized(WIDE_HALF)
-    pairs = metal.separation_check(wide, tech.rule("M1.e"), False, db.Metrics.Euclidian, None, WIDE_RUN, None)
+    # The check runs unshielded. The deck's shielded check does not see two wide pieces that face each
+    # other, because each lies in both of its inputs, and the rule covers them.
+    pairs = metal.separation_check(wide, tech.rule("M1.e"), False, db.Metrics.Euclidian, None, WIDE_RUN, None,
+                                   False)
     by_net = {net: drawing.region("Metal1", net) for net in drawing.nets("Metal1")}
     found = set()
     for pair in pairs.each():
