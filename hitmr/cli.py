@@ -69,7 +69,16 @@ SIGNED_CASES = ["case_inv2_min", "case_inv2_kit", "case_nand2_min", "case_nand2_
 ARRANGED_CASES = {
     "case_jumper_over_nmos": ("case_inv2_min", {"MN1": (0, 1), "MP1": (0, 0), "MN2": (1, 0), "MP2": (1, 0)},
                               {"A": 0, "Y": 1}),
+    "case_wide_metal_beside_wire": ("case_nand2_min", {"MN1": (0, 1), "MN2": (0, 2), "MP1": (0, 0), "MP2": (0, 2)},
+                                    {"A": 0, "B": 0, "Y": 0}),
+    "case_wide_metal_beside_rail": ("case_nmaj3_min", {"MN1": (0, 1), "MN2": (0, 0), "MN3": (1, 2), "MN4": (1, 1),
+                                                       "MN5": (1, 0), "MP1": (1, 1), "MP2": (1, 0), "MP3": (0, 2),
+                                                       "MP4": (0, 1), "MP5": (0, 0)},
+                                    {"A": 0, "B": 0, "C": 0, "Y": 0}),
 }
+# arrangements that start wider than the first width of their circuit, in columns: the merged wide
+# Metal1 piece of each (M1.e) forms only at this width
+ARRANGED_COLUMNS = {"case_wide_metal_beside_wire": 11, "case_wide_metal_beside_rail": 11}
 
 
 def draw_cases(build=BUILD / "cases"):
@@ -78,7 +87,8 @@ def draw_cases(build=BUILD / "cases"):
     for name in SIGNED_CASES + list(ARRANGED_CASES):
         source, fixed, halves = ARRANGED_CASES.get(name, (name, None, None))
         circuit = dataclasses.replace(circuits.load(source, CASES), name=name)
-        _, drawing, stats = assemble.generate(name, build, circuit=circuit, fixed=fixed, port_halves=halves)
+        _, drawing, stats = assemble.generate(name, build, circuit=circuit, fixed=fixed, port_halves=halves,
+                                              first=ARRANGED_COLUMNS.get(name))
         made.append((circuit, drawing))
         print(f"{name}: {stats['sites']} sites, {stats['cpu_seconds']} s")
     write(build / "cases.spice", netlists.write_spice([circuit for circuit, _ in made]))
