@@ -1,8 +1,12 @@
+import copy
+import dataclasses
+import functools
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from hitmr import circuits
+from hitmr import circuits, cli
 from hitmr.layout import draw, search, tech
 
 CASES = Path(__file__).parent / "cases" / "circuits"
@@ -14,6 +18,8 @@ GRID = tech.rule("grid")
 # a wide piece this long, and two neighbouring columns of the 0.34 um grid merged into one
 LONG = 2000
 MERGED = 2 * WIRE + tech.rule("M1.b")
+# a wire with one free column or track between it and a piece is this far from it
+REACH = 2 * tech.STEP - WIRE
 
 
 def drawn(*shapes):
@@ -95,6 +101,15 @@ def test_gap_within_one_net_counts_as_the_deck_counts_it():
     assert [(c.gap, c.nets, c.wide_nets) for c in draw.wide_metal_conflicts(drawing)] == [(200, ("A",), ("A",))]
 
 
+def test_two_wide_pieces_facing_each_other_fail():
+    # the kit's deck misses this pair, since its shielded check hides edges that lie in both of its inputs
+    drawing = drawn(("A", (0, 0, MERGED, LONG)), ("B", (MERGED + 200, 0, 2 * MERGED + 200, LONG)))
+    conflicts = draw.wide_metal_conflicts(drawing)
+    assert [(c.gap, c.nets, c.wide_nets) for c in conflicts] == [(200, ("A",), ("B",)), (200, ("B",), ("A",))]
+    assert draw.wide_metal_conflicts(drawn(("A", (0, 0, MERGED, LONG)),
+                                           ("B", (MERGED + SPACE, 0, 2 * MERGED + SPACE, LONG)))) == []
+
+
 def test_empty_drawing_fails():
     with pytest.raises(draw.DrawError, match="no Metal1"):
         draw.wide_metal_conflicts(draw.Drawing(4800))
@@ -129,3 +144,53 @@ def test_conflict_rejects_the_placement(monkeypatch):
     assert stats["drawing_failures"][0].startswith("M1.e: Metal1 of A is 180 nm from a piece of Y")
     assert stats["attempts"][0][2] == "failed" and stats["attempts"][-1][2] == "routed"
     assert drawing is not planted[0] and draw.wide_metal_conflicts(drawing) == []
+
+
+def along_wide_pieces(drawing, reach=REACH):
+    """(gap, nets beside, nets of the piece) for each merged Metal1 piece wider than M1.e.width and
+    the Metal1 that runs along it within reach for more than M1.e.run; the rails are not merged."""
+    metal = drawing.region("Metal1")
+    rails = db.Region()
+    for y in (0, tech.ROW, tech.HEIGHT):
+        rails.insert(db.Box(0, y - tech.RAIL_WIDTH // 2, drawing.width, y + tech.RAIL_WIDTH // 2))
+    wide = metal.sized(-draw.WIDE_HALF).sized(draw.WIDE_HALF).not_interacting(rails)
+    for piece in wide.each():
+        assert min(piece.bbox().width(), piece.bbox().height()) > WIDTH
+    by_net = {net: drawing.region("Metal1", net) for net in drawing.nets("Metal1")}
+    pairs = metal.separation_check(wide, reach + 1, False, db.Metrics.Euclidian, None, draw.WIDE_RUN, None)
+    return sorted((pair.distance(), draw.nets_at(by_net, pair.first), draw.nets_at(by_net, pair.second))
+                  for pair in pairs.each())
+
+
+@functools.cache
+def arranged(name):
+    """The drawing of an arrangement that make cases signs, as cli.draw_cases draws it."""
+    source, fixed, halves = cli.ARRANGED_CASES[name]
+    circuit = dataclasses.replace(circuits.load(source, CASES), name=name)
+    *_, drawing, stats = search.layout(circuit, first=cli.ARRANGED_COLUMNS[name], fixed=fixed, port_halves=halves)
+    assert stats["columns"] == cli.ARRANGED_COLUMNS[name]
+    return drawing
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("case_wide_metal_beside_wire", [(REACH, ("Y",), ("A",))]),
+    ("case_wide_metal_beside_rail", [(SPACE, ("VSS",), ("Y",))]),
+])
+def test_arrangement_keeps_the_spacing(name, expected):
+    drawing = arranged(name)
+    rows = along_wide_pieces(drawing)
+    assert rows == expected
+    assert min(gap for gap, _, _ in rows) >= SPACE
+    assert draw.wide_metal_conflicts(drawing) == []
+
+
+def test_rail_arrangement_one_grid_step_closer_fails():
+    # the VSS rail raised by one grid step under the piece of Y, which keeps exactly M1.e from it
+    drawing = copy.deepcopy(arranged("case_wide_metal_beside_rail"))
+    pieces = drawing.region("Metal1", "Y").sized(-draw.WIDE_HALF).sized(draw.WIDE_HALF)
+    piece = pieces.bbox()
+    assert piece.bottom - tech.RAIL_WIDTH // 2 == SPACE
+    drawing.add("Metal1", piece.left, tech.RAIL_WIDTH // 2, piece.right, tech.RAIL_WIDTH // 2 + GRID, "VSS")
+    conflicts = draw.wide_metal_conflicts(drawing)
+    assert {(c.gap, c.nets, c.wide_nets) for c in conflicts} == {(SPACE - GRID, ("VSS",), ("Y",)),
+                                                                 (SPACE - GRID, ("Y",), ("VSS",))}
