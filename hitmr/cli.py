@@ -10,7 +10,7 @@ from hitmr.characterise import arcs, spice
 from hitmr.studies import comparison, kitcompare
 from hitmr import circuits
 from hitmr.views import liberty, netlists, verilog
-from hitmr.layout import abstract, assemble, search, tech
+from hitmr.layout import abstract, assemble, search, separation, tech
 
 BUILD = Path("build")
 # views that make library writes into build/, and make views copies into the repository
@@ -157,6 +157,22 @@ def copy_views():
         print(f"{built} -> {committed}")
 
 
+def copy_separation(name, gds, netlist):
+    """The separation bench: the least distance between diffusions of different copies, for signoff."""
+    try:
+        circuit = circuits.load(name)
+        if circuit.copies is None:
+            raise circuits.CircuitError(f"{name} places no copies")
+        result = separation.measure(gds or BUILD / "gds" / f"{name}.gds", circuit.copies.names, cell=name)
+        if netlist is not None:
+            separation.check_netlist(result, netlist)
+    except (separation.SeparationError, circuits.CircuitError) as error:
+        print(f"hitmr: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(result.lines()))
+    return 0
+
+
 STUDIES = ("schmitt", "montecarlo", "kitcompare")
 
 
@@ -188,12 +204,20 @@ def main(argv=None):
                                                 "nearest kit cells and their kit compositions, into "
                                                 "doc/kit_comparison.rst")
     compare.add_argument("rest", nargs=argparse.REMAINDER)
+    apart = sub.add_parser("separation", help="least distance between diffusions of different copies of a TMR "
+                                              "cell, the figure of its separation bench")
+    apart.add_argument("name")
+    apart.add_argument("--gds", type=Path, help="the drawn layout, build/gds/NAME.gds unless given")
+    apart.add_argument("--netlist", type=Path, help="a netlist that must hold NAME with the copy nets measured "
+                                                    "(the bench's $SIGNOFF_NETLIST)")
     argv = sys.argv[1:] if argv is None else list(argv)
     # a study's own options (schmitt --doc FILE) are passed on whole, since argparse would take
     # a leading option after the command for one of its own
     if argv and argv[0] in STUDIES:
         return run_study(argv[0], argv[1:])
     args = parser.parse_args(argv)
+    if args.command == "separation":
+        return copy_separation(args.name, args.gds, args.netlist)
     try:
         if args.command == "cell":
             layout([args.name], one_cell=True)
