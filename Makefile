@@ -25,7 +25,7 @@ cell: $(ENVIRONMENT)
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 2; }
 	$(PYTHON) -m hitmr.cli cell $(CELL)
 
-# every cell's layout, extraction and characterisation, with all views, into build/
+# every cell's layout and extraction, the characterisation of all but the flip-flops, and all views, into build/
 library: $(ENVIRONMENT)
 	$(PYTHON) -m hitmr.cli layout
 	signoff extract $(CONFIG)

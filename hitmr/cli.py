@@ -35,6 +35,11 @@ def write_netlists(names, delays=None):
     write(VIEWS["verilog/hitmr.v"], verilog.write_verilog(loaded, delays))
 
 
+def liberty_cells():
+    """The cells that the characteriser measures and the library's Liberty holds."""
+    return [name for name in circuits.cell_names() if arcs.characterised(circuits.load(name))]
+
+
 def typical_delays():
     path = BUILD / "lib" / f"{lib_name(TYPICAL)}.lib"
     if not path.is_file():
@@ -131,6 +136,9 @@ def summary(names):
         print(f"{name}: {own_area:g} um2 ({sites} sites, {own_area / len(circuit.devices):.2f} um2 a device) "
               f"beside {kit}: {kit_area:g} um2; area goal (kit composition) "
               + (f"{goal:g} um2, {own_area - goal:+.2f} um2" if goal is not None else "none"))
+        if not arcs.characterised(circuit):
+            print(f"  no Liberty yet, so no delays: {name} is a flip-flop, which the characteriser leaves out")
+            continue
         for output in circuit.outputs:
             for related in circuit.inputs:
                 if not kit_arc(kit_lib, kit, output, related):
@@ -176,7 +184,8 @@ def main(argv=None):
     one = sub.add_parser("cell", help="one cell's layout, its macro in the LEF, and the netlists, into build/")
     one.add_argument("name")
     sub.add_parser("layout", help="every cell's layout, the LEF and the netlists, into build/")
-    sub.add_parser("characterise", help="Liberty of every cell at every corner, and the Verilog delays, into build/")
+    sub.add_parser("characterise", help="Liberty of every cell but the flip-flops at every corner, and the Verilog "
+                                        "delays, into build/")
     sub.add_parser("views", help="copy the built views into lef/, lib/, spice/ and verilog/")
     sub.add_parser("summary", help="each built cell beside its nearest kit cell")
     sub.add_parser("cases", help="the signed test circuits into build/cases, for signoff/cases.toml")
@@ -200,7 +209,7 @@ def main(argv=None):
         elif args.command == "layout":
             layout(circuits.cell_names(), one_cell=False)
         elif args.command == "characterise":
-            characterise_library(circuits.cell_names())
+            characterise_library(liberty_cells())
         elif args.command == "summary":
             summary(circuits.cell_names())
         elif args.command == "cases":

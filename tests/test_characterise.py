@@ -183,3 +183,28 @@ def test_specify_delays_read_back():
         liberty.specify_delays(text.replace('"0.21, 0.22, 0.25, 0.30"', '"0.21"'), [cell])
     with pytest.raises(liberty.LibertyError, match="cell_fall"):
         liberty.specify_delays(text.replace("cell_fall (delay_3x4)", "cell_other (delay_3x4)"), [cell])
+
+
+def test_flip_flops_are_left_out():
+    for name in circuits.cell_names():
+        circuit = circuits.load(name)
+        assert ch.characterised(circuit) is (not circuit.sequential), name
+    flop = circuits.load("hitmr_tmrdfpq_1")
+    assert not ch.characterised(flop)
+    with pytest.raises(ch.MeasureError, match="hitmr_tmrdfpq_1 is a flip-flop"):
+        ch.characterise_cell(flop, "typ_1p20V_25C", {"vdd": 1.2, "temp": 25}, netlist="none.spice")
+    with pytest.raises(liberty.LibertyError, match="hitmr_tmrdfpq_1: a flip-flop"):
+        liberty.cell_group(flop, ch.CellResult("hitmr_tmrdfpq_1", "typ_1p20V_25C", 1.2), 100.0)
+
+
+def test_specify_delays_of_a_cell_not_in_the_liberty():
+    # a flip-flop that the Liberty does not hold has no delays yet, and a missing gate fails
+    text = (CASES / "liberty_library.lib").read_text()
+    flop = circuits.load("case_dff_core_kit", CASES / "circuits")
+    cell = circuits.parse(CASE_CELL)
+    assert liberty.specify_delays(text, [cell, flop]) == {("case_buf_1", "A", "X"): (0.22, 0.17),
+                                                          ("case_dff_core_kit", "CLK", "Q"): None}
+    gone = circuits.parse(CASE_CELL.replace("case_buf_1", "case_gone_1"))
+    with pytest.raises(liberty.LibertyError, match="no cell case_gone_1"):
+        liberty.specify_delays(text, [gone])
+    assert liberty.cell_names(text, "case") == ["case_buf_1", "case_close_1", "case_bare_1", "case_swapped_1"]

@@ -203,12 +203,32 @@ RESET_LATCH = {
     "MP6": (P, "master_out", "p1", "VDD", 420),  # MP5
     "MP7": (P, "RESET_B", "master", "VDD", 420),  # MP7
 }
+TMR = "hitmr_tmrdfpq_1"
+
+
+def voted_copies(copy_table, voter_table):
+    """A TMR flip-flop: the copy as copies a, b and c, whose own nets take the copy's name, and the voter
+    of hitmr_maj3_1 on their outputs."""
+    shared = {"CLK", "D", "VDD", "VSS"}
+    table = {}
+    for copy in "abc":
+        for device, (model, *nets, width) in copy_table.items():
+            table[f"{device}_{copy}"] = (model, *(net if net in shared else f"{net}_{copy}" for net in nets), width)
+    voter_nets = {"A": "Q_a", "B": "Q_b", "C": "Q_c", "X": "Q"}
+    for device, (model, *nets, width) in voter_table.items():
+        table[device] = (model, *(voter_nets.get(net, net) for net in nets), width)
+    return table
+
+
 TABLES = {"inv2": INVERTER_PAIR, "nand2": NAND2, "nand3": NAND3, "nmaj3": INVERTED_MAJORITY, "maj3": MAJORITY,
           "stbuf": SCHMITT, "dff_core": FLIPFLOP, "dff_copy": FLIPFLOP, "mux2": MUX2, "latch_reset": RESET_LATCH,
           "aoi21": AOI21}
 SEQUENTIAL = {"dff_core", "dff_copy", "latch_reset"}
-CELL_TABLES = {"hitmr_nmaj3_1": INVERTED_MAJORITY, "hitmr_maj3_1": MAJORITY, "hitmr_stbuf_1": SCHMITT}
-NEW_CELLS = ["hitmr_nmaj3_1", "hitmr_maj3_1"]
+CELL_TABLES = {"hitmr_nmaj3_1": INVERTED_MAJORITY, "hitmr_maj3_1": MAJORITY, "hitmr_stbuf_1": SCHMITT,
+               TMR: voted_copies(FLIPFLOP, MAJORITY)}
+NEW_CELLS = ["hitmr_nmaj3_1", "hitmr_maj3_1", TMR]
+# flip-flops have no combinational function to settle at every input vector, and are checked edge by edge
+COMBINATIONAL_CELLS = [name for name in CELL_TABLES if not circuits.load(name).sequential]
 
 
 def case_names():
@@ -366,7 +386,7 @@ def test_case_sizes(name):
         assert device.width == expected, device.name
 
 
-@pytest.mark.parametrize("name", [n for n in case_names() if kind_of(n) not in SEQUENTIAL] + list(CELL_TABLES))
+@pytest.mark.parametrize("name", [n for n in case_names() if kind_of(n) not in SEQUENTIAL] + COMBINATIONAL_CELLS)
 def test_netlist_computes_the_verilog_function(name):
     circuit = load_any(name)
     _, devices = subcircuit_devices(circuit)
@@ -478,6 +498,154 @@ def test_verilog_compiles(tmp_path):
     source.write_text(verilog.write_verilog(loaded))
     result = subprocess.run(["iverilog", "-o", str(tmp_path / "models"), str(source)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+# the TMR flip-flop
+
+def module_text(text, name):
+    return text.split(f"module {name} (")[1].split("endmodule")[0]
+
+
+def test_tmr_description():
+    circuit = circuits.load(TMR)
+    assert circuit.sequential and circuit.clock == "CLK" and circuit.function == {"Q": "D"}
+    assert circuit.copies.names == ("a", "b", "c") and circuit.copies.part.name == "dff_copy"
+    assert circuit.copies.pins == {"CLK": "CLK", "D": "D", "Q": "Q_{copy}"}
+
+
+def test_tmr_schematic():
+    circuit = circuits.load(TMR)
+    text = netlists.write_spice([circuit])
+    ports, devices = subcircuit_devices(circuit)
+    assert ports == ["Q", "CLK", "D", "VDD", "VSS"]
+    assert len(devices) == 84
+    assert " m=" not in text
+    assert text.count(".subckt ") == 1
+
+
+def test_tmr_model_votes_three_registers():
+    module = module_text(verilog.write_verilog([circuits.load(TMR)]), TMR)
+    registers = re.search(r"^  reg (.*);$", module, re.M).group(1).split(", ")
+    assert registers == ["q_a", "q_b", "q_c"]
+    assert module.count("always") == 1
+    loads = re.search(r"always @\(posedge CLK\) begin\n(.*?)\n  end\n", module, re.S).group(1)
+    assert loads.splitlines() == [f"    {register} <= D;" for register in registers]
+    vote = verilog_function(module, "Q")
+    for values in vectors(registers):
+        assert vote(values) is majority(values), values
+
+    # the copies power up in any state, so nothing may set the registers
+    assert not re.search(r"\binitial\b|negedge|reset", module, re.I)
+    assert not re.search(r"\b(q_a|q_b|q_c)\s*=[^=]", module)
+
+
+def test_tmr_model_is_unknown_until_the_first_edge(tmp_path):
+    if not shutil.which("iverilog"):
+        pytest.skip("iverilog is not installed")
+    bench = """
+module bench;
+  reg CLK = 0, D = 1;
+  wire Q;
+  hitmr_tmrdfpq_1 dut (.Q(Q), .CLK(CLK), .D(D));
+  initial begin
+    #1 $display("%b", Q);
+    CLK = 1; #1 $display("%b", Q);
+    CLK = 0; D = 0; #1 $display("%b", Q);
+    CLK = 1; #1 $display("%b", Q);
+    dut.q_a = 1; #1 $display("%b", Q);
+    CLK = 0; #1 CLK = 1; #1 $display("%b %b", Q, dut.q_a);
+    $finish;
+  end
+endmodule
+"""
+    source = tmp_path / "bench.v"
+    source.write_text(verilog.write_verilog([circuits.load(TMR)]) + bench)
+    compiled = subprocess.run(["iverilog", "-o", str(tmp_path / "bench"), str(source)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench")], capture_output=True, text=True)
+    # x before the first edge, then D; one register set wrong is outvoted and rewritten at the next edge
+    assert run.stdout.split("\n")[:6] == ["x", "1", "1", "0", "0", "0 0"], run.stdout
+
+
+def test_model_without_liberty_delays_says_so():
+    loaded = [circuits.load("hitmr_stbuf_1"), circuits.load(TMR)]
+    delays = {("hitmr_stbuf_1", "A", "X"): (0.2, 0.25), (TMR, "CLK", "Q"): None}
+    text = verilog.write_verilog(loaded, delays)
+    assert "// specify delays: the typical Liberty" in text
+    assert f"// {TMR}: specify delays zero, as the typical Liberty does not hold the cell yet\n`celldefine\n" \
+           f"module {TMR} (" in text
+    assert "    (posedge CLK => (Q : D)) = (0.000, 0.000);" in text
+    assert "    (A => X) = (0.200, 0.250);" in text
+    assert "hitmr_stbuf_1: specify delays zero" not in text
+    with pytest.raises(ValueError, match=f"{TMR}: no delay from CLK to Q"):
+        verilog.write_verilog(loaded, {("hitmr_stbuf_1", "A", "X"): (0.2, 0.25)})
+
+
+def copy_parts(circuit, devices):
+    """The netlist's devices of each copy and of the voter, by the copy that the description gives each."""
+    parts = {name: {} for name in circuit.copies.names + ("voter",)}
+    for device, row in devices.items():
+        parts[circuit.device(device).copy or "voter"][device] = row
+    return parts
+
+
+def test_tmr_copies_capture_and_the_voter_masks_one():
+    circuit = circuits.load(TMR)
+    _, devices = subcircuit_devices(circuit)
+    parts = copy_parts(circuit, devices)
+    names = circuit.copies.names
+    assert [len(parts[name]) for name in names + ("voter",)] == [24, 24, 24, 12]
+
+    # Settle each copy and the voter on their own, because all 84 devices at once would guess 25 gate
+    # nets. That is exact only while they share no net but the inputs, the rails and each copy's
+    # output, and that output reaches the voter's gates alone.
+    nets = {part: {net for row in rows.values() for net in row[1:4]} for part, rows in parts.items()}
+    for first, second in itertools.combinations(names, 2):
+        assert nets[first] & nets[second] == {"CLK", "D", "VDD", "VSS"}
+    for name in names:
+        assert nets[name] & nets["voter"] == {f"Q_{name}", "VDD", "VSS"}
+        assert not [row for row in parts["voter"].values() if f"Q_{name}" in row[2:4]]
+
+    def vote(outputs):
+        states = settle(parts["voter"], {f"Q_{name}": level for name, level in outputs.items()})
+        assert len(states) == 1, outputs
+        return states[0]["Q"]
+
+    def holding(name, slave):
+        """A copy's output while CLK is low and its slave node holds a level."""
+        states = settle(parts[name], {"CLK": False, "D": False}, keep={f"slave_{name}": slave})
+        assert len({state[f"Q_{name}"] for state in states}) == 1
+        return states[0][f"Q_{name}"]
+
+    # every state of the copies, so every single wrong copy among them
+    for slaves in vectors(names):
+        outputs = {name: holding(name, slave) for name, slave in slaves.items()}
+        assert vote(outputs) is majority(outputs), slaves
+
+    for data in (False, True):
+        # CLK low: each master follows D; CLK rises: each copy's output takes it
+        masters, slaves = {}, {}
+        for name in names:
+            states = settle(parts[name], {"CLK": False, "D": data})
+            assert {state[f"master_out_{name}"] for state in states} == {data}
+            masters[name] = states[0][f"master_{name}"]
+            states = settle(parts[name], {"CLK": True, "D": data}, keep={f"master_{name}": masters[name]})
+            assert [state[f"Q_{name}"] for state in states] == [data]
+            slaves[name] = states[0][f"slave_{name}"]
+        assert vote({name: data for name in names}) is data
+
+        # CLK falls and copy b's slave is upset: Q holds, and the next rising edge rewrites copy b
+        slaves["b"] = not slaves["b"]
+        outputs = {}
+        for name in names:
+            states = settle(parts[name], {"CLK": False, "D": data}, keep={f"slave_{name}": slaves[name]})
+            assert len(states) == 1
+            outputs[name] = states[0][f"Q_{name}"]
+            masters[name] = states[0][f"master_{name}"]
+        assert outputs == {"a": data, "b": not data, "c": data}
+        assert vote(outputs) is data
+        states = settle(parts["b"], {"CLK": True, "D": data}, keep={"master_b": masters["b"]})
+        assert [state["Q_b"] for state in states] == [data]
 
 
 FLOP = (CASES / "case_dff_core_min.toml").read_text()

@@ -48,3 +48,25 @@ module hitmr_stbuf_1 (X, A);
   endspecify
 endmodule
 `endcelldefine
+
+// hitmr_tmrdfpq_1: specify delays zero, as the typical Liberty does not hold the cell yet
+`celldefine
+module hitmr_tmrdfpq_1 (Q, CLK, D);
+  output Q;
+  input CLK;
+  input D;
+  reg q_a, q_b, q_c;
+
+  always @(posedge CLK) begin
+    q_a <= D;
+    q_b <= D;
+    q_c <= D;
+  end
+
+  assign Q = q_a&q_b | q_b&q_c | q_c&q_a;
+
+  specify
+    (posedge CLK => (Q : D)) = (0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine

@@ -123,6 +123,13 @@ def pick_leakage(states, state):
 
 # circuit helpers
 
+def characterised(circuit):
+    """Whether this characteriser measures the cell, and so whether the library's Liberty holds it."""
+    # Leave the flip-flops out, because the TMR flip-flops' Liberty comes with their own
+    # characterisation. This one measures combinational arcs only.
+    return not circuit.sequential
+
+
 def evaluate(expression, values):
     """A Liberty-style function (!, &, |, ^, parentheses) at one input vector."""
     text = re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda m: f"v[{m.group(0)!r}]", expression)
@@ -279,6 +286,8 @@ def measure_arc(folder, arc, vdd):
 
 
 def characterise_cell(circuit, corner_name, corner, netlist=None, runs=RUNS, workers=None):
+    if not characterised(circuit):
+        raise MeasureError(f"{circuit.name} is a flip-flop, whose arcs this characteriser does not measure")
     netlist = Path(netlist or EXTRACTED / f"{circuit.name}.spice")
     order = ports(netlist, circuit.name)
     missing = set(circuit.ports) - set(order)

@@ -75,6 +75,8 @@ def when(state):
 
 
 def cell_group(circuit, result, area):
+    if not arcs.characterised(circuit):
+        raise LibertyError(f"{circuit.name}: a flip-flop, which this library writer has no group for")
     lines = [f"  cell ({circuit.name}) {{", f"    area : {number(area)};",
              f'    cell_footprint : "{circuit.name}";']
     leakage = sorted(result.leakage.items())
@@ -158,12 +160,20 @@ SPECIFY_POINT = (1, 1)
 
 
 def specify_delays(text, cells, source="the typical Liberty"):
-    """(cell, input, output) -> (rise, fall) delay in ns at SPECIFY_POINT, read back from Liberty text."""
+    """(cell, input, output) -> (rise, fall) delay in ns at SPECIFY_POINT, read back from Liberty text,
+    for the arcs that the Verilog model states. A cell that the characteriser leaves out maps to None
+    while the Liberty does not hold it, and any other missing cell fails."""
     i, j = SPECIFY_POINT
+    held = cell_names(text, source)
     delays = {}
     for circuit in cells:
+        related_pins = [circuit.clock] if circuit.sequential else circuit.inputs
+        absent = circuit.name not in held and not arcs.characterised(circuit)
         for output in circuit.outputs:
-            for related in circuit.inputs:
+            for related in related_pins:
+                if absent:
+                    delays[(circuit.name, related, output)] = None
+                    continue
                 values = []
                 for name in ("cell_rise", "cell_fall"):
                     table = read_table(text, circuit.name, output, related, name, source)
@@ -196,6 +206,18 @@ def groups(text, name):
     return found
 
 
+def library_body(text, source):
+    libraries = groups(COMMENT.sub("", text), "library")
+    if len(libraries) != 1:
+        raise LibertyError(f"{source}: {len(libraries)} library groups where one was expected")
+    return libraries[0][1]
+
+
+def cell_names(text, source):
+    """The names of the cells that the Liberty text holds."""
+    return [name for name, _ in groups(library_body(text, source), "cell")]
+
+
 def only(text, name, argument, where):
     found = [body for found_argument, body in groups(text, name) if found_argument == argument]
     if not found:
@@ -225,11 +247,7 @@ def numbers(text, name, where):
 def read_table(text, cell, pin, related, name, source):
     """One timing or internal power table of a cell's pin for one related pin, checked against its template."""
     kind, template_kind, variable = READING["power" if name.endswith("_power") else "timing"]
-    text = COMMENT.sub("", text)
-    libraries = groups(text, "library")
-    if len(libraries) != 1:
-        raise LibertyError(f"{source}: {len(libraries)} library groups where one was expected")
-    library = libraries[0][1]
+    library = library_body(text, source)
     where = f"{source}: cell {cell}"
     pin_body = only(only(library, "cell", cell, source), "pin", pin, where)
     where += f", pin {pin}"
