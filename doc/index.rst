@@ -13,7 +13,7 @@ Devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um at 1.2 V. Nets that j
 Generator
 ---------
 
-``make cell CELL=NAME`` runs the generator on one cell description in hitmr/cells. The generator is the package hitmr.layout, one module a step. A small cell (a buffer or a voter) is one block, and every block spans both halves of the cell.
+``make cell CELL=NAME`` runs the generator on one cell description in hitmr/cells, which hitmr.circuits reads. The generator is the package hitmr.layout, one module a step. A small cell (a buffer or a voter) is one block, and every block spans both halves of the cell. A description with [[block]] tables names the devices of each block, and its blocks are drawn one at a time and assembled side by side (section Assembly).
 
 .. list-table::
    :header-rows: 1
@@ -22,10 +22,14 @@ Generator
      - module
      - tool
      - result
+   * - description
+     - hitmr.circuits
+     - Python
+     - the devices and nets of a cell, its blocks, the nets between blocks, and the halves and reserve that the description states
    * - technology
      - hitmr.layout.tech
      - Python
-     - every rule with its section of the SG13G2 Layout Rules, the row limits, the column and track grid
+     - every rule with its section of the SG13G2 Layout Rules (Via2 and Metal3 included), the row limits, the column and track grid
    * - placement
      - hitmr.layout.place
      - CP-SAT
@@ -38,10 +42,18 @@ Generator
      - hitmr.layout.route
      - z3
      - Metal1, Via1 and Metal2 of every net of the block
+   * - width search
+     - hitmr.layout.search
+     - Python
+     - the widths and placements of one block in turn, and the drawing of the first one that routes
    * - assembly
      - hitmr.layout.assemble
      - Python
-     - the width search, the placements in turn, and the drawing of the first one that routes
+     - the cell, either one block from the width search or several blocks side by side with the nets between them
+   * - nets between blocks
+     - hitmr.layout.bridge
+     - z3
+     - Via1, Metal2, Via2 and Metal3 of every net between blocks
    * - drawing
      - hitmr.layout.draw, hitmr.layout.abstract
      - klayout.db
@@ -57,20 +69,29 @@ Placement
 
 One CP-SAT model places both halves of a block at a given width. An NMOS and a PMOS finger share a gate column only when they share a gate net. Neighbouring fingers of a row share their diffusion column only on one net, and an empty gate column breaks the diffusion. A net with terminals in both halves crosses the VDD rail in GatPoly. Where the devices of a column gate with the net in a half, their gate line runs on across the rail and the crossing costs no column of its own. Elsewhere the net crosses as a poly jumper, whose column must be free of PMOS of other gates in both halves. An NMOS of another gate may stay under a jumper, and its poly then ends in the channel, with the jumper's contact two tracks or more above its own. The well tie is cut around every crossing. The jumper keeps 0.285 um from the centre of every contact in the PMOS row beside it (half the gate, Gat.d, Cnt.c and half a contact), which the 0.34 um grid gives.
 
-A supply junction on the row away from its rail (VDD of M3 and VSS of M6 in the Schmitt trigger) must not lie under the other supply, and the other row of its column holds the same supply or no diffusion. It reaches its rail through Via1 and Metal2 to the last Via1 track before the rail (track 7 below VDD, track 1 above VSS) and through Metal1 from there, so that the tracks between stay open to other nets. Its own Metal1 keeps to its stripe's tracks, that last Via1 track and the track next to the rail. At every diffusion column of a half, the signal nets whose terminals lie on both sides must fit the free tracks.
+A supply junction on the row away from its rail (VDD of M3 and VSS of M6 in the Schmitt trigger) must not lie under the other supply, and the other row of its column holds the same supply or no diffusion. It reaches its rail through Via1 and Metal2 to the last Via1 track before the rail (track 7 below VDD, track 1 above VSS) and through Metal1 from there, so that the tracks between stay open to other nets. Its own Metal1 keeps to its stripe's tracks, that last Via1 track and the track next to the rail. At every diffusion column of a half, the signal nets whose terminals lie on both sides must fit the free tracks, which are counted once for the block at a contacted column between its tallest NMOS and PMOS. At every gate column of a half, the nets that pass over the column and the contact of its gate net together must fit the same count. The gate net's own wire can run on its contact's track, so it is not counted twice. A gate line that runs on through the rail needs its contact in one half only, and the model then leaves that contact out of the count of both halves, because it does not choose the half.
 
-The objective is 10 for every slot up to the last one used in the fuller half, the sum of the nets' spans in each half, 2 for each rail crossing, 8 for each half in which a crossing is a jumper, and 20 for each far-row supply junction without the same supply in the other row. The first term spreads a block over both halves. It is weighed against the crossings that spreading costs rather than placed above them, because a small block spread by force takes more rail crossings than its routing can carry. Up to five distinct placements are found at a width. Each excludes the placements before it by a no-good on the half, slot and terminal nets of every finger, whichever finger of its device holds the place, so that two placements that differ only in the order of one device's fingers are one.
+The objective is 10 for every slot up to the last one used in the fuller half, the sum of the nets' spans in each half, 2 for each rail crossing, 8 for each half in which a crossing is a jumper, and 20 for each far-row supply junction without the same supply in the other row. The first term spreads a block over both halves. It is weighed against the crossings that spreading costs rather than placed above them, because a small block spread by force takes more rail crossings than its routing can carry. The placements of a width are solved one at a time, each when the search asks for the next. Each excludes the placements before it by a no-good on the half, slot and terminal nets of every finger, whichever finger of its device holds the place, so that two placements that differ only in the order of one device's fingers are one.
 
 Track assignment and routing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The track step gives each net a window in each half: the columns between its terminals (widened for a port until two Via1 sites on the 0.48 um grid fit) and one or two trunk tracks, chosen by CP-SAT with no two trunks on one track over the same columns. Ports are placed on tracks with at least two free Via1 sites, and a trunk that lies between another net's stripe and that net's own trunk costs 20. z3 then routes the block over a grid of Metal1 nodes, Via1 landings and Metal2 nodes. Every node holds one net at most, and every spacing conflict (a gate contact's Metal1 end, a Via1 landing beside a wire, two Via1 one track apart) is an exclusion. Connection is proved by levels: every piece of a net except its root has a neighbour of the same net with a lower level. The first call keeps horizontal wires to the windows' tracks and the tracks beside them, and a second call, made only if the first is unsatisfiable, allows them anywhere over the windows' columns. The routing found is pruned to a spanning tree of each net, and two more calls bound the Via1 and Metal2 count and then the Metal1 edges below those of the pruned routing.
+The track step gives each net a window in each half: the columns between its terminals (widened for a port until two Via1 sites on the 0.48 um grid fit) and one or two trunk tracks, chosen by CP-SAT with no two trunks on one track over the same columns. Ports are placed on tracks with at least two free Via1 sites, and a trunk that lies between another net's stripe and that net's own trunk costs 20. A port whose half the assembly fixed is drawn in that half. Any other port is drawn in the half where it has more terminal columns. A port with as many terminal columns in each half is drawn in the half with fewer fixed or blocked Metal1 nodes over its columns and one column either side, and in the lower half where both have as many. z3 then routes the block over a grid of Metal1 nodes, Via1 landings and Metal2 nodes. Every node holds one net at most, and every spacing conflict (a gate contact's Metal1 end, a Via1 landing beside a wire, two Via1 one track apart) is an exclusion. Connection is proved by levels: every piece of a net except its root has a neighbour of the same net with a lower level. The first call keeps horizontal wires to the windows' tracks and the tracks beside them at a quarter of the rlimit, and a second call, made only if the first does not end satisfiable, allows them anywhere over the windows' columns. The routing found is pruned to a spanning tree of each net, and two more calls bound the Via1 and Metal2 count and then the Metal1 edges below those of the pruned routing.
 
-The first routing holds one Via1 site a port. A held site keeps clear the neighbours of its Via1 landing and, in the one or other direction, the four Metal2 nodes (three at the end tracks) that a run of the minimum Metal2 area and its M2.b spacing reach, never the whole column. After routing and drawing, the sites of every pin are counted on the drawn layout (hitmr.layout.sites) in both orientations. A block with a pin of fewer than two sites, or whose first routing ended unknown, is routed again with two sites held at distinct Metal2 columns, and its sites are counted again. A first routing that is unsatisfiable is final, because holding more sites cannot help.
+The first routing holds one Via1 site a port. An inner port, a net that joins the block to another block, holds one site in every routing, because the assembly reaches it on Metal3. A held site keeps clear the neighbours of its Via1 landing and, in the one or other direction, the four Metal2 nodes (three at the end tracks) that a run of the minimum Metal2 area and its M2.b spacing reach, never the whole column. After routing and drawing, the sites of every pin are counted on the drawn layout (hitmr.layout.sites) in both orientations. A block with a pin of the cell that has fewer than two sites, or whose first routing ended unknown, is routed again with two sites held at distinct Metal2 columns for each pin of the cell, and its sites are counted again. A first routing that is unsatisfiable is final, because holding more sites cannot help.
 
-The width search starts at the fewest gate positions that hold every finger in the two halves. At each width the placements are routed in turn. A placement whose track step or routing is unsatisfiable or unknown at its limit, or whose drawing fails its own checks, is followed by the next, and a width whose placements all fail, or whose first placement call ends undecided at its limit, is widened by one gate position (0.68 um). Every solver call has one worker, a fixed seed and a limit by count (CP-SAT deterministic time, z3 rlimit). Every undecided and unknown call is kept in the cell's statistics with its step, width and limit, and the Generator page lists them, so that a search that stopped early is never taken for a proof. The same description gives the same GDS byte for byte.
+The drawing fails its own checks where a gap within one net's Metal1 or Metal2 stays below the space rule after filling, where a piece of Metal1 is below the minimum area, or where Metal1 lies closer than M1.e (0.22 um) to a piece of Metal1 wider than 0.30 um over a parallel run longer than 1.0 um. The pieces wider than 0.30 um are found as the kit's deck finds them, by shrinking the Metal1 by half that width and growing it back.
 
-The widths, solver counts and CPU times of every cell and of the generator's test circuits are on the Generator page.
+The width search starts at the fewest gate positions that hold every finger in the two halves. At each width the placements are routed in turn. A placement whose track step or routing is unsatisfiable or unknown at its limit, or whose drawing fails its own checks, is followed by the next. Up to twenty placements are tried at the first width where CP-SAT finds one and up to five at each wider width, at most forty in all. A width whose placements are used up or all fail, or whose first placement call ends undecided at its limit, is widened by one gate position (0.68 um), up to eight gate positions beyond the width where the search starts. A block that no width routes stops with its name, its counts, and the number of placements that failed at each step. Every solver call has one worker, a fixed seed and a limit by count (CP-SAT deterministic time, z3 rlimit). Every undecided and unknown call is kept in the cell's statistics with its step, width and limit, and the Generator page lists them, so that a search that stopped early is never taken for a proof. The same description gives the same GDS byte for byte.
+
+Assembly
+~~~~~~~~
+
+A cell whose description states [[block]] tables is drawn block by block. Besides the devices of each block, the description may state the nets between blocks (joins, which must equal the nets that reach devices in more than one block), the half of a net (halves) and the number of Metal3 tracks a half that must stay free over the whole cell (reserve). The half of every net between blocks is fixed before any block is placed, as the description states it, or else lower and upper in turn by name. Each block is then a circuit of its own, whose ports are the cell's pins that it reaches and its inner ports, and it goes through the width search with those halves fixed. The blocks are placed side by side in the order stated, and the pin shapes and labels of inner ports are left out.
+
+hitmr.layout.bridge routes the nets between blocks on horizontal Metal3 in one z3 problem. Metal3 tracks lie at the 0.42 um pitch of the kit's tech LEF, and their wires keep 0.43 um from every rail centre, which leaves six tracks a half (0.84 to 2.94 um above the rail below). Each terminal drops from its net's track to one of its block's held Via1 sites through Via2, a vertical Metal2 run of at least the minimum area, and Via1. The problem has one Boolean for each possible drop, wire and free track. Every net takes one track and one wire, each of its terminals takes one drop, and every two choices that break a rule together exclude each other. The shapes already drawn are blockages (every block's Metal1, Via1, Metal2, Via2 and Metal3), and so is a Metal2 run of the minimum area at each held site of the cell's pins, so that the pins keep their sites. Where the description states a reserve, at least that many tracks a half stay free over the whole width for the nets of the level above. The first check has an rlimit of 20,000,000, and up to two more, at a quarter of it each, shorten the total Metal2 drop length. The drawn shapes are then checked for shorts, spacing, the wider spacing beside wide lines, minimum area, enclosures, the rail keep-out, and half a space from the cell's sides. A net that cannot be routed stops the cell with the names of the nets in the unsat core, and a check that ends unknown stops it too, so no GDS is written. Metal3 is an obstruction in the LEF, whatever its net.
+
+The widths, solver counts and CPU times of every cell, of the generator's test circuits and of the flip-flop copy are on the Generator page.
 
 Cells
 -----
@@ -157,12 +178,15 @@ The Python package follows the flow, one subpackage a stage, and the command lin
    * - subpackage
      - modules
      - contents
+   * - hitmr.circuits
+     -
+     - the cell descriptions, read by every step
    * - hitmr.layout
-     - tech, place, tracks, route, assemble, draw, abstract, sites, checks
+     - tech, place, tracks, route, search, assemble, bridge, draw, abstract, sites, checks
      - the generator, the LEF abstract, the pin-site count and the rail clearance
    * - hitmr.views
-     - circuits, netlists, verilog, liberty
-     - the cell descriptions and the schematic, Verilog and Liberty views
+     - netlists, verilog, liberty
+     - the schematic, Verilog and Liberty views
    * - hitmr.characterise
      - spice, arcs
      - the corners and ngspice runs, and the delay, power and capacitance tables
