@@ -24,8 +24,9 @@ def test_no_metal_above_metal1_near_a_rail(generated):
 def test_every_pin_offers_two_sites(generated):
     # counted on the drawn GDS on the block's Metal2 grid, with the cell as placed and mirrored
     for name, (path, _, stats) in generated.items():
-        counts = sites.count_gds(path)
-        assert set(counts) == set(circuits.load(name).inputs + circuits.load(name).outputs), name
+        pins = circuits.load(name).inputs + circuits.load(name).outputs
+        counts = sites.count_gds(path, pins)
+        assert set(counts) == set(pins), name
         for pin, count in counts.items():
             assert min(count.values()) >= search.HELD_SITES, (name, pin, count)
         assert stats["pin_sites"] == {pin: count["N"] for pin, count in counts.items()}

@@ -193,3 +193,9 @@ def test_no_boundary():
     cell.shapes(layout.layer(*tech.LAYERS["Metal1.text"])).insert(db.Text("A", db.Trans(2 * PITCH, MIDDLE)))
     with pytest.raises(sites.SiteError, match="no prBoundary"):
         sites.count(layout, cell)
+
+
+def test_labels_of_inner_nodes_are_no_pins():
+    layout, cell = make(4 * PITCH, [pad(2 * PITCH, MIDDLE)], [("A", 2 * PITCH, MIDDLE), ("node", 2 * PITCH, MIDDLE)])
+    assert set(sites.count(layout, cell, ["A"])) == {"A"}
+    assert set(sites.count(layout, cell)) == {"A", "node"}

@@ -110,7 +110,7 @@ def short_pins(folded, drawing):
 
 def pin_sites(folded, drawing):
     layout = draw.to_layout(drawing, folded.name)
-    return sites.count(layout, layout.top_cell())
+    return sites.count(layout, layout.top_cell(), folded.inputs + folded.outputs)
 
 
 def routed(folded, placement, stats, held):

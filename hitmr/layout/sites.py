@@ -26,8 +26,8 @@ HALVES = (
     (tech.RAIL_KEEPOUT, tech.ROW - tech.RAIL_KEEPOUT),
     (tech.ROW + tech.RAIL_KEEPOUT, tech.HEIGHT - tech.RAIL_KEEPOUT),
 )
-CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2")
-JOINS = (("GatPoly", "Cont", "Metal1"), ("Metal1", "Via1", "Metal2"))
+CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+JOINS = (("GatPoly", "Cont", "Metal1"), ("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"))
 LABEL_LAYERS = ("Metal1.text", "Metal1.pin")
 
 
@@ -35,23 +35,24 @@ class SiteError(checks.CheckError):
     pass
 
 
-def count(layout, cell):
-    """Via1 access sites of every signal pin, as {pin: {"N": sites, "FN": sites}}."""
-    found = columns(layout, cell)
+def count(layout, cell, names=None):
+    """Via1 access sites of every signal pin, as {pin: {"N": sites, "FN": sites}}; names, where given,
+    are the pins, and other labels mark inner nodes."""
+    found = columns(layout, cell, names)
     return {pin: {frame: len(tracks) for frame, tracks in found[pin].items()} for pin in found}
 
 
-def count_gds(path):
+def count_gds(path, names=None):
     layout, cell = checks.read(path)
-    return count(layout, cell)
+    return count(layout, cell, names)
 
 
-def columns(layout, cell):
+def columns(layout, cell, names=None):
     """Site columns of every signal pin, as {pin: {"N": [x], "FN": [x]}} in each frame's own x."""
     extraction, regions = extract(layout, cell)
     frames = {"N": db.Trans(), "FN": db.Trans(db.Trans.M90, sum(span(layout, cell)), 0)}
     found = {}
-    for pin, net in pins(layout, cell, extraction, regions).items():
+    for pin, net in pins(layout, cell, extraction, regions, names).items():
         own = {name: extraction.shapes_of_net(net, regions[name], True) for name in ("Metal1", "Via1", "Metal2")}
         metal1 = own["Metal1"]
         vias = regions["Via1"] - own["Via1"]
@@ -90,7 +91,7 @@ def span(layout, cell):
     return box.left, box.right
 
 
-def pins(layout, cell, extraction, regions):
+def pins(layout, cell, extraction, regions, names=None):
     """Net of every signal pin label, found on the Metal1 under the label's point."""
     nets = {}
     for name in LABEL_LAYERS:
@@ -101,7 +102,7 @@ def pins(layout, cell, extraction, regions):
             net = extraction.probe_net(regions["Metal1"], db.Point(text.x, text.y))
             if net is None:
                 raise SiteError(f"{cell.name}: label {text.string} at {text.x},{text.y} lies on no Metal1")
-            if text.string in SUPPLIES:
+            if text.string in SUPPLIES or (names is not None and text.string not in names):
                 continue
             known = nets.setdefault(text.string, net)
             if known.cluster_id != net.cluster_id:
