@@ -131,12 +131,12 @@ A diagnosis of the generator's second form found four rules that cost most of it
      - Copy separation held only between the drains of latch, storage and clock nodes. A feedback-voter output of one copy can sit one Activ space and a tie from the master node of the next, and one strike before a clock edge with DE low writes two copies.
      - high
      - The separation holds between every diffusion of one copy and every diffusion of another, the gap is filled with the output voter or ties, and the closest cross-copy pair is reported and struck together by an upset bench.
-     - Open. The assembly of the TMR flip-flops and its separation measurement come with hitmr_tmrdfpq_1 (case:copy_separation in signoff/pending). The fourth round replaced the strike on the closest pair by the separation row of the specification (hitmr:spec:tmrdfpq_1_copy_separation and the same row of each TMR flip-flop in signoff/pending).
+     - hitmr_tmrdfpq_1 places copy a, the output voter, copy b, a tie strip of four sites and copy c, and hitmr.layout.separation measures the least distance between Activ islands of different copies on the drawn GDS, which the bench separation_tmrdfpq_1 prints for the specification's row tmrdfpq_1_copy_separation (2.260 um at commit 1c6ea73, between copies b and c across the tie strip). tests/test_separation.py holds the measurement to layouts just inside and just outside the distance, unequal pairs in both orders and missing, garbled and incompletely labelled layouts, and tests/test_assembly.py::test_tmr_parts_in_order_and_copies_apart measures the generated cell. The fourth round replaced the strike on the closest pair by this row. The other four TMR flip-flops are not built, and their rows stand in signoff/pending.
    * - 19
      - The TMR faults would void instead of fail, because under a planted layout fault a bench reaches only nets labelled in the top cell and only pins were labelled.
      - medium
      - Every net that a bench strikes or reads carries a text label of its own in the top cell, and a fault that removes a node keeps the labels of what remains.
-     - Open. The labels come with hitmr_tmrdfpq_1 and the faults voter_bypassed and shared_feedback_voter (signoff/pending).
+     - Every net of hitmr_tmrdfpq_1 that has Metal1 carries a text label of its own without a pin shape (master_a, slave_b and so on), tested by tests/test_assembly.py::test_tmr_storage_nodes_are_labelled_but_no_pins, and the cell passes lvs and lef with them. The faults voter_bypassed and shared_feedback_voter, and the upset benches that they must fail, are open (signoff/pending).
    * - 20
      - An access site that kept free only its Via1 landing could not be used, because the Metal2 minimum area (0.144 um2) needs more of the column than the landing, and on the platform's 0.42 um Metal2 tracks a 0.48 um pin range has two sites at only 2 of 7 phases.
      - medium
@@ -181,7 +181,7 @@ The 24-device flip-flop core did not route as one block, and small circuits at t
      - The cell's assembly call could short a cell net to a copy's inner net. It saw only the blocks' Metal1, Via1 and Metal2, while the copy's call had already put clkn, clkp and the two latch outputs on Metal3, and CLK on the track of clkn is an LVS short that nothing routes again, since the copy is routed once.
      - medium
      - The cell's call takes every placed copy's Metal3, Via2 and Metal2 as blockages, and the copy's call leaves free across the whole copy the tracks that the passing nets need (three in hitmr_tmrdfpq_1, six in hitmr_tmredfpq_1).
-     - The copy's part is built. hitmr.layout.assemble passes every block's Metal1, Via1, Metal2, Via2 and Metal3 to the bridge router as blockages, and both flip-flop copies leave at least their three reserved tracks a half free (tests/test_assembly.py::test_copy_leaves_its_pass_through_tracks_free, tests/test_bridge.py::test_reserved_tracks_stay_free_over_the_whole_width and test_reserve_larger_than_the_free_tracks_fails). The cell's call and the lvs of hitmr_tmrdfpq_1 are open until that cell is built.
+     - The copy's part is built. hitmr.layout.assemble passes every block's Metal1, Via1, Metal2, Via2 and Metal3 to the bridge router as blockages, and both flip-flop copies leave at least their three reserved tracks a half free (tests/test_assembly.py::test_copy_leaves_its_pass_through_tracks_free, tests/test_bridge.py::test_reserved_tracks_stay_free_over_the_whole_width and test_reserve_larger_than_the_free_tracks_fails). The cell's call of hitmr_tmrdfpq_1 takes the placed copies' shapes, with their nets named apart (clkn_a, clkn_b), as blockages, and the cell passes lvs in ``signoff run signoff/hitmr.toml``.
    * - 26
      - The TMR flip-flops' area goals cannot be met on the 0.34 um grid. A copy is 17 to 18 sites, so hitmr_tmrdfpq_1 comes to about 64 sites (232 um2) against 47 (170.55 um2), and with these rows pending no release can be cut.
      - medium

@@ -265,4 +265,4 @@ These rules come from a second review of the plan (Design review page, cases fro
 - CLK to Q of the TMR flip-flops: also characterised with each copy in turn held at its old value; the slowest result is published for setup analysis, and the delay with all copies switching is kept for hold analysis.
 - hysteresis_tmrstdfpq_1: the bench reads all three filtered nodes in every run and prints the least width, the VIH furthest from 66.5% and the VIL furthest from 33.5% of VDD.
 
-The sign-off corners are typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C). Items that are not met or not built yet are listed in signoff/pending. The findings of the design review and the tests that cover them are on the Design review page, and the CI budget is on the CI budget page.
+The sign-off corners are typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C). Items that are not met or not built yet are listed in signoff/pending. The findings of the design review and the tests that cover them are on the Design review page, the TMR flip-flops and the separation of their copies on the TMR flip-flops page, and the CI budget is on the CI budget page.

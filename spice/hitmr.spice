@@ -40,16 +40,16 @@ XM8 X Y1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 .ends
 
 .subckt hitmr_tmrdfpq_1 Q CLK D VDD VSS
-XMN1 Y1 Q_a n1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XMN2 n1 Q_b VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XMN3 Y1 Q_c n2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XMN4 n2 Q_a VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XMN5 n2 Q_b VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XMP1 Y1 Q_a p1 VDD sg13_lv_pmos w=0.94u l=0.13u ng=1
-XMP2 p1 Q_b VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1
-XMP3 Y1 Q_c p2 VDD sg13_lv_pmos w=0.94u l=0.13u ng=1
-XMP4 p2 Q_a VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1
-XMP5 p2 Q_b VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1
+XMN1 Y1 Q_a n1 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMN2 n1 Q_b VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMN3 Y1 Q_c n2 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMN4 n2 Q_a VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMN5 n2 Q_b VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XMP1 Y1 Q_a p1 VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XMP2 p1 Q_b VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XMP3 Y1 Q_c p2 VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XMP4 p2 Q_a VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XMP5 p2 Q_b VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
 XMN6 Q Y1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XMP6 Q Y1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2
 XMN1_a clkn_a CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from hitmr import circuits
-from hitmr.layout import assemble, bridge, checks, search, sites, tech
+from hitmr.layout import assemble, bridge, checks, search, separation, sites, tech
 
 CASES = "tests/cases/circuits"
 COPIES = ("case_dff_copy_min", "case_dff_copy_kit")
@@ -118,3 +118,65 @@ def test_blocks_garbled_in_the_description_fail(tmp_path):
         (tmp_path / "case_dff_copy_min.toml").write_text(garbled)
         with pytest.raises(circuits.CircuitError, match=message):
             circuits.load("case_dff_copy_min", tmp_path)
+
+
+@pytest.fixture(scope="module")
+def tmr(tmp_path_factory):
+    build = tmp_path_factory.mktemp("tmr")
+    circuit, drawing, stats = assemble.generate("hitmr_tmrdfpq_1", build)
+    return build / "gds" / "hitmr_tmrdfpq_1.gds", circuit, drawing, stats
+
+
+def test_tmr_parts_in_order_and_copies_apart(tmr):
+    path, circuit, drawing, stats = tmr
+    assert [part["name"] for part in stats["parts"]] == ["a", "voter", "b", "ties", "c"]
+    assert drawing.width == stats["sites"] * tech.SITE_WIDTH == sum(p["sites"] for p in stats["parts"]) * tech.SITE_WIDTH
+    measured = separation.measure(path, circuit.copies.names, cell=circuit.name)
+    assert measured.least_um >= 2.0
+    assert {measured.first.copy, measured.second.copy} <= set("abc")
+
+
+def test_tmr_copies_are_equal_up_to_translation(tmr):
+    _, circuit, drawing, stats = tmr
+    offsets = {p["name"]: round(p["offset_um"] * 1000) for p in stats["parts"] if p["kind"] == "copy"}
+    width = next(p["sites"] for p in stats["parts"] if p["kind"] == "copy") * tech.SITE_WIDTH
+    layers = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+    seen = {}
+    for name, offset in offsets.items():
+        window = db.Region(db.Box(offset, 0, offset + width, tech.HEIGHT))
+        shapes = {}
+        for layer in layers:
+            inside = db.Region()
+            for kind, box, net in drawing.shapes:
+                # the copy's own shapes, with its nets named as in the part
+                if kind == layer and window.interacting(db.Region(box)).count() and box.left >= offset \
+                        and box.right <= offset + width and (net is None or not net.startswith(("CLK", "D", "Q_"))):
+                    inside.insert(box.moved(-offset, 0))
+            shapes[layer] = inside.merged()
+        seen[name] = shapes
+    for layer in layers:
+        assert (seen["a"][layer] ^ seen["b"][layer]).is_empty(), layer
+        assert (seen["a"][layer] ^ seen["c"][layer]).is_empty(), layer
+
+
+def test_tmr_nets_between_parts_keep_one_half(tmr):
+    _, circuit, drawing, stats = tmr
+    halves = stats["assembly"]["halves"]
+    assert set(halves) == {"CLK", "D", "Q_a", "Q_b", "Q_c"}
+    for net, half in halves.items():
+        for layer in ("Via2", "Metal3"):
+            for box in drawing.region(layer, net).each():
+                assert half_of(box.bbox()) == half, (net, layer)
+    assert stats["blocks"]["voter"]["pin_half"]["Q_a"] == halves["Q_a"]
+    assert stats["copy"]["blocks"]["master"]["pin_half"]["Q"] == halves["Q_a"]
+
+
+def test_tmr_storage_nodes_are_labelled_but_no_pins(tmr):
+    path, circuit, drawing, stats = tmr
+    labels = {text for text, _, _ in drawing.labels}
+    for copy in circuit.copies.names:
+        for node in ("master", "slave", "master_out", "slave_out"):
+            assert f"{node}_{copy}" in labels
+    pins = {net for layer, _, net in drawing.shapes if layer == "Metal1.pin"}
+    assert pins == {"CLK", "D", "Q", "VDD", "VSS"}
+    assert checks.rail_clearance(path) == []

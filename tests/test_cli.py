@@ -6,16 +6,6 @@ from hitmr import circuits
 from hitmr.characterise import arcs
 
 TMR = "hitmr_tmrdfpq_1"
-# a stand-in abstract of 60 sites, for the summary of a cell whose layout is not read here
-STAND_IN = f"""MACRO {TMR}
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  SIZE 28.8 BY 7.56 ;
-  SITE hitmr_dbl ;
-END {TMR}
-
-"""
-
 
 def test_summary_sets_each_cell_beside_its_kit_cell(capsys):
     # reads the views that make library wrote, as CI runs the tests after it
@@ -28,18 +18,17 @@ def test_summary_sets_each_cell_beside_its_kit_cell(capsys):
 
 
 def test_summary_of_a_cell_without_liberty(tmp_path, monkeypatch, capsys):
-    # the committed views, with a stand-in macro for the flip-flop and no Liberty group for it
+    # the committed views, which hold the flip-flop's macro and no Liberty group for it
     lef = Path("lef/hitmr.lef").read_text()
-    assert f"MACRO {TMR}\n" not in lef
-    (tmp_path / "hitmr.lef").write_text(lef.replace("END LIBRARY", STAND_IN + "END LIBRARY"))
+    assert f"MACRO {TMR}\n" in lef
     (tmp_path / "lib").mkdir()
     shutil.copyfile(f"lib/hitmr_{cli.TYPICAL}.lib", tmp_path / "lib" / f"hitmr_{cli.TYPICAL}.lib")
-    monkeypatch.setattr(cli, "VIEWS", {**cli.VIEWS, "lef/hitmr.lef": str(tmp_path / "hitmr.lef")})
+    monkeypatch.setattr(cli, "VIEWS", {**cli.VIEWS, "lef/hitmr.lef": "lef/hitmr.lef"})
     monkeypatch.setattr(cli, "BUILD", tmp_path)
     assert cli.main(["summary"]) == 0
     printed = capsys.readouterr().out
-    assert (f"{TMR}: 217.728 um2 (60 sites, 2.59 um2 a device) beside sg13g2_dfrbpq_1: 48.9888 um2; "
-            "area goal (kit composition) 170.554 um2, +47.17 um2") in printed
+    assert (f"{TMR}: 235.872 um2 (65 sites, 2.81 um2 a device) beside sg13g2_dfrbpq_1: 48.9888 um2; "
+            "area goal (kit composition) 170.554 um2, +65.32 um2") in printed
     assert f"  no Liberty yet, so no delays: {TMR} is a flip-flop, which the characteriser leaves out" in printed
 
 
