@@ -7,6 +7,7 @@ from hitmr.characterise import arcs
 
 TMR = "hitmr_tmrdfpq_1"
 
+
 def test_summary_sets_each_cell_beside_its_kit_cell(capsys):
     # reads the views that make library wrote, as CI runs the tests after it
     assert cli.main(["summary"]) == 0
