@@ -65,27 +65,37 @@ def assemble(circuit):
     kept = []
     pins = {}
     for block in circuit.blocks:
-        part = circuits.block_circuit(circuit, block)
-        port_halves = {net: halves[net] for net in part.inputs + part.outputs if net in halves}
-        start = time.process_time()
-        try:
-            _, frame, routing, shapes, counts = search.layout(part, port_halves=port_halves)
-        except search.GenerationError as error:
-            raise AssemblyError(f"{circuit.name}: block {block.name} failed: {error}") from error
-        offset = drawing.width
-        place_block(drawing, shapes, offset, set(inner))
-        for net in part.inputs + part.outputs:
-            half = draw.Half(drawing, frame.pin_half[net])
-            sites = [(offset + tech.M2_OFFSET + k * tech.M2_PITCH, half.y(tech.track_y(t))) for _, t, k in routing.pins[net]]
-            if net in part.inner:
-                terminals[net].append(sites)
-            else:
-                pins.setdefault(net, []).extend(sites)
-                kept += [("Metal2", site_run(drawing, net, x, y), net) for x, y in sites]
-        add_counts(stats, block.name, counts, start, offset, frame, routing)
+        pins.update(add_block(circuit, block, halves, drawing, set(inner), terminals, kept, stats)[2])
     join(circuit.name, drawing, terminals, {net: halves[net] for net in inner}, kept, circuit.reserve, stats)
     stats["assembly"]["halves"] = halves
     return Assembly(drawing, stats, pins)
+
+
+def add_block(circuit, block, halves, drawing, inner, terminals, kept, stats):
+    """One block placed, routed and drawn with its ports in their fixed halves, and set at the right
+    of the drawing; the sites of its inner ports become terminals of the nets between parts, and
+    those of its cell pins are kept free. Returns the block's circuit, its drawing and its pins'
+    sites."""
+    part = circuits.block_circuit(circuit, block)
+    port_halves = {net: halves[net] for net in part.inputs + part.outputs if net in halves}
+    start = time.process_time()
+    try:
+        _, frame, routing, shapes, counts = search.layout(part, port_halves=port_halves)
+    except search.GenerationError as error:
+        raise AssemblyError(f"{circuit.name}: block {block.name} failed: {error}") from error
+    offset = drawing.width
+    place_block(drawing, shapes, offset, inner)
+    pins = {}
+    for net in part.inputs + part.outputs:
+        half = draw.Half(drawing, frame.pin_half[net])
+        sites = [(offset + tech.M2_OFFSET + k * tech.M2_PITCH, half.y(tech.track_y(t))) for _, t, k in routing.pins[net]]
+        if net in part.inner:
+            terminals[net].append(sites)
+        else:
+            pins[net] = sites
+            kept += [("Metal2", site_run(drawing, net, x, y), net) for x, y in sites]
+    add_counts(stats, block.name, counts, start, offset, frame, routing)
+    return part, shapes, pins
 
 
 def add_counts(stats, name, counts, start, offset, frame, routing):
@@ -170,24 +180,8 @@ def assemble_copies(circuit):
             stats["parts"].append({"name": item, "kind": "ties", "offset_um": offset / 1000, "sites": copies.ties})
         else:
             block = next(block for block in circuit.blocks if block.name == item)
-            part = circuits.block_circuit(circuit, block)
-            port_halves = {net: halves[net] for net in part.inputs + part.outputs if net in halves}
-            start = time.process_time()
-            try:
-                _, frame, routing, shapes, counts = search.layout(part, port_halves=port_halves)
-            except search.GenerationError as error:
-                raise AssemblyError(f"{circuit.name}: block {block.name} failed: {error}") from error
-            place_block(drawing, shapes, offset, inner)
-            for net in part.inputs + part.outputs:
-                half = draw.Half(drawing, frame.pin_half[net])
-                sites = [(offset + tech.M2_OFFSET + k * tech.M2_PITCH, half.y(tech.track_y(t)))
-                         for _, t, k in routing.pins[net]]
-                if net in part.inner:
-                    terminals[net].append(sites)
-                else:
-                    kept += [("Metal2", site_run(drawing, net, x, y), net) for x, y in sites]
+            part, shapes, _ = add_block(circuit, block, halves, drawing, inner, terminals, kept, stats)
             stats["unlabelled"].extend(label_nets(drawing, shapes, offset, {net: net for net in part.nets}, part.nets))
-            add_counts(stats, block.name, counts, start, offset, frame, routing)
             stats["parts"].append({"name": item, "kind": "block", "offset_um": offset / 1000,
                                    "sites": shapes.width // tech.SITE_WIDTH})
     join(circuit.name, drawing, terminals, {net: halves[net] for net in joins}, kept, 0, stats)
