@@ -126,3 +126,84 @@ The voters' costs were measured at commit 2c975bf on two cores of this machine, 
      - 370
 
 Both figures are above the plan's estimates. The voters' delay tables alone take 23 CPU minutes, against 13 in the plan for every delay table of the library, because each arc is run from both side states and a voter point takes 0.6 s against the buffer's 0.25 s. The vote rows take 12 CPU minutes, against 10 in the plan for every spec row. At these rates the flip-flops' tables are likely to need the 5 x 5 grid that the plan allows.
+
+TMR flip-flop points
+--------------------
+
+One CLK to Q point and one setup trial of hitmr_tmrdfpq_1 were simulated at both corners to plan the Liberty of the TMR flip-flops. Each point is one ngspice process on one thread with the kit's models. It simulates the extracted netlist (build/extracted/hitmr_tmrdfpq_1.spice, 100 devices and 313 parasitic capacitors) with a maximum step of 1 ps, as the plan's stand-in did. CLK and D ramp with the kit's grid transition of 0.0966 ns, and Q drives 0.0648 pF. The CLK edge starts at 1.0 ns and the window ends at 2.957 ns, the arc decks' window for this transition and load. Each slave starts at the old value, because the copies power up in any state and one edge is to be simulated. After the edge every point reads Q and the master and slave node of each copy at the end of the window.
+
+In the CLK to Q points D changes at 0.1 ns. In the setup trial D rises with its 50% point 100 ps before that of CLK, and the trial passes only if Q and all three copies hold the new value.
+
+The points were run at commit 1c6ea73 with ``taskset -c 0,1 .venv/bin/python /work/runs/budget/points.py``, a script outside the repository, on cores 0 and 1 of this 8-core machine. The two corners ran side by side, one process each at a time. The machine was otherwise idle (load average 0.3 before the run and 0.6 after it), so a busy machine can give higher figures. The six processes took 21.4 s of CPU in 11.0 s of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - point
+     - result
+     - CPU (s)
+     - wall (s)
+   * - typ_1p20V_25C
+     - CLK to Q, Q rising
+     - 503.6 ps, all copies captured
+     - 3.43
+     - 3.43
+   * - typ_1p20V_25C
+     - CLK to Q, Q falling
+     - 519.6 ps, all copies captured
+     - 4.27
+     - 4.27
+   * - typ_1p20V_25C
+     - setup trial, D rising 100 ps before CLK
+     - pass
+     - 3.28
+     - 3.29
+   * - slow_1p08V_125C
+     - CLK to Q, Q rising
+     - 792.0 ps, all copies captured
+     - 3.40
+     - 3.40
+   * - slow_1p08V_125C
+     - CLK to Q, Q falling
+     - 825.7 ps, all copies captured
+     - 3.63
+     - 3.64
+   * - slow_1p08V_125C
+     - setup trial, D rising 100 ps before CLK
+     - fail, Q and all three copies kept the old value
+     - 3.41
+     - 3.41
+
+Every run took 2,977 time points, so the cost of a point follows the length of its window over the maximum step. The transient analysis was about nine tenths of each process's CPU, and the rest was loading the models and the netlist, which the characteriser shares among the points of one arc. A point costs 3.4 to 4.3 s of CPU, about twice the stand-in's 1.9 s for a single-edge point. At the slow corner the setup time of D is above 100 ps, so a setup search there must start its bracket above that.
+
+Cost of the plan's counts
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's counts for the five TMR flip-flops at 3 x 3 come to 450 runs a corner. The cost below gives every single-edge run the mean CPU of the two CLK to Q points of its corner (3.85 s at typ_1p20V_25C, 3.52 s at slow_1p08V_125C) and every search trial the CPU of the setup trial (3.28 s and 3.41 s). Wall time on two cores is half the CPU time, as in the measured run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - runs a corner
+     - CPU for both corners (s)
+   * - CLK to Q tables, rise and fall, 3 x 3
+     - 90
+     - 663
+   * - held-copy CLK to Q points
+     - 30
+     - 221
+   * - strikes on each copy's master and slave nodes
+     - 60
+     - 442
+   * - constraint and pulse-width searches, 45 of 6 trials
+     - 270
+     - 1,808
+   * - total
+     - 450
+     - 3,133
+
+The total is 52 CPU minutes, or 26 minutes on two cores. With the 1,237 s of the two-core CI run of commit 2d02b2f, a CI run would take about 47 minutes on two cores. That is inside 60 minutes but not inside the 30 minutes that the factor-2 margin leaves, before the generation and sign-off of the five flip-flops are added. At 5 x 5 tables the flip-flops alone take 72 CPU minutes, or 36 minutes on two cores.
+
+The Liberty of the TMR flip-flops therefore cannot be planned on the plan's counts. The flip-flops must fit in about 9 minutes of two cores (1,130 s of CPU for both corners) to keep the margin with the stages measured so far, about a third of the 3 x 3 counts. The search trials are 58% of the cost, so the constraint and pulse-width searches are the first line to plan again, and the tables stay at 3 x 3.
