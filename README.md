@@ -1,6 +1,6 @@
 # hitmr
 
-hitmr is a library of radiation-tolerant standard cells for the IHP SG13G2 process, together with the Python program that generates it. The cells guard control logic against single-event effects by triple modular redundancy and by Schmitt-trigger filtering. Every cell is double height (7.56 um, two of the kit's 3.78 um rows), uses sg13_lv devices at 1.2 V and is placed beside sg13g2_stdcell cells. The program places the devices of both halves and gives every net its tracks with OR-Tools CP-SAT, routes Metal1 and Metal2 with z3 and draws the layout with KLayout's Python module. At present the library contains hitmr_stbuf_1, the Schmitt-filtered buffer, and the majority voters hitmr_maj3_1 and hitmr_nmaj3_1. The block in flow/block places and routes all three. The cells, the template and the views are described in doc/index.rst.
+hitmr is a library of radiation-tolerant standard cells for the IHP SG13G2 process, together with the Python program that generates it. The cells guard control logic against single-event effects by triple modular redundancy and by Schmitt-trigger filtering. Every cell is double height (7.56 um, two of the kit's 3.78 um rows), uses sg13_lv devices at 1.2 V and is placed beside sg13g2_stdcell cells. The program places the devices of both halves and gives every net its tracks with OR-Tools CP-SAT, routes Metal1 and Metal2 with z3 and draws the layout with KLayout's Python module. At present the library contains hitmr_stbuf_1, the Schmitt-filtered buffer, the majority voters hitmr_maj3_1 and hitmr_nmaj3_1, and the TMR D flip-flop hitmr_tmrdfpq_1, whose three copies sit at least 2.0 um apart. The block in flow/block places and routes the first three. hitmr_tmrdfpq_1 has its layout, LEF, schematic and Verilog model, but no Liberty yet, so the block does not use it. The cells, the template and the views are described in doc/index.rst.
 
 ## Use
 
