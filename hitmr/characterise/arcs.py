@@ -15,6 +15,7 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 DELAY_LEVEL = 0.5
 EDGE_START = 0.1
+GRID = tuple((i, j) for i in range(len(SLEWS)) for j in range(len(LOADS)))
 # the capacitance runs use this grid point, a typical gate's input slew into a small load
 CAPACITANCE_POINT = (1, 0)
 
@@ -164,18 +165,17 @@ def slowest(measured, sides):
     if missing or not sides:
         raise MeasureError(f"no tables for side states {missing or 'of any kind'}")
     delay, slew, energy = {}, {}, {}
-    for i in range(len(SLEWS)):
-        for j in range(len(LOADS)):
-            point = (i, j)
-            worst = None
-            for side in sides:
-                if any(point not in table for table in measured[side]):
-                    raise MeasureError(f"side state {side} has no figures at slew {SLEWS[i]} ns, load {LOADS[j]} pF")
-                if worst is None or measured[side][0][point] > measured[worst][0][point]:
-                    worst = side
-            # take the slew and energy of the state whose delay is kept, since the arcs check
-            # simulates that slowest state and compares its slew too
-            delay[point], slew[point], energy[point] = (table[point] for table in measured[worst])
+    for point in GRID:
+        i, j = point
+        worst = None
+        for side in sides:
+            if any(point not in table for table in measured[side]):
+                raise MeasureError(f"side state {side} has no figures at slew {SLEWS[i]} ns, load {LOADS[j]} pF")
+            if worst is None or measured[side][0][point] > measured[worst][0][point]:
+                worst = side
+        # take the slew and energy of the state whose delay is kept, since the arcs check
+        # simulates that slowest state and compares its slew too
+        delay[point], slew[point], energy[point] = (table[point] for table in measured[worst])
     return delay, slew, energy
 
 
@@ -205,7 +205,7 @@ def ramp_of(slew):
 
 # decks
 
-def arc_deck(cell, netlist, order, corner, arc, inputs):
+def arc_deck(cell, netlist, order, corner, arc, inputs, points=GRID):
     vdd = corner["vdd"]
     start, end = (0, vdd) if arc.input_edge == "rise" else (vdd, 0)
     lines = [f"{cell} arc {arc.name}", spice.header(corner), f".include {Path(netlist).resolve()}",
@@ -217,16 +217,16 @@ def arc_deck(cell, netlist, order, corner, arc, inputs):
         if name != arc.related:
             lines.append(f"v{name.lower()} {name.lower()} 0 {vdd if side[name] else 0}")
     lines += [f"cl {arc.output.lower()} 0 {{cl}}", instance(cell, order), ".control"]
-    for i, slew in enumerate(SLEWS):
-        for j, load in enumerate(LOADS):
-            ramp = ramp_of(slew)
-            stop = stop_time(ramp, load)
-            step = max(1e-3, min(ramp, 0.02 + 4 * load) / 100)
-            lines += [f"alterparam tramp={ramp:.6g}n", f"alterparam cl={load:g}p", "reset",
-                      f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n",
-                      f"wrdata point_{i}_{j}.txt v({arc.related.lower()}) v({arc.output.lower()}) i(vdd)",
-                      "destroy all"]
-    lines += ["echo \"points = 49\"", ".endc", ".end"]
+    for i, j in points:
+        ramp = ramp_of(SLEWS[i])
+        load = LOADS[j]
+        stop = stop_time(ramp, load)
+        step = max(1e-3, min(ramp, 0.02 + 4 * load) / 100)
+        lines += [f"alterparam tramp={ramp:.6g}n", f"alterparam cl={load:g}p", "reset",
+                  f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n",
+                  f"wrdata point_{i}_{j}.txt v({arc.related.lower()}) v({arc.output.lower()}) i(vdd)",
+                  "destroy all"]
+    lines += [f"echo \"points = {len(points)}\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -269,19 +269,19 @@ def capacitance_deck(cell, netlist, order, corner, inputs, pin, edge):
 
 # one arc at one corner
 
-def measure_arc(folder, arc, vdd):
+def measure_arc(folder, arc, vdd, points=GRID):
     delay, slew, energy = {}, {}, {}
-    for i in range(len(SLEWS)):
-        for j, load in enumerate(LOADS):
-            times, (vin, vout, current) = read_wrdata(folder / f"point_{i}_{j}.txt", 3)
-            t_in = crossing(times, vin, DELAY_LEVEL * vdd, arc.input_edge)
-            t_out = crossing(times, vout, DELAY_LEVEL * vdd, arc.output_edge, after=EDGE_START * 1e-9)
-            delay[(i, j)] = (t_out - t_in) * 1e9
-            slew[(i, j)] = transition(times, vout, vdd, arc.output_edge) * 1e9
-            drawn = -vdd * integrate(times, current)
-            leak = -vdd * current[0] * (times[-1] - times[0])
-            load_energy = load * 1e-12 * vdd * vdd if arc.output_edge == "rise" else 0.0
-            energy[(i, j)] = (drawn - leak - load_energy) * 1e12
+    for i, j in points:
+        load = LOADS[j]
+        times, (vin, vout, current) = read_wrdata(Path(folder) / f"point_{i}_{j}.txt", 3)
+        t_in = crossing(times, vin, DELAY_LEVEL * vdd, arc.input_edge)
+        t_out = crossing(times, vout, DELAY_LEVEL * vdd, arc.output_edge, after=EDGE_START * 1e-9)
+        delay[(i, j)] = (t_out - t_in) * 1e9
+        slew[(i, j)] = transition(times, vout, vdd, arc.output_edge) * 1e9
+        drawn = -vdd * integrate(times, current)
+        leak = -vdd * current[0] * (times[-1] - times[0])
+        load_energy = load * 1e-12 * vdd * vdd if arc.output_edge == "rise" else 0.0
+        energy[(i, j)] = (drawn - leak - load_energy) * 1e12
     return delay, slew, energy
 
 
@@ -322,8 +322,8 @@ def characterise_cell(circuit, corner_name, corner, netlist=None, runs=RUNS, wor
             sides.setdefault(arc.timing, []).append(arc.side)
     for (kind, arc, _), folder, output in done:
         if kind == "arc":
-            if spice.figures(output).get("points") != 49:
-                raise MeasureError(f"{folder}: the run did not finish its 49 points")
+            if spice.figures(output).get("points") != len(GRID):
+                raise MeasureError(f"{folder}: the run did not finish its {len(GRID)} points")
             measured.setdefault(arc.timing, {})[arc.side] = measure_arc(folder, arc, vdd)
         elif kind == "static":
             found = spice.figures(output)
