@@ -188,6 +188,24 @@ The 24-device flip-flop core did not route as one block, and small circuits at t
      - The plan states the misses and their figures. The goals stay, each miss stays pending, and the rule pitches (0.51 and 0.31 um), taken once the first TMR flip-flop is drawn, narrow them, with longer diffusion islands as the step after.
      - Open for the cells, which are not built (hitmr:goals:hitmr_tmrdfpq_1.area_um2 and the other goals rows in signoff/pending). In the run of commit 2590f5c the flip-flop copy is 17 sites (61.69 um2) at 0.30 um and 18 sites (65.32 um2) at kit sizes, against the 48.99 um2 of one sg13g2_dfrbpq_1 that is a copy's share of the goal of hitmr_tmrdfpq_1 (Generator page, Flip-flop copy).
 
+Faults found in the library
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - number
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - 27
+     - Rise energies of hitmr_nmaj3_1 went negative at slow_1p08V_125C, because each window ended before Y settled while the whole C VDD^2 was taken off.
+     - high
+     - Each point runs until its output is within 0.01% of VDD of its rail.
+     - tests/test_energy_window.py
+
 Cases from the second review
 ----------------------------
 

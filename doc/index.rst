@@ -207,6 +207,8 @@ Characterisation
 
 The characteriser simulates build/extracted/CELL.spice at each corner with the kit's models. One ngspice process runs every point of one arc, in its own folder under build/characterise, and the processes share the cores. The grid is the kit's 7 x 7 grid (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF). The input is a straight ramp whose 20 to 80% time is the table's transition. An arc is simulated once for every state of the other inputs that lets its input decide the output, so each voter input is simulated with the other two at 0 and 1 and at 1 and 0. At each grid point the table keeps the delay of the slowest state, with the transition and energy of that same state.
 
+Each point runs for a least window, 0.5 ns plus 20 ns per pF of load past the end of the input ramp, and then on until the output lies within 0.01% of VDD of its rail, so that the load's charge has been drawn from VDD before its C VDD^2 is taken off. ngspice ends the point at the first time step that meets both conditions. A point whose output has not settled 100 ns after its least window fails the characterisation.
+
 .. list-table::
    :header-rows: 1
 
@@ -217,7 +219,7 @@ The characteriser simulates build/extracted/CELL.spice at each corner with the k
    * - transition
      - output from 20% to 80% of VDD
    * - internal energy
-     - energy drawn from VDD over the transition, less leakage and, on a rising output, less the load's C VDD^2
+     - energy drawn from VDD from the start of the run until the output has settled, less leakage and, on a rising output, less the load's C VDD^2
    * - leakage
      - power from every source in each input state, and their mean as the cell's figure
    * - input capacitance

@@ -147,13 +147,13 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00551363, 0.00588408, 0.00596633, 0.00601991, 0.00602847, 0.00596905, 0.00580756", \
-            "0.00530902, 0.00566167, 0.00574646, 0.00580568, 0.00581971, 0.00576433, 0.00560543", \
-            "0.00519883, 0.00551764, 0.00560339, 0.00567012, 0.00569498, 0.00564944, 0.00549774", \
-            "0.00512805, 0.00538728, 0.0054732, 0.00555023, 0.00559271, 0.00556702, 0.00543186", \
-            "0.0052556, 0.00542757, 0.00550454, 0.00558541, 0.00564825, 0.00565248, 0.00554894", \
-            "0.0058107, 0.00586043, 0.00591977, 0.00599233, 0.00606701, 0.00611173, 0.00606673", \
-            "0.00724104, 0.00711277, 0.00714201, 0.00719178, 0.00725774, 0.00732575, 0.00735534" \
+            "0.00551365, 0.00588409, 0.00596634, 0.0060398, 0.00609663, 0.00613877, 0.0061682", \
+            "0.00530903, 0.00566168, 0.00574647, 0.00581975, 0.00587773, 0.00591918, 0.00594726", \
+            "0.00519885, 0.00551765, 0.0056034, 0.00567978, 0.00574475, 0.00579153, 0.00582258", \
+            "0.00512806, 0.00538728, 0.00547321, 0.00555291, 0.00562886, 0.00568676, 0.00572579", \
+            "0.0052556, 0.00542758, 0.00550455, 0.00558542, 0.00566273, 0.00573173, 0.00578195", \
+            "0.00581071, 0.00586043, 0.00591977, 0.00599234, 0.00606703, 0.0061347, 0.00619607", \
+            "0.00724104, 0.00711277, 0.00714201, 0.00719178, 0.00725775, 0.00732577, 0.00737312" \
           );
         }
         fall_power (hitmr_power_7x7) {
@@ -164,8 +164,8 @@ library (hitmr_slow_1p08V_125C) {
             "0.0118575, 0.0116819, 0.0117405, 0.011779, 0.0118019, 0.0118145, 0.0118206", \
             "0.0117696, 0.0115748, 0.0116366, 0.01168, 0.011707, 0.0117223, 0.0117302", \
             "0.0117456, 0.0120271, 0.012123, 0.0122137, 0.0122942, 0.0123623, 0.0124204", \
-            "0.0119318, 0.012107, 0.0121946, 0.0122869, 0.0123747, 0.0124515, 0.0125163", \
-            "0.0125247, 0.0125508, 0.0126178, 0.0127, 0.0127872, 0.0128703, 0.0129417", \
+            "0.0119318, 0.0121071, 0.0121946, 0.0122869, 0.0123747, 0.0124515, 0.0125163", \
+            "0.0125247, 0.0125508, 0.0126178, 0.0127, 0.0127873, 0.0128703, 0.0129417", \
             "0.0139443, 0.0137593, 0.0137914, 0.0138482, 0.0139224, 0.0140018, 0.014078" \
           );
         }
@@ -233,13 +233,13 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00490193, 0.00526764, 0.00534847, 0.00540143, 0.00540992, 0.00535061, 0.00518924", \
-            "0.0047204, 0.00507439, 0.00515646, 0.00521303, 0.00522528, 0.00516896, 0.00500953", \
-            "0.00420143, 0.00497057, 0.00505417, 0.00511713, 0.00513833, 0.0050903, 0.00493721", \
-            "0.00413169, 0.00485307, 0.00493968, 0.0050129, 0.00505063, 0.00502065, 0.00488282", \
-            "0.00460528, 0.00481016, 0.00489133, 0.00497324, 0.00503324, 0.00503374, 0.00492758", \
-            "0.00493954, 0.00503432, 0.00509933, 0.00517627, 0.00525314, 0.00529738, 0.00524997", \
-            "0.00603587, 0.00597149, 0.00600947, 0.00606597, 0.0061366, 0.00620786, 0.00623815" \
+            "0.00490195, 0.00526765, 0.00534848, 0.00542156, 0.00547853, 0.00552108, 0.00555093", \
+            "0.00472042, 0.0050744, 0.00515647, 0.00522749, 0.00528397, 0.00532498, 0.00535286", \
+            "0.00420143, 0.00497058, 0.00505418, 0.00512711, 0.00518864, 0.00523324, 0.0052632", \
+            "0.00413169, 0.00485308, 0.0049397, 0.00501536, 0.00508668, 0.00513983, 0.00517607", \
+            "0.00460529, 0.00481016, 0.00489134, 0.00497326, 0.00504724, 0.00511179, 0.00515858", \
+            "0.00493955, 0.00503432, 0.00509934, 0.00517627, 0.00525315, 0.00531975, 0.00537794", \
+            "0.00603587, 0.00597149, 0.00600948, 0.00606597, 0.00613661, 0.00620788, 0.00625602" \
           );
         }
         fall_power (hitmr_power_7x7) {
@@ -249,10 +249,10 @@ library (hitmr_slow_1p08V_125C) {
             "0.012624, 0.0130145, 0.0131091, 0.0131907, 0.0132617, 0.0133248, 0.0133828", \
             "0.0125161, 0.0128684, 0.0129435, 0.0130018, 0.0130458, 0.0130791, 0.0131054", \
             "0.0124561, 0.0127917, 0.0128686, 0.0129297, 0.0129762, 0.0130114, 0.0130389", \
-            "0.0124056, 0.0126999, 0.0127806, 0.0128489, 0.0129032, 0.0129443, 0.0129757", \
-            "0.0124172, 0.0126346, 0.0127163, 0.0127924, 0.0128565, 0.0129067, 0.0129449", \
+            "0.0124056, 0.0126999, 0.0127806, 0.0128489, 0.0129033, 0.0129443, 0.0129757", \
+            "0.0124173, 0.0126346, 0.0127163, 0.0127924, 0.0128565, 0.0129067, 0.0129449", \
             "0.0126396, 0.012731, 0.012802, 0.0128791, 0.0129526, 0.0130132, 0.0130607", \
-            "0.0138628, 0.0137639, 0.0134976, 0.0135578, 0.0136277, 0.0136954, 0.0137522" \
+            "0.0138628, 0.0137639, 0.0134976, 0.0135578, 0.0136278, 0.0136954, 0.0137522" \
           );
         }
       }
@@ -319,13 +319,13 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00526989, 0.00561401, 0.00567757, 0.00571214, 0.00570221, 0.00562448, 0.00544432", \
-            "0.00514052, 0.00546586, 0.00553444, 0.00557693, 0.0055751, 0.00550419, 0.00532909", \
-            "0.00506936, 0.00536028, 0.00543237, 0.00548472, 0.0054954, 0.00543595, 0.00526963", \
-            "0.00504771, 0.00528196, 0.00535644, 0.00542012, 0.00544942, 0.00541038, 0.00526173", \
-            "0.00521859, 0.00536949, 0.00543744, 0.00550676, 0.00555666, 0.00554875, 0.0054331", \
-            "0.00580544, 0.00583722, 0.00588872, 0.00595173, 0.00601488, 0.0060476, 0.00599097", \
-            "0.00726713, 0.00712149, 0.00682946, 0.00686366, 0.00691145, 0.00695933, 0.00696774" \
+            "0.0052699, 0.00561401, 0.00567757, 0.00572517, 0.00575801, 0.00577712, 0.00578418", \
+            "0.00514053, 0.00546586, 0.00553444, 0.00558593, 0.00562276, 0.00564402, 0.00565193", \
+            "0.00506936, 0.00536028, 0.00543237, 0.0054905, 0.0055361, 0.00556427, 0.00557673", \
+            "0.00504771, 0.00528197, 0.00535645, 0.00542088, 0.00547848, 0.00551794, 0.00553924", \
+            "0.00521859, 0.00536949, 0.00543744, 0.00550677, 0.0055669, 0.00561799, 0.00565014", \
+            "0.00580544, 0.00583722, 0.00588872, 0.00595173, 0.00601489, 0.00606507, 0.00610777", \
+            "0.00726713, 0.00712149, 0.00682946, 0.00686366, 0.00691145, 0.00695934, 0.00698033" \
           );
         }
         fall_power (hitmr_power_7x7) {
@@ -333,8 +333,8 @@ library (hitmr_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0101073, 0.0103308, 0.0103863, 0.0104245, 0.0104493, 0.0104644, 0.0104729", \
-            "0.00994529, 0.0101333, 0.0101928, 0.0102349, 0.0102624, 0.0102791, 0.0102886", \
-            "0.00988423, 0.0100409, 0.0101056, 0.0101556, 0.0101901, 0.0102119, 0.0102248", \
+            "0.00994531, 0.0101333, 0.0101928, 0.0102349, 0.0102624, 0.0102791, 0.0102886", \
+            "0.00988424, 0.0100409, 0.0101056, 0.0101556, 0.0101901, 0.0102119, 0.0102248", \
             "0.0098866, 0.00999275, 0.0100624, 0.0101224, 0.0101684, 0.0101998, 0.0102194", \
             "0.0100874, 0.01011, 0.0101746, 0.0102385, 0.0102938, 0.0103352, 0.0103634", \
             "0.0106889, 0.0105936, 0.0106387, 0.0106949, 0.0107516, 0.0108002, 0.0108363", \
@@ -468,26 +468,26 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00894598, 0.0082091, 0.00645007, 0.00249627, -0.00521348, -0.0189669, -0.0425391", \
-            "0.00867087, 0.00827131, 0.00671492, 0.00297213, -0.00456019, -0.0181866, -0.0416759", \
-            "0.00858408, 0.00831617, 0.00693273, 0.00339392, -0.00395567, -0.0174467, -0.0408454", \
-            "0.00858526, 0.00841144, 0.00730942, 0.00415397, -0.00282039, -0.0160193, -0.0392183", \
-            "0.00877624, 0.00861012, 0.00789333, 0.00540598, -0.000808543, -0.0133615, -0.0360958", \
-            "0.00934618, 0.00901674, 0.00866291, 0.00713623, 0.00235079, -0.00876451, -0.0303632", \
-            "0.0107139, 0.00996859, 0.00970431, 0.00902502, 0.00632698, -0.00189089, -0.0207069" \
+            "0.0093019, 0.00939093, 0.0094006, 0.00940693, 0.00941821, 0.00944972, 0.00948304", \
+            "0.00896447, 0.00924707, 0.00930326, 0.00934644, 0.00938784, 0.00943759, 0.00948109", \
+            "0.00884542, 0.00914396, 0.00922424, 0.00929196, 0.00935463, 0.00941862, 0.00947128", \
+            "0.00881138, 0.00902536, 0.00911654, 0.00920643, 0.00929542, 0.00938099, 0.00944892", \
+            "0.0089668, 0.00898321, 0.00904007, 0.00911962, 0.00921921, 0.0093234, 0.00941031", \
+            "0.00950085, 0.00921209, 0.00916857, 0.00916173, 0.00920651, 0.00928818, 0.00937421", \
+            "0.0108304, 0.0100834, 0.00986284, 0.00966246, 0.0095231, 0.00946037, 0.00945522" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.001745, 0.00183676, 0.00185602, 0.001875, 0.00189426, 0.00191459, 0.00193661", \
-            "0.0015173, 0.00176171, 0.00180996, 0.00185028, 0.00188396, 0.00191346, 0.00194125", \
-            "0.00141501, 0.00169907, 0.00176554, 0.00182231, 0.00186837, 0.00190609, 0.00193903", \
-            "0.00137631, 0.00162083, 0.00170267, 0.00177719, 0.00184015, 0.00189051, 0.00193186", \
-            "0.00153282, 0.00159986, 0.00166485, 0.00173904, 0.00181059, 0.00187181, 0.00192213", \
-            "0.00210938, 0.00184107, 0.00181551, 0.001822, 0.00185295, 0.00189449, 0.00193635", \
-            "0.00355787, 0.00278259, 0.00256078, 0.00236828, 0.00222673, 0.00213982, 0.00209493" \
+            "0.00188619, 0.00194002, 0.0019453, 0.00194923, 0.00195689, 0.00197881, 0.00200595", \
+            "0.00163789, 0.00184994, 0.00188567, 0.00191281, 0.00193936, 0.00197309, 0.00200735", \
+            "0.00152274, 0.00178051, 0.00183551, 0.00188001, 0.0019205, 0.00196329, 0.00200327", \
+            "0.001469, 0.00169318, 0.00176503, 0.0018285, 0.00188755, 0.00194398, 0.00199322", \
+            "0.00160923, 0.00166037, 0.00171693, 0.00178145, 0.00185083, 0.00191935, 0.00197881", \
+            "0.00216709, 0.00188628, 0.00185409, 0.00185248, 0.0018829, 0.00193285, 0.00198532", \
+            "0.00359438, 0.00280877, 0.00258198, 0.00238331, 0.00224291, 0.00216536, 0.00213234" \
           );
         }
       }
@@ -554,26 +554,26 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00909876, 0.00828966, 0.00654423, 0.00261172, -0.00507698, -0.018814, -0.0423751", \
-            "0.00871214, 0.00837844, 0.00679579, 0.00304608, -0.00448193, -0.0181009, -0.0415835", \
-            "0.00867708, 0.00819709, 0.00676823, 0.00320967, -0.00414072, -0.0173117, -0.0407012", \
-            "0.00865396, 0.00835996, 0.0072202, 0.00405219, -0.00291261, -0.0160944, -0.0392793", \
-            "0.00867424, 0.0085582, 0.00785407, 0.00540923, -0.000737575, -0.0132216, -0.0359023", \
-            "0.00932969, 0.00877427, 0.00850686, 0.00713189, 0.0025666, -0.0083194, -0.0297333", \
-            "0.0104312, 0.00982556, 0.00964118, 0.00913851, 0.00639431, -0.00126429, -0.0195293" \
+            "0.00943174, 0.00944474, 0.00944521, 0.00944489, 0.00945126, 0.00947919, 0.00950966", \
+            "0.00879314, 0.00933661, 0.00934863, 0.00935745, 0.00937375, 0.00940637, 0.00943862", \
+            "0.00875358, 0.00884237, 0.0088658, 0.00889152, 0.00891365, 0.00938809, 0.00942179", \
+            "0.00872281, 0.00880323, 0.0088325, 0.00886585, 0.00889536, 0.0089162, 0.00892442", \
+            "0.00873411, 0.00877549, 0.00880047, 0.00883526, 0.00887043, 0.0088977, 0.00891202", \
+            "0.00949698, 0.00884603, 0.00884019, 0.00885014, 0.00886988, 0.00889101, 0.00890438", \
+            "0.0105594, 0.00994624, 0.00978764, 0.00964739, 0.00905105, 0.00900322, 0.00897069" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000589788, 0.0012222, 0.00123586, 0.00125103, 0.00126776, 0.00128646, 0.00130749", \
-            "0.000507366, 0.0005747, 0.000586449, 0.000595291, 0.0011838, 0.00120354, 0.00122517", \
-            "0.00047089, 0.000555219, 0.000572313, 0.000585839, 0.000595816, 0.000603597, 0.00120825", \
-            "0.000444697, 0.000529725, 0.000552571, 0.000572109, 0.000587161, 0.000598404, 0.000607973", \
-            "0.000479145, 0.000521786, 0.000542389, 0.000563002, 0.000581052, 0.00059514, 0.000606481", \
-            "0.00137298, 0.000636335, 0.000623442, 0.000618104, 0.000617826, 0.000620375, 0.000623882", \
-            "0.00248288, 0.0018892, 0.0017325, 0.0015927, 0.000867707, 0.000795371, 0.000742941" \
+            "0.000614759, 0.00132406, 0.0013244, 0.00132488, 0.00133027, 0.00135065, 0.00137685", \
+            "0.000530676, 0.000589404, 0.000599932, 0.00061255, 0.00123889, 0.00126306, 0.00129126", \
+            "0.000492529, 0.000568784, 0.000584632, 0.000601832, 0.000618186, 0.000633062, 0.00127244", \
+            "0.000463608, 0.000541162, 0.000562801, 0.00058585, 0.000607188, 0.00062577, 0.000642453", \
+            "0.000494465, 0.000529714, 0.000549234, 0.000573121, 0.000597208, 0.000618802, 0.000637882", \
+            "0.00143485, 0.000639753, 0.00062542, 0.000623211, 0.00062846, 0.000638285, 0.000650089", \
+            "0.00252291, 0.00191794, 0.0017556, 0.00160874, 0.000871636, 0.00080587, 0.000761545" \
           );
         }
       }
@@ -640,26 +640,26 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00664011, 0.00596671, 0.00430021, 0.000457338, -0.00715262, -0.0208335, -0.04436", \
-            "0.00645351, 0.00602976, 0.0045461, 0.00090665, -0.00652427, -0.0200729, -0.0435109", \
-            "0.00640464, 0.0060823, 0.00475559, 0.00131125, -0.00593804, -0.0193486, -0.0426928", \
-            "0.00643318, 0.0061897, 0.00512219, 0.00204615, -0.00483103, -0.0179456, -0.0410847", \
-            "0.00663635, 0.00639783, 0.00569146, 0.00326009, -0.00286487, -0.0153279, -0.0379928", \
-            "0.00721456, 0.00680346, 0.00643997, 0.0049379, 0.000223308, -0.0107986, -0.0323133", \
-            "0.00861804, 0.00774229, 0.00745815, 0.00677279, 0.00410797, -0.0040298, -0.022748" \
+            "0.00672393, 0.00681631, 0.00683002, 0.00684698, 0.00686265, 0.00687356, 0.00687642", \
+            "0.00653232, 0.00673496, 0.00677804, 0.00681807, 0.00685055, 0.00687278, 0.00688295", \
+            "0.00647933, 0.00667129, 0.00672774, 0.00678223, 0.00682703, 0.00685827, 0.00687462", \
+            "0.00650036, 0.00660576, 0.00666382, 0.00672887, 0.0067877, 0.00683186, 0.00685776", \
+            "0.00668974, 0.00661713, 0.00664064, 0.00668851, 0.00674609, 0.00679782, 0.00683363", \
+            "0.00724696, 0.00688119, 0.00681327, 0.00677977, 0.00677968, 0.00680106, 0.00682579", \
+            "0.0086244, 0.00776206, 0.00752595, 0.00731131, 0.00713753, 0.00701881, 0.00694847" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00162864, 0.00170592, 0.00171644, 0.00172428, 0.00173025, 0.00173578, 0.00174219", \
-            "0.00149195, 0.00167179, 0.00170325, 0.00172683, 0.00174364, 0.00175615, 0.00176685", \
-            "0.00143849, 0.00163115, 0.00167427, 0.00170859, 0.00173375, 0.00175175, 0.0017659", \
-            "0.00145128, 0.00158726, 0.00163644, 0.00168063, 0.00171571, 0.00174141, 0.00176069", \
-            "0.00164914, 0.00160849, 0.00163552, 0.00167075, 0.00170531, 0.00173419, 0.00175667", \
-            "0.00225501, 0.00188544, 0.00182427, 0.00178974, 0.00177755, 0.00177796, 0.00178399", \
-            "0.00374092, 0.00283324, 0.00258585, 0.00236208, 0.00218188, 0.00205225, 0.00196476" \
+            "0.00165297, 0.00172135, 0.00173066, 0.00174234, 0.00175468, 0.00176704, 0.00177972", \
+            "0.0015145, 0.00168601, 0.00171623, 0.00174356, 0.00176677, 0.0017863, 0.00180352", \
+            "0.00145936, 0.00164428, 0.00168615, 0.00172411, 0.00175565, 0.00178083, 0.00180175", \
+            "0.00146865, 0.0015984, 0.00164637, 0.00169405, 0.00173542, 0.00176848, 0.00179495", \
+            "0.00166007, 0.0016162, 0.00164229, 0.00168079, 0.00172135, 0.00175772, 0.00178796", \
+            "0.00225615, 0.00188689, 0.00182608, 0.00179502, 0.00178834, 0.00179601, 0.0018103", \
+            "0.00374092, 0.00283324, 0.00258585, 0.00236208, 0.00218622, 0.00206315, 0.00198377" \
           );
         }
       }
@@ -765,25 +765,25 @@ library (hitmr_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00672943, 0.00710554, 0.00719344, 0.00724442, 0.00723711, 0.0071458, 0.00693155", \
-            "0.00640714, 0.00677005, 0.00686127, 0.00692006, 0.00692042, 0.00683421, 0.00662271", \
-            "0.00671999, 0.00705924, 0.00714608, 0.00721091, 0.00722153, 0.00714475, 0.00694013", \
-            "0.00782087, 0.00811807, 0.00819421, 0.00826034, 0.00828588, 0.0082287, 0.00804066", \
-            "0.0101266, 0.0103747, 0.0104471, 0.0105131, 0.0105502, 0.010517, 0.0103526", \
-            "0.0145789, 0.014774, 0.0148458, 0.0149148, 0.0149645, 0.0149583, 0.014839", \
-            "0.0230469, 0.0231879, 0.0232548, 0.023327, 0.0233953, 0.0234309, 0.0233745" \
+            "0.00672945, 0.00710555, 0.00719672, 0.0072717, 0.00732335, 0.00735602, 0.0073731", \
+            "0.00640715, 0.00677005, 0.00686176, 0.00694185, 0.00699704, 0.0070303, 0.00704634", \
+            "0.00672001, 0.00705925, 0.00714609, 0.00722907, 0.0072913, 0.00733061, 0.0073504", \
+            "0.00782089, 0.00811807, 0.00819422, 0.00827278, 0.00834498, 0.00839753, 0.00842822", \
+            "0.0101266, 0.0103747, 0.0104471, 0.010517, 0.0105914, 0.0106556, 0.0106977", \
+            "0.0145789, 0.014774, 0.0148458, 0.0149148, 0.0149781, 0.0150422, 0.0150987", \
+            "0.0230469, 0.0231879, 0.0232548, 0.023327, 0.0233953, 0.0234487, 0.0235027" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0124897, 0.0129038, 0.0129948, 0.013066, 0.0131217, 0.0131669, 0.0132061", \
-            "0.0120799, 0.0124715, 0.0125659, 0.0126397, 0.0126967, 0.0127419, 0.0127806", \
+            "0.0124898, 0.0129038, 0.0129948, 0.013066, 0.0131217, 0.0131669, 0.0132061", \
+            "0.0120799, 0.0124715, 0.0125659, 0.0126397, 0.0126967, 0.012742, 0.0127806", \
             "0.0123805, 0.0127505, 0.0128438, 0.0129194, 0.0129793, 0.0130266, 0.0130663", \
-            "0.0135492, 0.0138825, 0.013969, 0.0140481, 0.0141159, 0.0141703, 0.0142143", \
-            "0.0160999, 0.0163829, 0.0164656, 0.0165461, 0.0166203, 0.0166839, 0.0167357", \
-            "0.0209015, 0.0211167, 0.0211999, 0.0212785, 0.021354, 0.0214221, 0.0214837", \
+            "0.0135493, 0.0138825, 0.013969, 0.0140481, 0.0141159, 0.0141703, 0.0142143", \
+            "0.0160999, 0.0163829, 0.0164656, 0.0165461, 0.0166204, 0.0166839, 0.0167357", \
+            "0.0209015, 0.0211167, 0.0211999, 0.0212785, 0.0213541, 0.0214221, 0.0214838", \
             "0.0297748, 0.0299184, 0.0299946, 0.0300764, 0.0301544, 0.0302253, 0.0302896" \
           );
         }

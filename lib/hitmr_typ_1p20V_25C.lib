@@ -147,12 +147,12 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00655323, 0.00699557, 0.00709886, 0.00717967, 0.00724088, 0.00728728, 0.00732302", \
-            "0.00620095, 0.00658907, 0.00669548, 0.00678715, 0.0068584, 0.00691055, 0.0069485", \
-            "0.0060995, 0.00641607, 0.0065232, 0.0066234, 0.00670872, 0.00677378, 0.00682063", \
-            "0.00620591, 0.00641058, 0.00650768, 0.00661039, 0.00670672, 0.00678656, 0.00684689", \
-            "0.00680646, 0.0068522, 0.00692655, 0.00701803, 0.00711527, 0.00720537, 0.00728019", \
-            "0.00843611, 0.00825353, 0.00828954, 0.00835273, 0.00843528, 0.00852435, 0.0086078", \
+            "0.00655324, 0.00699557, 0.00709886, 0.00717968, 0.00724088, 0.00728728, 0.00732302", \
+            "0.00620096, 0.00658907, 0.00669549, 0.00678715, 0.0068584, 0.00691056, 0.0069485", \
+            "0.00609951, 0.00641608, 0.0065232, 0.0066234, 0.00670873, 0.00677379, 0.00682063", \
+            "0.00620592, 0.00641059, 0.00650769, 0.0066104, 0.00670672, 0.00678656, 0.0068469", \
+            "0.00680647, 0.0068522, 0.00692655, 0.00701804, 0.00711528, 0.00720538, 0.0072802", \
+            "0.00843612, 0.00825353, 0.00828955, 0.00835273, 0.00843528, 0.00852435, 0.00860781", \
             "0.0121958, 0.0116587, 0.0116353, 0.0116474, 0.0116931, 0.0117619, 0.0118404" \
           );
         }
@@ -163,10 +163,10 @@ library (hitmr_typ_1p20V_25C) {
             "0.0150942, 0.0155434, 0.0156555, 0.0157491, 0.0158274, 0.0158944, 0.0159545", \
             "0.0147515, 0.0151533, 0.0152651, 0.0146623, 0.0146975, 0.0155013, 0.0155557", \
             "0.0147079, 0.0150482, 0.0151622, 0.0152665, 0.0153544, 0.0154257, 0.0154845", \
-            "0.0149144, 0.0151292, 0.0152374, 0.0153469, 0.0154458, 0.0155288, 0.0155963", \
+            "0.0149144, 0.0151292, 0.0152374, 0.0153469, 0.0154458, 0.0155289, 0.0155963", \
             "0.0156219, 0.0156507, 0.0157369, 0.0158388, 0.0159426, 0.0160353, 0.0161129", \
-            "0.017341, 0.0171021, 0.0171493, 0.0172248, 0.0173178, 0.0174124, 0.0174979", \
-            "0.0211368, 0.0204981, 0.0204819, 0.0205079, 0.0205675, 0.0206471, 0.0207308" \
+            "0.017341, 0.0171022, 0.0171493, 0.0172248, 0.0173178, 0.0174124, 0.017498", \
+            "0.0211368, 0.0204981, 0.0204819, 0.0205079, 0.0205676, 0.0206471, 0.0207308" \
           );
         }
       }
@@ -233,13 +233,13 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00572658, 0.0061615, 0.00626231, 0.00634235, 0.00640392, 0.00645103, 0.00648743", \
-            "0.00491204, 0.00585394, 0.00595818, 0.00604552, 0.00611332, 0.00616374, 0.00620107", \
-            "0.00482974, 0.00571205, 0.00581829, 0.00591406, 0.00599287, 0.00605277, 0.00609664", \
-            "0.00539081, 0.0056414, 0.00574314, 0.00584525, 0.00593642, 0.00601019, 0.00606543", \
-            "0.00576785, 0.00587753, 0.00596099, 0.00605781, 0.00615583, 0.00624326, 0.00631381", \
-            "0.00706388, 0.00696661, 0.00701586, 0.00708891, 0.00717751, 0.00726914, 0.00735213", \
-            "0.0103498, 0.00994285, 0.0099384, 0.00996711, 0.0100249, 0.0101011, 0.0101835" \
+            "0.0057266, 0.0061615, 0.00626231, 0.00634235, 0.00640392, 0.00645103, 0.00648744", \
+            "0.00491204, 0.00585395, 0.00595819, 0.00604552, 0.00611333, 0.00616374, 0.00620108", \
+            "0.00482974, 0.00571205, 0.00581829, 0.00591407, 0.00599287, 0.00605278, 0.00609665", \
+            "0.00539082, 0.00564141, 0.00574315, 0.00584525, 0.00593642, 0.0060102, 0.00606544", \
+            "0.00576786, 0.00587753, 0.005961, 0.00605782, 0.00615584, 0.00624327, 0.00631383", \
+            "0.00706389, 0.00696662, 0.00701586, 0.00708892, 0.00717752, 0.00726915, 0.00735214", \
+            "0.0103498, 0.00994286, 0.0099384, 0.00996712, 0.0100249, 0.0101011, 0.0101835" \
           );
         }
         fall_power (hitmr_power_7x7) {
@@ -252,7 +252,7 @@ library (hitmr_typ_1p20V_25C) {
             "0.0155963, 0.0158695, 0.015971, 0.0160617, 0.0161357, 0.0161918, 0.0162341", \
             "0.0158676, 0.0159896, 0.0160823, 0.0161778, 0.0162627, 0.0163323, 0.0163858", \
             "0.017355, 0.0172394, 0.0173033, 0.0170348, 0.0171224, 0.0172014, 0.0172669", \
-            "0.0207276, 0.0202711, 0.0202799, 0.020326, 0.0204005, 0.0204874, 0.0205736" \
+            "0.0207276, 0.0202711, 0.0202799, 0.020326, 0.0204005, 0.0204874, 0.0205737" \
           );
         }
       }
@@ -319,11 +319,11 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00628129, 0.00671023, 0.00679547, 0.00685754, 0.00690034, 0.00692857, 0.00694617", \
-            "0.00606967, 0.00643763, 0.0065317, 0.00660929, 0.00666647, 0.00670482, 0.00672864", \
-            "0.00603896, 0.00633492, 0.00643106, 0.00651925, 0.00659101, 0.0066425, 0.00667598", \
-            "0.00621407, 0.00640034, 0.0064888, 0.00658025, 0.00666349, 0.0067299, 0.0067766", \
-            "0.00686568, 0.0068949, 0.00696219, 0.00704419, 0.00712967, 0.00720668, 0.00726764", \
+            "0.00628129, 0.00671023, 0.00679547, 0.00685754, 0.00690034, 0.00692858, 0.00694617", \
+            "0.00606967, 0.00643763, 0.0065317, 0.00660929, 0.00666648, 0.00670482, 0.00672864", \
+            "0.00603896, 0.00633492, 0.00643106, 0.00651926, 0.00659102, 0.0066425, 0.00667599", \
+            "0.00621407, 0.00640034, 0.0064888, 0.00658026, 0.0066635, 0.00672991, 0.0067766", \
+            "0.00686569, 0.0068949, 0.00696219, 0.0070442, 0.00712967, 0.00720668, 0.00726765", \
             "0.00853418, 0.00833244, 0.00836285, 0.0080988, 0.00816086, 0.00822798, 0.00863789", \
             "0.0123788, 0.0118087, 0.0115663, 0.0115523, 0.0115724, 0.0116157, 0.0116695" \
           );
@@ -468,26 +468,26 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0111412, 0.0113384, 0.0111666, 0.0105569, 0.00907319, 0.00610264, 0.00071595", \
-            "0.0107442, 0.011127, 0.011063, 0.0105764, 0.00921285, 0.0063416, 0.00102705", \
-            "0.010731, 0.0110157, 0.0109942, 0.0105897, 0.00932676, 0.00654958, 0.00130855", \
-            "0.0109389, 0.0109853, 0.0109718, 0.0106583, 0.00955222, 0.00694497, 0.0018487", \
-            "0.0116061, 0.0112737, 0.0111894, 0.0109258, 0.0100186, 0.00769307, 0.00287241", \
-            "0.0132415, 0.012341, 0.012071, 0.0117305, 0.0109881, 0.00906618, 0.00474298", \
-            "0.0169037, 0.0151688, 0.0145453, 0.0138711, 0.0130442, 0.0115057, 0.00796766" \
+            "0.0113795, 0.0115831, 0.0116096, 0.0116308, 0.0116656, 0.0117067, 0.0117429", \
+            "0.0109105, 0.0113126, 0.0114176, 0.0115099, 0.011598, 0.011672, 0.0117281", \
+            "0.0108783, 0.0111765, 0.0112964, 0.0114171, 0.0115346, 0.0116324, 0.0117053", \
+            "0.0110691, 0.0111164, 0.0112002, 0.0113141, 0.0114476, 0.0115692, 0.0116643", \
+            "0.0117176, 0.0113733, 0.0113329, 0.0113471, 0.0114224, 0.0115252, 0.0116245", \
+            "0.0133308, 0.0124115, 0.0121458, 0.011918, 0.0117705, 0.0117097, 0.0117112", \
+            "0.0169657, 0.015212, 0.0145808, 0.0139197, 0.0132982, 0.0127777, 0.0123996" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00184104, 0.00199132, 0.0020179, 0.00204294, 0.00206713, 0.00209082, 0.00211414", \
-            "0.0014729, 0.00183104, 0.00190901, 0.00197394, 0.00202685, 0.00206954, 0.00210504", \
-            "0.00139932, 0.00173449, 0.0018327, 0.00192034, 0.00199235, 0.00204915, 0.00209425", \
-            "0.00152967, 0.00167664, 0.00176715, 0.00186252, 0.00194967, 0.00202157, 0.00207809", \
-            "0.00213872, 0.00187612, 0.00187595, 0.00190999, 0.00196556, 0.00202553, 0.00207959", \
-            "0.0037672, 0.00283912, 0.00260659, 0.00242288, 0.00230221, 0.00223875, 0.00221371", \
-            "0.00750601, 0.00563518, 0.0049802, 0.00432221, 0.00372807, 0.00325173, 0.00290353" \
+            "0.00191325, 0.00202826, 0.00204154, 0.00205258, 0.0020716, 0.00209535, 0.00211949", \
+            "0.00152279, 0.00185577, 0.00192277, 0.00197768, 0.00202887, 0.00207266, 0.00210942", \
+            "0.00144219, 0.0017554, 0.00184361, 0.0019223, 0.00199335, 0.0020516, 0.00209814", \
+            "0.00156545, 0.00169285, 0.00177432, 0.00186252, 0.00194968, 0.00202286, 0.0020812", \
+            "0.00216562, 0.00188575, 0.00187765, 0.00191, 0.00196557, 0.00202554, 0.00208135", \
+            "0.00378268, 0.00283979, 0.00260659, 0.00242289, 0.00230221, 0.00223876, 0.00221372", \
+            "0.00750704, 0.00563518, 0.00498021, 0.00432221, 0.00372808, 0.00325174, 0.00290354" \
           );
         }
       }
@@ -554,26 +554,26 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0114021, 0.0114142, 0.011221, 0.0106007, 0.00911408, 0.00614477, 0.000760583", \
-            "0.0109113, 0.0109955, 0.0108459, 0.0102879, 0.00925008, 0.006357, 0.00103106", \
-            "0.0108767, 0.0109643, 0.0108531, 0.010364, 0.00903344, 0.00620699, 0.000929759", \
-            "0.0108928, 0.0109471, 0.0108815, 0.0105024, 0.00933365, 0.00667702, 0.00154366", \
-            "0.0116781, 0.011053, 0.0110044, 0.0107552, 0.00984823, 0.00751632, 0.00268651", \
-            "0.013037, 0.0122836, 0.0120864, 0.0118305, 0.010699, 0.00890056, 0.00467793", \
-            "0.0163848, 0.014719, 0.0141569, 0.0135829, 0.0129184, 0.0116245, 0.00837816" \
+            "0.0116119, 0.0116527, 0.0116573, 0.0116628, 0.0116866, 0.0117209, 0.0117532", \
+            "0.0109531, 0.011074, 0.0111077, 0.0111396, 0.0116073, 0.0116464, 0.0116803", \
+            "0.0109148, 0.0110275, 0.0110687, 0.01111, 0.0111448, 0.0111697, 0.0111823", \
+            "0.0109261, 0.0109894, 0.0110279, 0.0110729, 0.0111154, 0.0111485, 0.0111681", \
+            "0.0117935, 0.0110745, 0.011074, 0.0110892, 0.0111149, 0.0111415, 0.0111609", \
+            "0.0131296, 0.0123542, 0.012156, 0.0119873, 0.0113398, 0.011282, 0.0112448", \
+            "0.0164495, 0.0147631, 0.0141918, 0.013622, 0.0131109, 0.0126862, 0.0123598" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000382576, 0.00114491, 0.00115947, 0.0011763, 0.00119504, 0.00121528, 0.00123647", \
-            "0.000257626, 0.000362309, 0.000382638, 0.000399808, 0.000413954, 0.000425779, 0.000436158", \
-            "0.000220152, 0.000331095, 0.000358523, 0.000382144, 0.000402147, 0.000417728, 0.000430644", \
-            "0.000244767, 0.000312533, 0.000339412, 0.000366442, 0.000389872, 0.000409755, 0.000425213", \
-            "0.00128608, 0.000422616, 0.000414615, 0.000414474, 0.000420372, 0.000428267, 0.000436956", \
-            "0.00258104, 0.00184772, 0.00166976, 0.000778079, 0.000678091, 0.000604876, 0.000554239", \
-            "0.00588037, 0.00416857, 0.00361308, 0.00306867, 0.00257659, 0.00216808, 0.00111193" \
+            "0.000387604, 0.00117981, 0.00118201, 0.0011855, 0.00119942, 0.0012198, 0.00124181", \
+            "0.000261335, 0.000362312, 0.00038264, 0.000399809, 0.000413956, 0.000426221, 0.000437427", \
+            "0.00022271, 0.000331097, 0.000358526, 0.000382148, 0.00040215, 0.000417962, 0.00043177", \
+            "0.00024583, 0.000312535, 0.000339415, 0.000366445, 0.000389875, 0.000409758, 0.000426052", \
+            "0.0013139, 0.000422617, 0.000414617, 0.000414477, 0.000420375, 0.00042827, 0.000437251", \
+            "0.00259729, 0.00184855, 0.00166976, 0.000778082, 0.000678094, 0.000604879, 0.000554244", \
+            "0.00588196, 0.00416858, 0.00361309, 0.00306867, 0.0025766, 0.00216808, 0.00111194" \
           );
         }
       }
@@ -640,26 +640,26 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00818458, 0.00831813, 0.00814066, 0.00753416, 0.00605799, 0.0030925, -0.0022959", \
-            "0.00794592, 0.00817026, 0.00807157, 0.00756465, 0.00619353, 0.00331999, -0.00199816", \
-            "0.00797615, 0.00810596, 0.00803853, 0.0075994, 0.00631659, 0.00352879, -0.0017205", \
-            "0.00821334, 0.0081287, 0.00806558, 0.00770599, 0.00656496, 0.00393451, -0.00117842", \
-            "0.0088992, 0.00845295, 0.00832778, 0.00801824, 0.00706693, 0.0047056, -0.000143218", \
-            "0.0105649, 0.00952465, 0.00922442, 0.00884944, 0.00806887, 0.00610773, 0.00174859", \
-            "0.014354, 0.0123158, 0.0116657, 0.0109702, 0.0101213, 0.00855819, 0.00499085" \
+            "0.00822916, 0.00840999, 0.00844034, 0.00846736, 0.00848891, 0.00850342, 0.00850885", \
+            "0.0079866, 0.00824424, 0.00832052, 0.0083887, 0.0084424, 0.00847958, 0.00850005", \
+            "0.00801332, 0.00816669, 0.00824664, 0.00832849, 0.00839871, 0.00845051, 0.00848181", \
+            "0.00824351, 0.00817123, 0.00821258, 0.00827801, 0.00835007, 0.00841204, 0.00845497", \
+            "0.00891671, 0.0084759, 0.00840404, 0.00837359, 0.00838204, 0.00841336, 0.00844588", \
+            "0.0105649, 0.00952888, 0.0092461, 0.00899025, 0.00878881, 0.00865721, 0.00858333", \
+            "0.014354, 0.0123158, 0.0116657, 0.0109888, 0.0103377, 0.00977018, 0.00932836" \
           );
         }
         fall_power (hitmr_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00173745, 0.00187146, 0.00189015, 0.00190505, 0.00191739, 0.00192808, 0.00193773", \
-            "0.00153894, 0.00178625, 0.00183825, 0.00188022, 0.00191228, 0.00193614, 0.00195427", \
-            "0.00153765, 0.00173381, 0.00179516, 0.00184865, 0.00189208, 0.00192427, 0.00194825", \
-            "0.00173326, 0.00173671, 0.00177971, 0.00182886, 0.00187443, 0.00191235, 0.00194088", \
-            "0.00238876, 0.00199534, 0.00194776, 0.00192948, 0.001932, 0.00194472, 0.00196009", \
-            "0.00406112, 0.00297967, 0.00271498, 0.00248947, 0.00231823, 0.0022007, 0.00212542", \
-            "0.00789959, 0.00570947, 0.00503701, 0.00436985, 0.00375685, 0.00324618, 0.00285219" \
+            "0.00174219, 0.00187146, 0.00189015, 0.00190506, 0.00191739, 0.0019287, 0.00193912", \
+            "0.00154233, 0.00178625, 0.00183825, 0.00188022, 0.00191228, 0.00193654, 0.00195552", \
+            "0.0015396, 0.00173381, 0.00179517, 0.00184865, 0.00189209, 0.00192447, 0.00194937", \
+            "0.00173326, 0.00173671, 0.00177971, 0.00182887, 0.00187443, 0.00191235, 0.00194172", \
+            "0.00238877, 0.00199535, 0.00194776, 0.00192948, 0.00193201, 0.00194473, 0.00196043", \
+            "0.00406112, 0.00297967, 0.00271498, 0.00248947, 0.00231824, 0.0022007, 0.00212543", \
+            "0.00789959, 0.00570948, 0.00503702, 0.00436986, 0.00375686, 0.00324618, 0.00285219" \
           );
         }
       }
@@ -765,11 +765,11 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00817655, 0.00863534, 0.00875059, 0.00883841, 0.00889919, 0.00893924, 0.00896465", \
-            "0.00826386, 0.0086837, 0.00879769, 0.00889386, 0.00896568, 0.00901305, 0.00904186", \
-            "0.00948011, 0.0098506, 0.00995415, 0.0100551, 0.0101384, 0.0102004, 0.0102405", \
-            "0.0121168, 0.0124229, 0.0125173, 0.012613, 0.0127026, 0.0127775, 0.0128348", \
-            "0.017325, 0.017563, 0.0176495, 0.0177403, 0.0178284, 0.0179118, 0.0179554", \
+            "0.00817656, 0.00863535, 0.0087506, 0.00883841, 0.0088992, 0.00893924, 0.00896465", \
+            "0.00826386, 0.0086837, 0.00879769, 0.00889386, 0.00896568, 0.00901306, 0.00904186", \
+            "0.00948012, 0.00985061, 0.00995416, 0.0100551, 0.0101384, 0.0102004, 0.0102405", \
+            "0.0121169, 0.0124229, 0.0125173, 0.012613, 0.0127026, 0.0127775, 0.0128348", \
+            "0.017325, 0.017563, 0.0176495, 0.0177403, 0.0178284, 0.0179119, 0.0179554", \
             "0.0273734, 0.0275404, 0.0276279, 0.0277179, 0.0278087, 0.0278938, 0.0279605", \
             "0.0443933, 0.0444766, 0.0445521, 0.0446404, 0.0447326, 0.0448229, 0.0449097" \
           );
@@ -778,13 +778,13 @@ library (hitmr_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0155819, 0.016051, 0.0161568, 0.0162371, 0.0162971, 0.0163435, 0.0163822", \
+            "0.015582, 0.016051, 0.0161568, 0.0162371, 0.0162971, 0.0163435, 0.0163822", \
             "0.0154398, 0.0158691, 0.0159772, 0.0160628, 0.0161277, 0.016177, 0.016217", \
-            "0.0166166, 0.0170126, 0.0171172, 0.0172093, 0.0172811, 0.0173364, 0.0173805", \
+            "0.0166167, 0.0170126, 0.0171172, 0.0172093, 0.0172811, 0.0173364, 0.0173806", \
             "0.0194227, 0.0197686, 0.0198705, 0.0199646, 0.0200473, 0.0201139, 0.0201669", \
-            "0.0249673, 0.0252353, 0.0253353, 0.025432, 0.0255199, 0.0255973, 0.0256406", \
+            "0.0249674, 0.0252353, 0.0253353, 0.025432, 0.0255199, 0.0255973, 0.0256406", \
             "0.035346, 0.0355288, 0.0356279, 0.0357287, 0.0358242, 0.0359065, 0.0359551", \
-            "0.0523706, 0.0524422, 0.0525294, 0.0526278, 0.0527272, 0.0528186, 0.0528981" \
+            "0.0523706, 0.0524422, 0.0525294, 0.0526278, 0.0527272, 0.0528186, 0.0528982" \
           );
         }
       }

@@ -115,6 +115,53 @@ def test_unfinished_run_fails(tmp_path):
         ch.measure_arc(tmp_path, arc, 1.2)
 
 
+def point_file(folder, edge, end):
+    """One grid point's waveform: the input ramps at 1 ns, the output crosses at 2 ns and ends at `end`."""
+    rise = edge == "rise"
+    rows = []
+    for step in range(41):
+        t = step * 0.1e-9
+        vin = 1.2 * min(max(t - 1e-9, 0.0) / 1e-9, 1.0)
+        vin = 1.2 - vin if rise else vin
+        vout = min(max(t - 1.5e-9, 0.0) / 1e-9, 1.0)
+        vout = vout * end if rise else 1.2 - vout * (1.2 - end)
+        rows.append(f"{t:.9e} {vin:.9e} {t:.9e} {vout:.9e} {t:.9e} -1.0e-6")
+    write(folder / "point_0_0.txt", "\n".join(rows) + "\n")
+
+
+def test_settle_level_of_each_edge():
+    assert ch.settle_level(1.08, "rise") == pytest.approx(1.08 - 1.08e-4)
+    assert ch.settle_level(1.08, "fall") == pytest.approx(1.08e-4)
+    assert ch.settled(1.0, "rise", 1.0) and not ch.settled(1.0, "rise", 0.99)
+    assert ch.settled(0.1, "fall", 0.1) and not ch.settled(0.1, "fall", 0.11)
+
+
+def test_a_point_must_end_settled(tmp_path):
+    rising = ch.Arc("A", "X", "fall", "rise")
+    falling = ch.Arc("A", "X", "rise", "fall")
+    for arc in (rising, falling):
+        level = ch.settle_level(1.2, arc.output_edge)
+        short = level - 1e-6 if arc.output_edge == "rise" else level + 1e-6
+        point_file(tmp_path, arc.output_edge, level)
+        delay, _, _ = ch.measure_arc(tmp_path, arc, 1.2, [(0, 0)])
+        assert delay[(0, 0)] == pytest.approx(0.5, abs=0.01)
+        point_file(tmp_path, arc.output_edge, short)
+        with pytest.raises(ch.MeasureError, match="short of its settled level"):
+            ch.measure_arc(tmp_path, arc, 1.2, [(0, 0)])
+
+
+def test_deck_stops_each_point_once_settled():
+    corner = {"process": "tt", "vdd": 1.2, "temp": 25}
+    for edge, line in (("rise", "when v(x) > 1.19988"), ("fall", "when v(x) < 0.00012")):
+        arc = ch.Arc("A", "X", "rise", edge)
+        deck = ch.arc_deck("case_buf_1", "case.spice", ["X", "A", "VDD", "VSS"], corner, arc, ["A"], [(0, 6)])
+        least = ch.stop_time(ch.ramp_of(ch.SLEWS[0]), ch.LOADS[6])
+        assert f"stop when time > {least:.6g}n {line}" in deck
+        assert f" {least + ch.SETTLE_LIMIT:.6g}n 0 " in deck
+        assert deck.index("stop when") < deck.index("tran ") < deck.index("delete all") < deck.index("destroy all")
+        assert 'echo "points = 1"' in deck
+
+
 def test_arcs_follow_the_function():
     arcs = ch.arcs(circuits.load("hitmr_stbuf_1"))
     assert {(a.input_edge, a.output_edge) for a in arcs} == {("rise", "rise"), ("fall", "fall")}

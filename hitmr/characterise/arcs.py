@@ -16,6 +16,11 @@ SLEW_HIGH = 0.8
 DELAY_LEVEL = 0.5
 EDGE_START = 0.1
 GRID = tuple((i, j) for i in range(len(SLEWS)) for j in range(len(LOADS)))
+# a point runs past its least window until the output is this share of VDD from its rail, so
+# that the supply has delivered the load's charge before C VDD^2 is taken off
+SETTLE = 1e-4
+# ns past the least window, after which a point that has not settled fails
+SETTLE_LIMIT = 100
 # the capacitance runs use this grid point, a typical gate's input slew into a small load
 CAPACITANCE_POINT = (1, 0)
 
@@ -195,7 +200,18 @@ def instance(cell, order):
 
 
 def stop_time(ramp, load):
+    """The least window of a point, in ns."""
     return EDGE_START + ramp + 0.5 + 20 * load
+
+
+def settle_level(vdd, edge):
+    """The output level past which a rising or falling output has settled, to 9 digits as ngspice prints it."""
+    level = vdd * (1 - SETTLE) if edge == "rise" else vdd * SETTLE
+    return float(f"{level:.9g}")
+
+
+def settled(level, edge, value):
+    return value >= level if edge == "rise" else value <= level
 
 
 def ramp_of(slew):
@@ -217,15 +233,21 @@ def arc_deck(cell, netlist, order, corner, arc, inputs, points=GRID):
         if name != arc.related:
             lines.append(f"v{name.lower()} {name.lower()} 0 {vdd if side[name] else 0}")
     lines += [f"cl {arc.output.lower()} 0 {{cl}}", instance(cell, order), ".control"]
+    output = arc.output.lower()
+    relation = ">" if arc.output_edge == "rise" else "<"
+    level = settle_level(vdd, arc.output_edge)
     for i, j in points:
         ramp = ramp_of(SLEWS[i])
         load = LOADS[j]
         stop = stop_time(ramp, load)
         step = max(1e-3, min(ramp, 0.02 + 4 * load) / 100)
+        # the breakpoint ends the run at the first step past the least window where the output
+        # has settled, and delete clears it before the next point
         lines += [f"alterparam tramp={ramp:.6g}n", f"alterparam cl={load:g}p", "reset",
-                  f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n",
-                  f"wrdata point_{i}_{j}.txt v({arc.related.lower()}) v({arc.output.lower()}) i(vdd)",
-                  "destroy all"]
+                  f"stop when time > {stop:.6g}n when v({output}) {relation} {level:.9g}",
+                  f"tran {step:.4g}n {stop + SETTLE_LIMIT:.6g}n 0 {step:.4g}n",
+                  f"wrdata point_{i}_{j}.txt v({arc.related.lower()}) v({output}) i(vdd)",
+                  "delete all", "destroy all"]
     lines += [f"echo \"points = {len(points)}\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -271,9 +293,14 @@ def capacitance_deck(cell, netlist, order, corner, inputs, pin, edge):
 
 def measure_arc(folder, arc, vdd, points=GRID):
     delay, slew, energy = {}, {}, {}
+    level = settle_level(vdd, arc.output_edge)
     for i, j in points:
         load = LOADS[j]
-        times, (vin, vout, current) = read_wrdata(Path(folder) / f"point_{i}_{j}.txt", 3)
+        path = Path(folder) / f"point_{i}_{j}.txt"
+        times, (vin, vout, current) = read_wrdata(path, 3)
+        if not settled(level, arc.output_edge, vout[-1]):
+            raise MeasureError(f"{path}: {arc.output} ends at {vout[-1]:.9g} V at {times[-1] * 1e9:.6g} ns, "
+                               f"short of its settled level {level:.9g} V")
         t_in = crossing(times, vin, DELAY_LEVEL * vdd, arc.input_edge)
         t_out = crossing(times, vout, DELAY_LEVEL * vdd, arc.output_edge, after=EDGE_START * 1e-9)
         delay[(i, j)] = (t_out - t_in) * 1e9
