@@ -66,93 +66,93 @@ The ratio is the hitmr_stbuf_1 figure over the sg13g2_buf_1 figure. A load is gi
    * - delay, X rise
      - 0.0234
      - ns
-     - 0.2164
+     - 0.2220
      - 0.1422
-     - 1.52
+     - 1.56
    * - delay, X rise
      - 0.0648
      - ns
-     - 0.3308
+     - 0.3368
      - 0.2567
-     - 1.29
+     - 1.31
    * - delay, X rise
      - 0.18
      - ns
-     - 0.6479
+     - 0.6542
      - 0.5739
-     - 1.13
+     - 1.14
    * - delay, X fall
      - 0.0234
      - ns
-     - 0.2437
+     - 0.2493
      - 0.1346
-     - 1.81
+     - 1.85
    * - delay, X fall
      - 0.0648
      - ns
-     - 0.3376
+     - 0.3433
      - 0.2259
-     - 1.49
+     - 1.52
    * - delay, X fall
      - 0.18
      - ns
-     - 0.5905
+     - 0.5962
      - 0.4785
-     - 1.23
+     - 1.25
    * - transition, X rise
      - 0.0234
      - ns
-     - 0.1072
+     - 0.1090
      - 0.1034
-     - 1.04
+     - 1.05
    * - transition, X rise
      - 0.0648
      - ns
-     - 0.2713
+     - 0.2728
      - 0.2688
      - 1.01
    * - transition, X rise
      - 0.18
      - ns
-     - 0.7317
+     - 0.7331
      - 0.7291
-     - 1.00
+     - 1.01
    * - transition, X fall
      - 0.0234
      - ns
-     - 0.0907
+     - 0.0922
      - 0.0793
-     - 1.14
+     - 1.16
    * - transition, X fall
      - 0.0648
      - ns
-     - 0.2082
+     - 0.2096
      - 0.2018
-     - 1.03
+     - 1.04
    * - transition, X fall
      - 0.18
      - ns
-     - 0.5481
+     - 0.5495
      - 0.5436
      - 1.01
    * - energy, X rise plus fall
      - 0.0234
      - fJ
-     - 23.432
+     - 24.553
      - 11.606
-     - 2.02
+     - 2.12
    * - energy, X rise plus fall
      - 0.0648
      - fJ
-     - 23.782
+     - 24.954
      - 11.818
-     - 2.01
+     - 2.11
    * - energy, X rise plus fall
      - 0.18
      - fJ
-     - 23.988
+     - 25.188
      - 11.909
-     - 2.01
+     - 2.12
    * - leakage, A low
      -
      - pW
@@ -174,21 +174,21 @@ The ratio is the hitmr_stbuf_1 figure over the sg13g2_buf_1 figure. A load is gi
    * - input capacitance, A rise
      -
      - fF
-     - 4.843
+     - 4.992
      - 2.639
-     - 1.84
+     - 1.89
    * - input capacitance, A fall
      -
      - fF
-     - 4.853
+     - 4.942
      - 2.639
-     - 1.84
+     - 1.87
    * - input capacitance, mean
      -
      - fF
-     - 4.848
+     - 4.967
      - 2.639
-     - 1.84
+     - 1.88
 
 Energy
 ------
@@ -206,56 +206,56 @@ The energy of a full cycle of X, one rise and one fall, is the figure to compare
      - sg13g2_buf_1 Liberty (fJ)
    * - 0.0234
      - X rise
-     - 9.070
-     - 9.070
+     - 8.683
+     - 8.684
      - 3.937
      - 5.779
    * - 0.0234
      - X fall
-     - 14.362
-     - 14.362
+     - 15.869
+     - 15.869
      - 7.670
      - 5.785
    * - 0.0234
      - rise plus fall
-     - 23.432
-     - 23.432
+     - 24.553
+     - 24.553
      - 11.606
      - 11.565
    * - 0.0648
      - X rise
-     - 9.232
-     - 9.234
+     - 8.892
+     - 8.894
      - 4.052
      - 5.885
    * - 0.0648
      - X fall
-     - 14.550
-     - 14.551
+     - 16.062
+     - 16.063
      - 7.766
      - 5.840
    * - 0.0648
      - rise plus fall
-     - 23.782
-     - 23.785
+     - 24.954
+     - 24.957
      - 11.818
      - 11.725
    * - 0.18
      - X rise
-     - 9.323
-     - 9.325
+     - 9.011
+     - 9.013
      - 4.101
      - 5.513
    * - 0.18
      - X fall
-     - 14.665
-     - 14.666
+     - 16.177
+     - 16.177
      - 7.808
      - 5.816
    * - 0.18
      - rise plus fall
-     - 23.988
-     - 23.990
+     - 25.188
+     - 25.190
      - 11.909
      - 11.329
 
@@ -277,27 +277,27 @@ The fall of X in hitmr_stbuf_1 depends on how long ago the last rise was. After 
      - change
    * - hitmr_stbuf_1
      - 1
-     - 0.2472
-     - +1.4%
-     - 14.926
-     - +3.9%
+     - 0.2532
+     - +1.6%
+     - 16.420
+     - +3.5%
    * - hitmr_stbuf_1
      - 10
-     - 0.2459
-     - +0.9%
-     - 14.699
-     - +2.3%
+     - 0.2517
+     - +1.0%
+     - 16.208
+     - +2.1%
    * - hitmr_stbuf_1
      - 100
-     - 0.2449
-     - +0.5%
-     - 14.548
-     - +1.3%
+     - 0.2507
+     - +0.6%
+     - 16.055
+     - +1.2%
    * - hitmr_stbuf_1
      - settled
-     - 0.2437
+     - 0.2493
      -
-     - 14.362
+     - 15.869
      -
    * - sg13g2_buf_1
      - 1
@@ -324,7 +324,7 @@ The fall of X in hitmr_stbuf_1 depends on how long ago the last rise was. After 
      - 7.670
      -
 
-1 ns after a rise the fall delay of hitmr_stbuf_1 is 1.4% above and its energy 3.9% above the settled figures that the Liberty uses. The fall of sg13g2_buf_1 changes by less than 0.1% in delay and energy over the same times.
+1 ns after a rise the fall delay of hitmr_stbuf_1 is 1.6% above and its energy 3.5% above the settled figures that the Liberty uses. The fall of sg13g2_buf_1 changes by less than 0.1% in delay and energy over the same times.
 
 Liberty check
 -------------
@@ -356,7 +356,7 @@ The simulated cell_rise of sg13g2_buf_1 (pin X related to A) is compared with th
 Findings
 --------
 
-Over the three loads, hitmr_stbuf_1 is slower than sg13g2_buf_1 by 0.074 ns on a rising X and by 0.109 to 0.112 ns on a falling X. Both cells drive X with output devices of the same widths, and their output transitions differ by a ratio of 1.00 to 1.14. The Schmitt trigger switches when the input passes about 65% of VDD on a rise and 35% on a fall (Schmitt trigger thresholds, section Thresholds), not at 50%. At this bench's slew the input ramp takes 0.024 ns from 50% of VDD to such a threshold, and the delay of hitmr_stbuf_1 includes this time. It grows in proportion to the input slew, which this comparison holds at one value.
+Over the three loads, hitmr_stbuf_1 is slower than sg13g2_buf_1 by 0.080 ns on a rising X and by 0.115 to 0.118 ns on a falling X. Both cells drive X with output devices of the same widths, and their output transitions differ by a ratio of 1.01 to 1.16. The Schmitt trigger switches when the input passes about 65% of VDD on a rise and 35% on a fall (Schmitt trigger thresholds, section Thresholds), not at 50%. At this bench's slew the input ramp takes 0.024 ns from 50% of VDD to such a threshold, and the delay of hitmr_stbuf_1 includes this time. It grows in proportion to the input slew, which this comparison holds at one value.
 
 Voters
 ------
@@ -428,55 +428,55 @@ The ratio is the hitmr_maj3_1 figure over the composition's. The last two column
    * - area
      -
      - um2
-     - 32.6592
+     - 25.4016
      - 23.5872
-     - 1.38
+     - 1.08
      -
      -
    * - delay, A rise to X rise
      - 0.0234
      - ns
-     - 0.1986
+     - 0.2042
      - 0.1659
-     - 1.20
+     - 1.23
      - B=1 C=0
      - B=1 C=0
    * - delay, A rise to X rise
      - 0.0648
      - ns
-     - 0.3131
+     - 0.3189
      - 0.2804
-     - 1.12
+     - 1.14
      - B=1 C=0
      - B=1 C=0
    * - delay, A rise to X rise
      - 0.18
      - ns
-     - 0.6281
+     - 0.6341
      - 0.5977
-     - 1.05
+     - 1.06
      - B=1 C=0
      - B=1 C=0
    * - delay, A fall to X fall
      - 0.0234
      - ns
-     - 0.2207
+     - 0.2254
      - 0.2412
-     - 0.92
+     - 0.93
      - B=0 C=1
      - B=1 C=0
    * - delay, A fall to X fall
      - 0.0648
      - ns
-     - 0.3159
+     - 0.3211
      - 0.4103
-     - 0.77
-     - B=0 C=1
+     - 0.78
+     - B=1 C=0
      - B=1 C=0
    * - delay, A fall to X fall
      - 0.18
      - ns
-     - 0.5699
+     - 0.5749
      - 0.8785
      - 0.65
      - B=0 C=1
@@ -484,119 +484,119 @@ The ratio is the hitmr_maj3_1 figure over the composition's. The last two column
    * - delay, B rise to X rise
      - 0.0234
      - ns
-     - 0.2006
+     - 0.2045
      - 0.1679
-     - 1.19
-     - A=0 C=1
+     - 1.22
+     - A=1 C=0
      - A=0 C=1
    * - delay, B rise to X rise
      - 0.0648
      - ns
-     - 0.3147
+     - 0.3192
      - 0.2827
-     - 1.11
-     - A=0 C=1
+     - 1.13
+     - A=1 C=0
      - A=0 C=1
    * - delay, B rise to X rise
      - 0.18
      - ns
-     - 0.6295
+     - 0.6344
      - 0.6002
-     - 1.05
-     - A=0 C=1
+     - 1.06
+     - A=1 C=0
      - A=0 C=1
    * - delay, B fall to X fall
      - 0.0234
      - ns
-     - 0.2223
+     - 0.2288
      - 0.2001
-     - 1.11
-     - A=0 C=1
+     - 1.14
+     - A=1 C=0
      - A=0 C=1
    * - delay, B fall to X fall
      - 0.0648
      - ns
-     - 0.3174
+     - 0.3241
      - 0.3687
-     - 0.86
-     - A=0 C=1
+     - 0.88
+     - A=1 C=0
      - A=0 C=1
    * - delay, B fall to X fall
      - 0.18
      - ns
-     - 0.5714
+     - 0.5777
      - 0.8366
-     - 0.68
-     - A=0 C=1
+     - 0.69
+     - A=1 C=0
      - A=0 C=1
    * - delay, C rise to X rise
      - 0.0234
      - ns
-     - 0.1900
+     - 0.1943
      - 0.1740
-     - 1.09
+     - 1.12
      - A=0 B=1
      - A=0 B=1
    * - delay, C rise to X rise
      - 0.0648
      - ns
-     - 0.3042
+     - 0.3086
      - 0.2888
-     - 1.05
-     - A=1 B=0
+     - 1.07
+     - A=0 B=1
      - A=0 B=1
    * - delay, C rise to X rise
      - 0.18
      - ns
-     - 0.6189
+     - 0.6235
      - 0.6063
-     - 1.02
+     - 1.03
      - A=0 B=1
      - A=0 B=1
    * - delay, C fall to X fall
      - 0.0234
      - ns
-     - 0.2101
+     - 0.2157
      - 0.2464
-     - 0.85
+     - 0.88
      - A=0 B=1
      - A=0 B=1
    * - delay, C fall to X fall
      - 0.0648
      - ns
-     - 0.3062
+     - 0.3123
      - 0.4155
-     - 0.74
+     - 0.75
      - A=0 B=1
      - A=0 B=1
    * - delay, C fall to X fall
      - 0.18
      - ns
-     - 0.5597
+     - 0.5660
      - 0.8837
-     - 0.63
+     - 0.64
      - A=0 B=1
      - A=0 B=1
    * - transition, A rise to X rise
      - 0.0234
      - ns
-     - 0.1059
+     - 0.1077
      - 0.1097
-     - 0.97
+     - 0.98
      - B=1 C=0
      - B=1 C=0
    * - transition, A rise to X rise
      - 0.0648
      - ns
-     - 0.2666
+     - 0.2683
      - 0.2747
-     - 0.97
+     - 0.98
      - B=1 C=0
      - B=1 C=0
    * - transition, A rise to X rise
      - 0.18
      - ns
-     - 0.7188
+     - 0.7205
      - 0.7352
      - 0.98
      - B=1 C=0
@@ -604,23 +604,23 @@ The ratio is the hitmr_maj3_1 figure over the composition's. The last two column
    * - transition, A fall to X fall
      - 0.0234
      - ns
-     - 0.0907
+     - 0.0927
      - 0.1448
-     - 0.63
+     - 0.64
      - B=0 C=1
      - B=1 C=0
    * - transition, A fall to X fall
      - 0.0648
      - ns
-     - 0.2081
+     - 0.2109
      - 0.3676
      - 0.57
-     - B=0 C=1
+     - B=1 C=0
      - B=1 C=0
    * - transition, A fall to X fall
      - 0.18
      - ns
-     - 0.5475
+     - 0.5493
      - 0.9907
      - 0.55
      - B=0 C=1
@@ -628,71 +628,71 @@ The ratio is the hitmr_maj3_1 figure over the composition's. The last two column
    * - transition, B rise to X rise
      - 0.0234
      - ns
-     - 0.1054
+     - 0.1077
      - 0.1102
-     - 0.96
-     - A=0 C=1
+     - 0.98
+     - A=1 C=0
      - A=0 C=1
    * - transition, B rise to X rise
      - 0.0648
      - ns
-     - 0.2661
+     - 0.2683
      - 0.2751
-     - 0.97
-     - A=0 C=1
+     - 0.98
+     - A=1 C=0
      - A=0 C=1
    * - transition, B rise to X rise
      - 0.18
      - ns
-     - 0.7184
+     - 0.7205
      - 0.7355
      - 0.98
-     - A=0 C=1
+     - A=1 C=0
      - A=0 C=1
    * - transition, B fall to X fall
      - 0.0234
      - ns
-     - 0.0907
+     - 0.0925
      - 0.1438
-     - 0.63
-     - A=0 C=1
+     - 0.64
+     - A=1 C=0
      - A=0 C=1
    * - transition, B fall to X fall
      - 0.0648
      - ns
-     - 0.2081
+     - 0.2096
      - 0.3674
      - 0.57
-     - A=0 C=1
+     - A=1 C=0
      - A=0 C=1
    * - transition, B fall to X fall
      - 0.18
      - ns
-     - 0.5475
+     - 0.5487
      - 0.9906
      - 0.55
-     - A=0 C=1
+     - A=1 C=0
      - A=0 C=1
    * - transition, C rise to X rise
      - 0.0234
      - ns
-     - 0.1054
+     - 0.1072
      - 0.1102
-     - 0.96
+     - 0.97
      - A=0 B=1
      - A=0 B=1
    * - transition, C rise to X rise
      - 0.0648
      - ns
-     - 0.2660
+     - 0.2678
      - 0.2751
      - 0.97
-     - A=1 B=0
+     - A=0 B=1
      - A=0 B=1
    * - transition, C rise to X rise
      - 0.18
      - ns
-     - 0.7184
+     - 0.7200
      - 0.7355
      - 0.98
      - A=0 B=1
@@ -700,15 +700,15 @@ The ratio is the hitmr_maj3_1 figure over the composition's. The last two column
    * - transition, C fall to X fall
      - 0.0234
      - ns
-     - 0.0935
+     - 0.0957
      - 0.1448
-     - 0.65
+     - 0.66
      - A=0 B=1
      - A=0 B=1
    * - transition, C fall to X fall
      - 0.0648
      - ns
-     - 0.2088
+     - 0.2110
      - 0.3676
      - 0.57
      - A=0 B=1
@@ -716,7 +716,7 @@ The ratio is the hitmr_maj3_1 figure over the composition's. The last two column
    * - transition, C fall to X fall
      - 0.18
      - ns
-     - 0.5465
+     - 0.5485
      - 0.9906
      - 0.55
      - A=0 B=1
@@ -724,73 +724,73 @@ The ratio is the hitmr_maj3_1 figure over the composition's. The last two column
    * - energy, A, output rise plus fall
      - 0.0234
      - fJ
-     - 19.335
+     - 20.649
      - 16.426
-     - 1.18
+     - 1.26
      -
      -
    * - energy, A, output rise plus fall
      - 0.0648
      - fJ
-     - 19.635
+     - 21.001
      - 16.622
-     - 1.18
+     - 1.26
      -
      -
    * - energy, A, output rise plus fall
      - 0.18
      - fJ
-     - 19.805
+     - 21.197
      - 16.737
-     - 1.18
+     - 1.27
      -
      -
    * - energy, B, output rise plus fall
      - 0.0234
      - fJ
-     - 20.388
+     - 21.655
      - 15.824
-     - 1.29
+     - 1.37
      -
      -
    * - energy, B, output rise plus fall
      - 0.0648
      - fJ
-     - 20.716
+     - 22.027
      - 15.965
-     - 1.30
+     - 1.38
      -
      -
    * - energy, B, output rise plus fall
      - 0.18
      - fJ
-     - 20.919
+     - 22.251
      - 16.041
-     - 1.30
+     - 1.39
      -
      -
    * - energy, C, output rise plus fall
      - 0.0234
      - fJ
-     - 17.603
+     - 18.837
      - 16.948
-     - 1.04
+     - 1.11
      -
      -
    * - energy, C, output rise plus fall
      - 0.0648
      - fJ
-     - 17.882
+     - 19.164
      - 17.160
-     - 1.04
+     - 1.12
      -
      -
    * - energy, C, output rise plus fall
      - 0.18
      - fJ
-     - 18.035
+     - 19.343
      - 17.283
-     - 1.04
+     - 1.12
      -
      -
    * - leakage, A=0 B=0 C=0
@@ -876,7 +876,7 @@ The ratio is the hitmr_maj3_1 figure over the composition's. The last two column
    * - input capacitance, A
      -
      - fF
-     - 5.044
+     - 5.065
      - 5.936
      - 0.85
      -
@@ -884,15 +884,15 @@ The ratio is the hitmr_maj3_1 figure over the composition's. The last two column
    * - input capacitance, B
      -
      - fF
-     - 5.215
+     - 5.155
      - 3.640
-     - 1.43
+     - 1.42
      -
      -
    * - input capacitance, C
      -
      - fF
-     - 2.980
+     - 2.995
      - 5.443
      - 0.55
      -
@@ -1411,11 +1411,11 @@ The simulated cell_rise of each voter from A, from its slower side state, is com
      - A
      - 0.0966
      - 0.18
-     - 0.6281
-     - 0.6281
+     - 0.6341
+     - 0.6341
      - +0.0%
-     - 0.5699
-     - +0.0583
+     - 0.5749
+     - +0.0592
      - pass
    * - hitmr_nmaj3_1
      - cell_rise
@@ -1432,7 +1432,7 @@ The simulated cell_rise of each voter from A, from its slower side state, is com
 Findings on the voters
 ~~~~~~~~~~~~~~~~~~~~~~
 
-hitmr_maj3_1 takes 32.66 um2, 1.38 times the 23.59 um2 of its composition. At 0.0648 pF its slowest arc, B fall to X fall, takes 0.3174 ns, and the composition's slowest, C fall to X fall, 0.4155 ns. Over every arc and load its delay is 1.02 to 1.20 times the composition's on a rising X and 0.63 to 1.11 times on a falling X, its energy per input 1.04 to 1.30 times and its mean leakage 0.65 times. The input capacitance of its pins lies between 2.980 and 5.215 fF, and that of the composition's pins between 3.640 and 5.936 fF.
+hitmr_maj3_1 takes 25.40 um2, 1.08 times the 23.59 um2 of its composition. At 0.0648 pF its slowest arc, B fall to X fall, takes 0.3241 ns, and the composition's slowest, C fall to X fall, 0.4155 ns. Over every arc and load its delay is 1.03 to 1.23 times the composition's on a rising X and 0.64 to 1.14 times on a falling X, its energy per input 1.11 to 1.39 times and its mean leakage 0.65 times. The input capacitance of its pins lies between 2.995 and 5.155 fF, and that of the composition's pins between 3.640 and 5.936 fF.
 
 hitmr_nmaj3_1 takes 25.40 um2, 1.17 times the 21.77 um2 of its composition. At 0.0648 pF its slowest arc, A fall to Y rise, takes 0.5454 ns, and the composition's slowest, C fall to Y rise, 0.5287 ns. Over every arc and load its delay is 1.00 to 1.77 times the composition's on a rising Y and 0.78 to 1.02 times on a falling Y, its energy per input 0.50 to 0.68 times and its mean leakage 0.53 times. The input capacitance of its pins lies between 3.005 and 5.276 fF, and that of the composition's pins between 3.058 and 5.818 fF.
 
@@ -1488,215 +1488,215 @@ The ratio is the hitmr_maj3_1 figure over the sg13g2_a21o_1 figure. The last two
    * - area
      -
      - um2
-     - 32.6592
+     - 25.4016
      - 12.7008
-     - 2.57
+     - 2.00
      -
      -
    * - delay, A rise to X rise
      - 0.0234
      - ns
-     - 0.1986
-     - 0.1720
-     - 1.15
-     - B=1 C=0
-     - B=1 C=0
-   * - delay, A rise to X rise
-     - 0.0648
-     - ns
-     - 0.3131
-     - 0.2871
-     - 1.09
-     - B=1 C=0
-     - B=1 C=0
-   * - delay, A rise to X rise
-     - 0.18
-     - ns
-     - 0.6281
-     - 0.6049
-     - 1.04
-     - B=1 C=0
-     - B=1 C=0
-   * - delay, A fall to X fall
-     - 0.0234
-     - ns
-     - 0.2174
-     - 0.1733
-     - 1.25
-     - B=1 C=0
-     - B=1 C=0
-   * - delay, A fall to X fall
-     - 0.0648
-     - ns
-     - 0.3133
-     - 0.2655
-     - 1.18
-     - B=1 C=0
-     - B=1 C=0
-   * - delay, A fall to X fall
-     - 0.18
-     - ns
-     - 0.5668
-     - 0.5183
-     - 1.09
-     - B=1 C=0
-     - B=1 C=0
-   * - delay, B rise to X rise
-     - 0.0234
-     - ns
-     - 0.1995
-     - 0.1736
-     - 1.15
-     - A=1 C=0
-     - A=1 C=0
-   * - delay, B rise to X rise
-     - 0.0648
-     - ns
-     - 0.3139
-     - 0.2887
-     - 1.09
-     - A=1 C=0
-     - A=1 C=0
-   * - delay, B rise to X rise
-     - 0.18
-     - ns
-     - 0.6289
-     - 0.6064
-     - 1.04
-     - A=1 C=0
-     - A=1 C=0
-   * - delay, B fall to X fall
-     - 0.0234
-     - ns
-     - 0.2223
-     - 0.1809
-     - 1.23
-     - A=1 C=0
-     - A=1 C=0
-   * - delay, B fall to X fall
-     - 0.0648
-     - ns
-     - 0.3171
-     - 0.2735
-     - 1.16
-     - A=1 C=0
-     - A=1 C=0
-   * - delay, B fall to X fall
-     - 0.18
-     - ns
-     - 0.5706
-     - 0.5265
-     - 1.08
-     - A=1 C=0
-     - A=1 C=0
-   * - delay, C rise to X rise
-     - 0.0234
-     - ns
-     - 0.1900
-     - 0.1459
-     - 1.30
-     - A=0 B=1
-     - A=1 B=0
-   * - delay, C rise to X rise
-     - 0.0648
-     - ns
-     - 0.3042
-     - 0.2603
-     - 1.17
-     - A=1 B=0
-     - A=1 B=0
-   * - delay, C rise to X rise
-     - 0.18
-     - ns
-     - 0.6189
-     - 0.5775
-     - 1.07
-     - A=0 B=1
-     - A=1 B=0
-   * - delay, C fall to X fall
-     - 0.0234
-     - ns
-     - 0.2101
-     - 0.1722
-     - 1.22
-     - A=0 B=1
-     - A=1 B=0
-   * - delay, C fall to X fall
-     - 0.0648
-     - ns
-     - 0.3062
-     - 0.2648
-     - 1.16
-     - A=0 B=1
-     - A=1 B=0
-   * - delay, C fall to X fall
-     - 0.18
-     - ns
-     - 0.5597
-     - 0.5179
-     - 1.08
-     - A=0 B=1
-     - A=1 B=0
-   * - transition, A rise to X rise
-     - 0.0234
-     - ns
-     - 0.1059
-     - 0.1057
-     - 1.00
-     - B=1 C=0
-     - B=1 C=0
-   * - transition, A rise to X rise
-     - 0.0648
-     - ns
-     - 0.2666
-     - 0.2704
-     - 0.99
-     - B=1 C=0
-     - B=1 C=0
-   * - transition, A rise to X rise
-     - 0.18
-     - ns
-     - 0.7188
-     - 0.7306
-     - 0.98
-     - B=1 C=0
-     - B=1 C=0
-   * - transition, A fall to X fall
-     - 0.0234
-     - ns
-     - 0.0928
-     - 0.0840
-     - 1.10
-     - B=1 C=0
-     - B=1 C=0
-   * - transition, A fall to X fall
-     - 0.0648
-     - ns
-     - 0.2086
      - 0.2042
+     - 0.1720
+     - 1.19
+     - B=1 C=0
+     - B=1 C=0
+   * - delay, A rise to X rise
+     - 0.0648
+     - ns
+     - 0.3189
+     - 0.2871
+     - 1.11
+     - B=1 C=0
+     - B=1 C=0
+   * - delay, A rise to X rise
+     - 0.18
+     - ns
+     - 0.6341
+     - 0.6049
+     - 1.05
+     - B=1 C=0
+     - B=1 C=0
+   * - delay, A fall to X fall
+     - 0.0234
+     - ns
+     - 0.2247
+     - 0.1733
+     - 1.30
+     - B=1 C=0
+     - B=1 C=0
+   * - delay, A fall to X fall
+     - 0.0648
+     - ns
+     - 0.3211
+     - 0.2655
+     - 1.21
+     - B=1 C=0
+     - B=1 C=0
+   * - delay, A fall to X fall
+     - 0.18
+     - ns
+     - 0.5748
+     - 0.5183
+     - 1.11
+     - B=1 C=0
+     - B=1 C=0
+   * - delay, B rise to X rise
+     - 0.0234
+     - ns
+     - 0.2045
+     - 0.1736
+     - 1.18
+     - A=1 C=0
+     - A=1 C=0
+   * - delay, B rise to X rise
+     - 0.0648
+     - ns
+     - 0.3192
+     - 0.2887
+     - 1.11
+     - A=1 C=0
+     - A=1 C=0
+   * - delay, B rise to X rise
+     - 0.18
+     - ns
+     - 0.6344
+     - 0.6064
+     - 1.05
+     - A=1 C=0
+     - A=1 C=0
+   * - delay, B fall to X fall
+     - 0.0234
+     - ns
+     - 0.2288
+     - 0.1809
+     - 1.26
+     - A=1 C=0
+     - A=1 C=0
+   * - delay, B fall to X fall
+     - 0.0648
+     - ns
+     - 0.3241
+     - 0.2735
+     - 1.19
+     - A=1 C=0
+     - A=1 C=0
+   * - delay, B fall to X fall
+     - 0.18
+     - ns
+     - 0.5777
+     - 0.5265
+     - 1.10
+     - A=1 C=0
+     - A=1 C=0
+   * - delay, C rise to X rise
+     - 0.0234
+     - ns
+     - 0.1943
+     - 0.1459
+     - 1.33
+     - A=0 B=1
+     - A=1 B=0
+   * - delay, C rise to X rise
+     - 0.0648
+     - ns
+     - 0.3086
+     - 0.2603
+     - 1.19
+     - A=0 B=1
+     - A=1 B=0
+   * - delay, C rise to X rise
+     - 0.18
+     - ns
+     - 0.6235
+     - 0.5775
+     - 1.08
+     - A=0 B=1
+     - A=1 B=0
+   * - delay, C fall to X fall
+     - 0.0234
+     - ns
+     - 0.2157
+     - 0.1722
+     - 1.25
+     - A=0 B=1
+     - A=1 B=0
+   * - delay, C fall to X fall
+     - 0.0648
+     - ns
+     - 0.3123
+     - 0.2648
+     - 1.18
+     - A=0 B=1
+     - A=1 B=0
+   * - delay, C fall to X fall
+     - 0.18
+     - ns
+     - 0.5660
+     - 0.5179
+     - 1.09
+     - A=0 B=1
+     - A=1 B=0
+   * - transition, A rise to X rise
+     - 0.0234
+     - ns
+     - 0.1077
+     - 0.1057
      - 1.02
      - B=1 C=0
      - B=1 C=0
+   * - transition, A rise to X rise
+     - 0.0648
+     - ns
+     - 0.2683
+     - 0.2704
+     - 0.99
+     - B=1 C=0
+     - B=1 C=0
+   * - transition, A rise to X rise
+     - 0.18
+     - ns
+     - 0.7205
+     - 0.7306
+     - 0.99
+     - B=1 C=0
+     - B=1 C=0
+   * - transition, A fall to X fall
+     - 0.0234
+     - ns
+     - 0.0950
+     - 0.0840
+     - 1.13
+     - B=1 C=0
+     - B=1 C=0
+   * - transition, A fall to X fall
+     - 0.0648
+     - ns
+     - 0.2109
+     - 0.2042
+     - 1.03
+     - B=1 C=0
+     - B=1 C=0
    * - transition, A fall to X fall
      - 0.18
      - ns
-     - 0.5465
+     - 0.5485
      - 0.5455
-     - 1.00
+     - 1.01
      - B=1 C=0
      - B=1 C=0
    * - transition, B rise to X rise
      - 0.0234
      - ns
-     - 0.1059
+     - 0.1077
      - 0.1057
-     - 1.00
+     - 1.02
      - A=1 C=0
      - A=1 C=0
    * - transition, B rise to X rise
      - 0.0648
      - ns
-     - 0.2666
+     - 0.2683
      - 0.2704
      - 0.99
      - A=1 C=0
@@ -1704,55 +1704,55 @@ The ratio is the hitmr_maj3_1 figure over the sg13g2_a21o_1 figure. The last two
    * - transition, B rise to X rise
      - 0.18
      - ns
-     - 0.7188
+     - 0.7205
      - 0.7306
-     - 0.98
+     - 0.99
      - A=1 C=0
      - A=1 C=0
    * - transition, B fall to X fall
      - 0.0234
      - ns
-     - 0.0903
+     - 0.0925
      - 0.0846
-     - 1.07
+     - 1.09
      - A=1 C=0
      - A=1 C=0
    * - transition, B fall to X fall
      - 0.0648
      - ns
-     - 0.2075
+     - 0.2096
      - 0.2047
+     - 1.02
+     - A=1 C=0
+     - A=1 C=0
+   * - transition, B fall to X fall
+     - 0.18
+     - ns
+     - 0.5487
+     - 0.5459
      - 1.01
      - A=1 C=0
      - A=1 C=0
-   * - transition, B fall to X fall
-     - 0.18
-     - ns
-     - 0.5467
-     - 0.5459
-     - 1.00
-     - A=1 C=0
-     - A=1 C=0
    * - transition, C rise to X rise
      - 0.0234
      - ns
-     - 0.1054
+     - 0.1072
      - 0.1029
-     - 1.02
+     - 1.04
      - A=0 B=1
      - A=1 B=0
    * - transition, C rise to X rise
      - 0.0648
      - ns
-     - 0.2660
+     - 0.2678
      - 0.2682
-     - 0.99
-     - A=1 B=0
+     - 1.00
+     - A=0 B=1
      - A=1 B=0
    * - transition, C rise to X rise
      - 0.18
      - ns
-     - 0.7184
+     - 0.7200
      - 0.7285
      - 0.99
      - A=0 B=1
@@ -1760,23 +1760,23 @@ The ratio is the hitmr_maj3_1 figure over the sg13g2_a21o_1 figure. The last two
    * - transition, C fall to X fall
      - 0.0234
      - ns
-     - 0.0935
+     - 0.0957
      - 0.0846
-     - 1.11
+     - 1.13
      - A=0 B=1
      - A=1 B=0
    * - transition, C fall to X fall
      - 0.0648
      - ns
-     - 0.2088
+     - 0.2110
      - 0.2047
-     - 1.02
+     - 1.03
      - A=0 B=1
      - A=1 B=0
    * - transition, C fall to X fall
      - 0.18
      - ns
-     - 0.5465
+     - 0.5485
      - 0.5459
      - 1.00
      - A=0 B=1
@@ -1784,73 +1784,73 @@ The ratio is the hitmr_maj3_1 figure over the sg13g2_a21o_1 figure. The last two
    * - energy, A, output rise plus fall
      - 0.0234
      - fJ
-     - 19.618
+     - 21.137
      - 15.041
-     - 1.30
+     - 1.41
      -
      -
    * - energy, A, output rise plus fall
      - 0.0648
      - fJ
-     - 19.901
+     - 21.476
      - 15.289
-     - 1.30
+     - 1.40
      -
      -
    * - energy, A, output rise plus fall
      - 0.18
      - fJ
-     - 20.054
+     - 21.662
      - 15.426
-     - 1.30
+     - 1.40
      -
      -
    * - energy, B, output rise plus fall
      - 0.0234
      - fJ
-     - 20.502
+     - 21.946
      - 16.116
-     - 1.27
+     - 1.36
      -
      -
    * - energy, B, output rise plus fall
      - 0.0648
      - fJ
-     - 20.821
+     - 22.315
      - 16.386
-     - 1.27
+     - 1.36
      -
      -
    * - energy, B, output rise plus fall
      - 0.18
      - fJ
-     - 21.016
+     - 22.536
      - 16.545
-     - 1.27
+     - 1.36
      -
      -
    * - energy, C, output rise plus fall
      - 0.0234
      - fJ
-     - 17.603
+     - 18.837
      - 13.072
-     - 1.35
+     - 1.44
      -
      -
    * - energy, C, output rise plus fall
      - 0.0648
      - fJ
-     - 17.882
+     - 19.164
      - 13.305
-     - 1.34
+     - 1.44
      -
      -
    * - energy, C, output rise plus fall
      - 0.18
      - fJ
-     - 18.035
+     - 19.343
      - 13.415
-     - 1.34
+     - 1.44
      -
      -
    * - leakage, A=0 B=0 C=0
@@ -1936,29 +1936,29 @@ The ratio is the hitmr_maj3_1 figure over the sg13g2_a21o_1 figure. The last two
    * - input capacitance, A
      -
      - fF
-     - 5.046
+     - 5.069
      - 2.752
-     - 1.83
+     - 1.84
      -
      -
    * - input capacitance, B
      -
      - fF
-     - 5.203
+     - 5.145
      - 2.777
-     - 1.87
+     - 1.85
      -
      -
    * - input capacitance, C
      -
      - fF
-     - 2.980
+     - 2.995
      - 3.058
-     - 0.97
+     - 0.98
      -
      -
 
-hitmr_maj3_1 takes 32.66 um2, 2.57 times the 12.70 um2 of sg13g2_a21o_1. At 0.0648 pF its slowest arc, B fall to X fall, takes 0.3171 ns, and sg13g2_a21o_1's slowest, B rise to X rise, 0.2887 ns. Over every compared arc and load its delay is 1.04 to 1.30 times sg13g2_a21o_1's on a rising X and 1.08 to 1.25 times on a falling X, its energy per input 1.27 to 1.35 times and its mean leakage 1.32 times. The input capacitance of its pins lies between 2.980 and 5.203 fF, and that of sg13g2_a21o_1's pins between 2.752 and 3.058 fF.
+hitmr_maj3_1 takes 25.40 um2, 2.00 times the 12.70 um2 of sg13g2_a21o_1. At 0.0648 pF its slowest arc, B fall to X fall, takes 0.3241 ns, and sg13g2_a21o_1's slowest, B rise to X rise, 0.2887 ns. Over every compared arc and load its delay is 1.05 to 1.33 times sg13g2_a21o_1's on a rising X and 1.09 to 1.30 times on a falling X, its energy per input 1.36 to 1.44 times and its mean leakage 1.32 times. The input capacitance of its pins lies between 2.995 and 5.145 fF, and that of sg13g2_a21o_1's pins between 2.752 and 3.058 fF.
 
 hitmr_nmaj3_1 and sg13g2_a21oi_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2478,4 +2478,4 @@ hitmr_nmaj3_1 takes 25.40 um2, 2.80 times the 9.07 um2 of sg13g2_a21oi_1. At 0.0
 Run
 ---
 
-Every figure on this page was made by ``.venv/bin/python -m hitmr.cli kitcompare`` at commit cb7c47a. The command extracts every netlist on every run, and the runs are kept in build/kitcompare/NAME.
+Every figure on this page was made by ``.venv/bin/python -m hitmr.cli kitcompare`` at commit 7061ef6. The command extracts every netlist on every run, and the runs are kept in build/kitcompare/NAME.
