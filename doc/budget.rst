@@ -23,7 +23,7 @@ Stages
      - 8 combinational arcs and 7 flip-flop tables a corner
      - 13
      - 2 arcs of hitmr_stbuf_1 and 12 of each voter a corner. Each voter arc runs from both of its side states, so a corner takes 50 ngspice processes of 49 transient runs, with one process a cell for leakage and one for each input edge's capacitance
-     - hitmr_stbuf_1 50 s of CPU for both corners (0.25 s a point), 24 s wall under ``taskset -c 0,1``. The voters 1,400 s of CPU for both corners (0.6 s a point), 731 s wall under ``taskset -c 0,1``
+     - hitmr_stbuf_1 59.5 s of CPU for both corners (0.30 s a point), 33 s wall under ``taskset -c 0,1``. The voters 1,236 s of CPU for both corners (0.53 s a point), 668 s wall under ``taskset -c 0,1``, at commit 7061ef6 (below)
    * - constraints, 2 corners
      - 34 searches of 4 points and 6 steps, 11 pulse widths of 6 steps
      - 36
@@ -50,7 +50,7 @@ Stages
      - 3. cut_m3_feedback and cut_m6_feedback each rebuild hitmr_stbuf_1 and run stbuf_1_hysteresis at both corners, and voter_input_stuck rebuilds hitmr_maj3_1 and runs maj3_1_votes at both corners
      - 45 s wall for the three, on 2 cores in the CI run of commit 67f8514
 
-The spec and characterisation costs were measured at commit bc11eda with ``signoff run signoff/hitmr.toml`` (47 s wall, 160 s of CPU on 8 cores) and with ``taskset -c 0,1 .venv/bin/python -m hitmr.cli characterise``. A mismatch sample of the hysteresis bench costs 0.56 s against the 0.4 s of the estimate, because the bench runs at reltol = 1e-4. At that rate the 1,000 mismatch samples of the full library cost about 9 CPU minutes. The estimates add up to about 100 CPU minutes, or 50 minutes on 2 cores if every stage keeps both cores busy. Constraint searches are the largest line.
+The spec costs were measured at commit bc11eda with ``signoff run signoff/hitmr.toml`` (47 s wall, 160 s of CPU on 8 cores), and the characterisation costs as in the section Characterisation on two cores. A mismatch sample of the hysteresis bench costs 0.56 s against the 0.4 s of the estimate, because the bench runs at reltol = 1e-4. At that rate the 1,000 mismatch samples of the full library cost about 9 CPU minutes. The estimates add up to about 100 CPU minutes, or 50 minutes on 2 cores if every stage keeps both cores busy. Constraint searches are the largest line.
 
 CI stage times
 --------------
@@ -104,10 +104,61 @@ The generator draws the three cells of the library in 54 s of CPU together. The 
 
 Every cell stays inside the plan's 60 s a block. The unit tests generate the ten test circuits that route within two minutes (about 170 s of CPU in all, case_nmaj3_kit 89 s of it) and do not run the eight listed misses again, since each takes 4 to 23 minutes of CPU to reach its limits or route. ``make cases`` draws nine of them again with case_jumper_over_nmos for signoff's drc and lvs, in 73 s of CPU.
 
-Voters on two cores
--------------------
+Characterisation on two cores
+-----------------------------
 
-The voters' costs were measured at commit 2c975bf on two cores of this machine, in a scratch copy of the tree with the built library. The characteriser was run for hitmr_maj3_1 and hitmr_nmaj3_1 at both corners under ``taskset -c 0,1``, with two workers. The vote rows were run by ``taskset -c 0,1 signoff run signoff/hitmr.toml --only spec`` with a configuration that held only the two vote benches, so that spec ran the four vote rows and nothing else. A kit comparison run was going on at the same time and was not pinned, so both figures may be somewhat high.
+The characteriser's cost was measured at commit 7061ef6 on cores 0 and 1 of this 8-core machine, with the built library. Each cell was characterised at each corner in turn by ``characterise_cell`` under ``taskset -c 0,1``, with two workers, and the CPU time is that of the ngspice processes. A second characterisation ran on cores 2 and 3 and a kit comparison run on the other cores at the same time, so the figures may be somewhat high. A point runs until its output has settled (Characterisation on the library page), so the slow outputs of hitmr_nmaj3_1 cost the most at slow_1p08V_125C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - arc points
+     - CPU (s)
+     - wall under ``taskset -c 0,1`` (s)
+   * - hitmr_stbuf_1
+     - typ_1p20V_25C
+     - 98
+     - 34.9
+     - 19.9
+   * - hitmr_stbuf_1
+     - slow_1p08V_125C
+     - 98
+     - 24.6
+     - 13.1
+   * - hitmr_maj3_1
+     - typ_1p20V_25C
+     - 588
+     - 340.1
+     - 183.3
+   * - hitmr_maj3_1
+     - slow_1p08V_125C
+     - 588
+     - 281.0
+     - 145.4
+   * - hitmr_nmaj3_1
+     - typ_1p20V_25C
+     - 588
+     - 302.6
+     - 164.9
+   * - hitmr_nmaj3_1
+     - slow_1p08V_125C
+     - 588
+     - 312.2
+     - 174.0
+   * - all three
+     - both
+     - 2,548
+     - 1,295
+     - 701
+
+Besides its arc points, each cell takes one leakage process and two input capacitance processes for each input at each corner, which are included above. A point costs 0.30 s of CPU in hitmr_stbuf_1 and 0.53 s in each voter. The voters' delay tables take 21 CPU minutes, against 13 in the plan for every delay table of the library, because each arc is run from both side states.
+
+Vote rows on two cores
+----------------------
+
+The vote rows were measured at commit 2c975bf on two cores of this machine, in a scratch copy of the tree with the built library, by ``taskset -c 0,1 signoff run signoff/hitmr.toml --only spec`` with a configuration that held only the two vote benches, so that spec ran the four vote rows and nothing else. A kit comparison run was going on at the same time and was not pinned, so the figures may be somewhat high.
 
 .. list-table::
    :header-rows: 1
@@ -116,21 +167,17 @@ The voters' costs were measured at commit 2c975bf on two cores of this machine, 
      - runs
      - CPU (s)
      - wall under ``taskset -c 0,1`` (s)
-   * - characterisation of both voters, both corners
-     - 96 arc processes of 49 points, 4 leakage and 24 input capacitance processes
-     - 1,400
-     - 731
    * - maj3_1_votes, nmaj3_1_votes and their mismatch rows
      - 404 vote bench runs
      - 726
      - 370
 
-Both figures are above the plan's estimates. The voters' delay tables alone take 23 CPU minutes, against 13 in the plan for every delay table of the library, because each arc is run from both side states and a voter point takes 0.6 s against the buffer's 0.25 s. The vote rows take 12 CPU minutes, against 10 in the plan for every spec row. At these rates the flip-flops' tables are likely to need the 5 x 5 grid that the plan allows.
+The vote rows take 12 CPU minutes, against 10 in the plan for every spec row. At these rates the flip-flops' tables are likely to need the 5 x 5 grid that the plan allows.
 
 TMR flip-flop points
 --------------------
 
-One CLK to Q point and one setup trial of hitmr_tmrdfpq_1 were simulated at both corners to plan the Liberty of the TMR flip-flops. Each point is one ngspice process on one thread with the kit's models. It simulates the extracted netlist (build/extracted/hitmr_tmrdfpq_1.spice, 100 devices and 313 parasitic capacitors) with a maximum step of 1 ps, as the plan's stand-in did. CLK and D ramp with the kit's grid transition of 0.0966 ns, and Q drives 0.0648 pF. The CLK edge starts at 1.0 ns and the window ends at 2.957 ns, the arc decks' window for this transition and load. Each slave starts at the old value, because the copies power up in any state and one edge is to be simulated. After the edge every point reads Q and the master and slave node of each copy at the end of the window.
+One CLK to Q point and one setup trial of hitmr_tmrdfpq_1 were simulated at both corners to plan the Liberty of the TMR flip-flops. Each point is one ngspice process on one thread with the kit's models. It simulates the extracted netlist (build/extracted/hitmr_tmrdfpq_1.spice, 100 devices and 313 parasitic capacitors) with a maximum step of 1 ps, as the plan's stand-in did. CLK and D ramp with the kit's grid transition of 0.0966 ns, and Q drives 0.0648 pF. The CLK edge starts at 1.0 ns and the window ends at 2.957 ns, the least window of the arc decks for this transition and load. Each slave starts at the old value, because the copies power up in any state and one edge is to be simulated. After the edge every point reads Q and the master and slave node of each copy at the end of the window.
 
 In the CLK to Q points D changes at 0.1 ns. In the setup trial D rises with its 50% point 100 ps before that of CLK, and the trial passes only if Q and all three copies hold the new value.
 
