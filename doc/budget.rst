@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on the machine that runs it, which may have only 2 cores. The budget is kept as counts of simulations and solver calls, each with its cost. The plan's estimates came from single-thread ngspice runs of kit-cell stand-ins with the kit's models. The measured figures below come from the cells built so far: hitmr_stbuf_1, hitmr_nmaj3_1 and hitmr_maj3_1.
+CI must finish within 60 minutes on the machine that runs it, which may have only 2 cores. The budget is kept as counts of simulations and solver calls, each with its cost. The plan's estimates came from single-thread ngspice runs of kit-cell stand-ins with the kit's models. The measured figures below come from the cells built so far: hitmr_stbuf_1, hitmr_nmaj3_1, hitmr_maj3_1 and hitmr_tmrdfpq_1, which has no Liberty yet.
 
 Stages
 ------
@@ -17,8 +17,8 @@ Stages
    * - generation
      - 9 cells
      - 9
-     - 3 cells, and 10 test circuits for signoff's drc and lvs (``make cases``)
-     - 54 s of CPU for the cells and 73 s for the test circuits, one core a block, in the CI run of commit 2d02b2f (below)
+     - 4 cells, and 17 test circuits for signoff's drc and lvs (``make cases``)
+     - 155 s of CPU for the cells, one core a block, in the CI run of commit d4dd1e1 (below), and 482 s wall for ``make cases``
    * - delay tables, 2 corners
      - 8 combinational arcs and 7 flip-flop tables a corner
      - 13
@@ -33,7 +33,7 @@ Stages
      - 1
      - 8
      - 2 placements of tmr_bank (2,834 devices, 41 of them hitmr cells) through the stock flow on 2 threads, each signed off for its routed check
-     - 245 s wall for both placements and 40 s for a routed check, on 2 cores in the CI run of commit 67f8514
+     - 217 s wall for both placements and 34 s for the routed check of the second, on 2 cores in the CI run of commit d4dd1e1
    * - spec rows
      - 3 x 200 hysteresis and 2 x 200 vote samples, about 60 corner runs
      - 10
@@ -43,66 +43,70 @@ Stages
      - DRC, LVS, abutment, arcs, routed
      - 15
      - DRC, LVS, extraction, LEF, abutment, logic, liberty and arcs of three cells, and the routed check of the block
-     - the checks run side by side. On 2 cores in the CI run of commit 67f8514 the longest of them besides spec was arcs, 87 s
+     - the checks run side by side. On 2 cores in the CI run of commit d4dd1e1 the longest of them besides spec was arcs, 96 s
    * - faults
      - 5 single-cell rebuilds, each with one row run
      - 8
      - 3. cut_m3_feedback and cut_m6_feedback each rebuild hitmr_stbuf_1 and run stbuf_1_hysteresis at both corners, and voter_input_stuck rebuilds hitmr_maj3_1 and runs maj3_1_votes at both corners
-     - 45 s wall for the three, on 2 cores in the CI run of commit 67f8514
+     - 81 s wall for the three, on 2 cores in the CI run of commit d4dd1e1
 
 The spec costs were measured at commit bc11eda with ``signoff run signoff/hitmr.toml`` (47 s wall, 160 s of CPU on 8 cores), and the characterisation costs as in the section Characterisation on two cores. A mismatch sample of the hysteresis bench costs 0.56 s against the 0.4 s of the estimate, because the bench runs at reltol = 1e-4. At that rate the 1,000 mismatch samples of the full library cost about 9 CPU minutes. The estimates add up to about 100 CPU minutes, or 50 minutes on 2 cores if every stage keeps both cores busy. Constraint searches are the largest line.
 
 CI stage times
 --------------
 
-The CI run of commit 2d02b2f was made on two cores of this machine, ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone. Generator runs for the Generator page were going on at the same time on the other six cores, and nothing else was pinned to cores 0 and 1. ``make check`` took 1,237 s (21 minutes) and printed these stage times.
+The CI run of commit d4dd1e1 was made on two cores of this machine, ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone, with nothing else running on the machine. ``make check`` took 3,221 s (54 minutes) and printed these stage times.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - wall time on 2 cores
-   * - make library (generation of three cells, extraction, characterisation of three cells at both corners)
-     - 405 s
-   * - unit tests (336 tests passed, eight of them listed misses that are not run)
-     - 296 s
+   * - make library (generation of four cells, extraction, characterisation of three cells at both corners)
+     - 756 s
+   * - unit tests (478 tests passed, and seven listed misses)
+     - 1,148 s
    * - make block (both placements of tmr_bank, 41 hitmr instances each)
-     - 119 s
+     - 217 s
    * - signoff run, routed check of the placement under the stripes
-     - 16 s
-   * - make cases (ten test circuits drawn, signoff's drc and lvs on them)
-     - 85 s
+     - 34 s
+   * - make cases (17 test circuits drawn, signoff's drc and lvs on them)
+     - 482 s
    * - signoff run, with 202 hysteresis and 404 vote runs, three faults and the routed check
-     - 304 s
+     - 568 s
 
-In that run the spec check took 272 s and the faults check 31 s. The run stays inside 60 minutes on two cores with about 38 minutes to spare, which the flip-flops' tables, constraint searches and upset rows will have to share. The CI run of commit 67f8514, the last one before the generator's third form, took 31 minutes on two cores, and the unit tests took 163 s of it.
+In that run the spec check took 486 s and the faults check 81 s. The run ends inside 60 minutes with 6 minutes to spare, and it is past the 30 minutes that the factor-2 margin leaves. Every stage took 1.5 to 2.1 times as long as in the two-core run of commit 2a19901 (1,805 s), the stages that this commit left unchanged as well, so most of the difference is the speed of the machine. The characteriser's settled windows add about a fifth to the characterisation (section Characterisation on two cores).
 
 Generation
 ----------
 
-The generator draws the three cells of the library in 54 s of CPU together. The figures below are the CPU seconds of each cell's generation (build/gds/CELL.stats.json) in the CI run of commit 2d02b2f, one core a cell. The solver counts of each cell and of every test circuit are on the Generator page.
+The generator draws the four cells of the library in 155 s of CPU together. The figures below are the CPU seconds of each cell's generation (build/gds/CELL.stats.json) in the CI run of commit d4dd1e1, one core a cell. The solver counts of each cell and of every test circuit are on the Generator page.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - devices
-     - placements routed in turn
+     - placements
      - CPU (s)
    * - hitmr_stbuf_1
      - 8
-     - 1
-     - 16.3
+     - 3
+     - 19.0
    * - hitmr_nmaj3_1
      - 10
      - 1
-     - 6.1
+     - 9.9
    * - hitmr_maj3_1
      - 12
-     - 10
-     - 31.2
+     - 6
+     - 37.8
+   * - hitmr_tmrdfpq_1
+     - 84
+     - 9
+     - 88.7
 
-Every cell stays inside the plan's 60 s a block. The unit tests generate the ten test circuits that route within two minutes (about 170 s of CPU in all, case_nmaj3_kit 89 s of it) and do not run the eight listed misses again, since each takes 4 to 23 minutes of CPU to reach its limits or route. ``make cases`` draws nine of them again with case_jumper_over_nmos for signoff's drc and lvs, in 73 s of CPU.
+Every cell of one block stays inside the plan's 60 s a block. hitmr_tmrdfpq_1 holds the two blocks of its copy, which is placed three times, and the output voter, so its 88.7 s covers three blocks. The CPU of the test circuits that the unit tests generate, and of the listed misses that they do not run again, is on the Generator page.
 
 Characterisation on two cores
 -----------------------------
@@ -251,6 +255,6 @@ The plan's counts for the five TMR flip-flops at 3 x 3 come to 450 runs a corner
      - 450
      - 3,133
 
-The total is 52 CPU minutes, or 26 minutes on two cores. With the 1,237 s of the two-core CI run of commit 2d02b2f, a CI run would take about 47 minutes on two cores. That is inside 60 minutes but not inside the 30 minutes that the factor-2 margin leaves, before the generation and sign-off of the five flip-flops are added. At 5 x 5 tables the flip-flops alone take 72 CPU minutes, or 36 minutes on two cores.
+The total is 52 CPU minutes, or 26 minutes on two cores. With the 3,221 s of the two-core CI run of commit d4dd1e1, a CI run would take about 80 minutes on two cores, past the hour, before the generation and sign-off of the five flip-flops are added. At 5 x 5 tables the flip-flops alone take 72 CPU minutes, or 36 minutes on two cores.
 
-The Liberty of the TMR flip-flops therefore cannot be planned on the plan's counts. The flip-flops must fit in about 9 minutes of two cores (1,130 s of CPU for both corners) to keep the margin with the stages measured so far, about a third of the 3 x 3 counts. The search trials are 58% of the cost, so the constraint and pulse-width searches are the first line to plan again, and the tables stay at 3 x 3.
+The Liberty of the TMR flip-flops therefore cannot be planned on the plan's counts. That run leaves 6 minutes of two cores, about a quarter of the 3 x 3 counts, and no factor-2 margin, so the other stages must be cut before the flip-flops' Liberty is added. The search trials are 58% of the cost, so the constraint and pulse-width searches are the first line to plan again, and the tables stay at 3 x 3.
